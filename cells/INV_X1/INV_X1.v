@@ -1,0 +1,13 @@
+// ======================================================================
+// INV_X1.v
+// Inverter, functional model
+// ======================================================================
+`timescale 1ns / 1ps
+`celldefine
+module INV_X1 (A, Y);
+    input  A;
+    output Y;
+
+    not (Y, A);
+endmodule
+`endcelldefine

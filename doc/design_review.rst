@@ -1,0 +1,257 @@
+.. ======================================================================
+.. design_review.rst
+.. Findings of the plan reviews and what covers them
+.. ======================================================================
+
+==================
+cilt design review
+==================
+
+The cilt plan was reviewed twice. The first review worked its failing
+cases by hand, with token-level event models and with small ngspice
+decks on the sg13_hv models. The second was done by reading the plan and
+the specification only, and nothing was simulated. The plan has been
+changed for each finding, and each finding names the test or run that
+covers it or will cover it.
+
+The library holds INV_X1, TAP and FILL1 today. They are drawn by
+``cilt gen`` and signed off for drc, lvs, pex, lef, original, abutment and
+logic. C2, XOR2, LEDRLAT, LEDRENC, LEDRXOR, LEDRLATR, the benches, the
+characteriser, the pipelines, the blocks and the studies are not built
+yet. The test of a finding is added with the part that it needs.
+
+1. Plan review
+==============
+
+1.1 Failing cases and fixes
+---------------------------
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 45
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+   * - R1
+     - The source loop took DPIN straight from DRDY, so the phase offered
+       always equalled the phase taken. DOUT stopped after at most one
+       power-up token.
+     - serious
+     - A bit is offered while DPIN differs from DRDY, and the source loop
+       has one inversion. The sink loop (ACK from DPH) has none.
+   * - R2
+     - A latch with a separate enable that still passes one token lets
+       the next one through. The changing rail reaches the storage node
+       before the enable closes, and in the LFSR ring the PRBS is
+       corrupted.
+     - serious
+     - Each rail of LEDRLAT is set and reset by three-device full-decode
+       terms with a keeper. A change of one input rail can only switch a
+       term off.
+   * - R3
+     - The cycle prediction left out one latch delay. Event models of the
+       loop came out 35 to 46% slower than predicted, against a 10%
+       tolerance.
+     - serious
+     - t_f is the wire plus the receiving latch's D to Q delay, t_c the
+       freed latch's S to Q delay and t_d the completion delay.
+       ``cilt size`` uses the same loop, and the slow-corner budget was
+       derived again from about 8 FO4.
+   * - R4
+     - A powered-up LEDRENC can show the phase that the first stage
+       already holds while DPIN asks for a new bit. No token is taken and
+       the input end stalls.
+     - serious
+     - LEDRENC has an active-low reset RN that forces 00, and RST_N also
+       resets the first stage. After reset the phase of LEDRENC equals
+       DRDY. The source loop during reset is set by S2.
+   * - R5
+     - A 1.65 um keeper against two 1.2 um NMOS in series does not let C2
+       flip at sf, 3.6 V, 125 C, a corner the plan did not check. A lost
+       keeper contact shows only hot and in one stored state.
+     - serious
+     - The keeper is swept on the extracted cell over tt, ss, ff, sf and
+       fs, at 3.0 and 3.6 V and at -40 and 125 C. The hold bench runs in
+       both stored states.
+   * - R6
+     - A 127-bit transient of the whole block takes about 8 to 40 minutes,
+       which does not fit CI and can exceed signoff's 30-minute bench limit.
+     - serious
+     - CI runs a 16-bit start-up bench with its ``minutes`` set. The
+       127-bit noise study runs outside CI (``make noise``), with a 16-bit
+       smoke run in CI.
+   * - R7
+     - Characterisation with 7 x 7 tables was estimated at 44 minutes on
+       2 cores, with LEDRXOR near half of it.
+     - serious
+     - Tables are 5 x 5, all points of a table share one ngspice run, and
+       the budget is 15 minutes on 8 cores. The budget is measured again
+       after the first characterisation.
+   * - R8
+     - About 40 contacted gate columns at 0.96 um make LEDRXOR about
+       38.4 um wide, more than the plan's 36.48 um between two TAPs.
+     - serious
+     - Series stacks use the uncontacted pitch (0.70 um NMOS, 0.65 um
+       PMOS), and pre-decoding may halve the stacks. The derived widest
+       cell of 80 sites (38.40 um) gives more room, but 40 contacted
+       columns would still reach it. ``cilt`` refuses a wider cell.
+   * - R9
+     - The NMOS band started 0.30 um above the cell edge, where
+       ThickGateOx ends at a block's bottom row. TGO.c needs 0.34 um.
+     - minor
+     - The NMOS band is placed at 0.38 to 1.58 um, the NWell and pSD
+       lower edge at 2.20 um and the PMOS band at 2.82 to 5.22 um. The
+       band bottom has 0.04 um to spare.
+   * - R10
+     - The abutment budget counted 484 junctions for 11 cells. signoff
+       counts N(2N+1) edge pairs, which is 351 for 13 cells.
+     - minor
+     - The budget row was corrected to 351 junctions for 13 cells.
+
+The template figures of R8 and R9 are those of ``cilt template``
+(``doc/template.rst``) for the 14-track 5.88 um row. The tap interval
+derived from LU.a and LU.b (20 um) with a 0.68 um tie is 84 sites
+(40.32 um), and the widest cell is that interval less one TAP.
+
+1.2 Coverage
+------------
+
+The test or run that covers each finding is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - Item
+     - Covered by
+     - State
+   * - R1
+     - Start-up bench in Icarus and ngspice, and the noise run, with the
+       source loop of S2 and the sink loop from DPH
+     - not built yet, with ledr_ser8
+   * - R2
+     - Strictness case "new token at a latch that still passes the
+       previous one, S steady", and signoff logic on LEDRLAT
+     - not built yet, with LEDRLAT
+   * - R3
+     - pipe4 and pipe8 benches against the 10% prediction tolerance
+     - not built yet, with ``cilt pipe``
+   * - R4
+     - Start-up bench with both power-up phases of every unreset element
+     - not built yet, with LEDRENC and ledr_ser8
+   * - R5
+     - C2 keeper sweep in ``make test``, C2 hold bench at the slow corner
+       and the keeper-contact fault
+     - not built yet, with C2
+   * - R6
+     - Stage times printed by ``.ci/run``
+     - not built yet, with the block benches
+   * - R7
+     - Characterisation stage time printed by ``.ci/run``
+     - not built yet, with ``cilt char``
+   * - R8
+     - Template check unit test, in which a cell one site wider than the
+       widest cell is refused, and LEDRXOR placed in the routed block
+     - unit test in place, LEDRXOR not built yet
+   * - R9
+     - Template check unit test, in which an NMOS band 5 nm closer to the
+       row edge than TGO.c fails and the band at the limit passes, and
+       signoff's drc and abutment checks of each cell
+     - in place for INV_X1, TAP and FILL1
+   * - R10
+     - Nothing more is needed
+     - closed
+
+2. Second review
+================
+
+2.1 Failing cases and fixes
+---------------------------
+
+Each case of the second review holds for the plan as written. The cases
+and the rules adopted for them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 45
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+   * - S1
+     - Only C2 gets the keeper sweep. LEDRLAT and LEDRLATR flip a kept
+       node through three series devices and LEDRXOR through up to four,
+       so a keeper that passes at tt and ss can stop the stack from
+       flipping at sf, 3.6 V, 125 C.
+     - serious
+     - The 20-point flip and hold sweep of R5, in both stored states,
+       runs on every extracted cell with a keeper (C2, LEDRLAT, LEDRLATR,
+       LEDRXOR) using its weakest single stack. It runs again on the
+       cells that ``cilt size`` produces.
+   * - S2
+     - With the source loop closed through an inverter, DPIN is already 1
+       during reset while LEDRENC and the first stage reset to phase 0
+       (DRDY = 0). After RST_N rises DPIN does not change, LEDRENC sees no
+       P transition and the link does not start.
+     - serious
+     - The source loop holds DPIN at 0 until a stated recovery time after
+       RST_N rises, and then follows !DRDY. The RN-to-P recovery time is
+       characterised, and the benches and the datasheet use the same loop
+       circuit.
+   * - S3
+     - DOUT (Z1) leads DPH (Z1 ^ Z0) by only about one XOR2 delay. A
+       heavily loaded DOUT driver can arrive after DPH, and a receiver
+       that samples on DPH takes the previous bit.
+     - serious
+     - The block's datasheet states a minimum DOUT-to-DPH setup time and
+       a maximum DOUT load, and DPH is delayed to meet them.
+
+S2 replaces the plan's start-up statement that the environment starts with
+DPIN equal to DRDY, which the inverter in the source loop cannot give.
+
+2.2 Coverage
+------------
+
+The run that will cover each case is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - Item
+     - Covered by
+     - State
+   * - S1
+     - Keeper sweep at the 20 corner points on C2, LEDRLAT, LEDRLATR and
+       LEDRXOR, and on the sized cells
+     - not built yet, pending
+   * - S2
+     - Start-up bench with the specified source loop, and the RN-to-P
+       recovery arc in characterisation
+     - not built yet, pending
+   * - S3
+     - Extracted block at both corners with DOUT fully loaded and DPH
+       unloaded
+     - not built yet, pending
+
+3. Not examined
+===============
+
+The first review did not reach the items below. Each is to be settled
+with a test of its own when its part is built.
+
+- The token and bubble count of the PRBS7 ring beyond one workable reset
+  state.
+- The four-device stacks of LEDRXOR against their keepers (S1 adds a sweep of
+  their flip and hold).
+- How OpenSTA and signoff read the Liberty of LEDRLAT and LEDRENC.
+- The bad-input cases of ``cilt``.
+- Whether OpenROAD's ``tapcell -distance`` keeps the tap interval in the
+  top and bottom rows.
+- The run time of the kit's DRC and LVS and of the fault copies.
+- The cost of the 40 sizing evaluations.

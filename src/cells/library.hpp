@@ -1,0 +1,47 @@
+// ======================================================================
+// library.hpp
+// Cell generators, sizes and the cell registry
+// ======================================================================
+#pragma once
+
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "geometry/geometry.hpp"
+#include "tech/kit.hpp"
+#include "tech/row_template.hpp"
+
+namespace cilt {
+
+struct CellContext {
+    const RuleTable& rules;
+    const RowTemplate& rows;
+};
+
+using Sizes = std::map<std::string, Coord>;
+
+struct CellGenerator {
+    std::string name;
+    Sizes defaults;
+    std::function<Cell(const CellContext&, const Sizes&)> draw;
+};
+
+const std::vector<CellGenerator>& cellGenerators();
+const CellGenerator& findGenerator(const std::string& name);
+
+// "wn=1.2,wp=2.4" in micrometres
+Sizes parseSizes(const std::string& text);
+
+Cell drawCell(const CellContext& context, const std::string& name, const Sizes& given = {});
+
+// generators, one file each
+Cell drawInverter(const CellContext& context, const std::string& name, const Sizes& sizes);
+Cell drawTap(const CellContext& context, const std::string& name);
+Cell drawFill(const CellContext& context, const std::string& name, int sites);
+
+// shapes that come nearer a side edge than half their space rule
+std::vector<Violation> checkSideMargins(const Cell& cell, const RowTemplate& rows);
+
+}  // namespace cilt

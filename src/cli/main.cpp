@@ -1,0 +1,166 @@
+// ======================================================================
+// main.cpp
+// The cilt command line
+// ======================================================================
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include <CLI/CLI.hpp>
+#include <fmt/core.h>
+
+#include "cells/library.hpp"
+#include "gds/gds_writer.hpp"
+#include "geometry/error.hpp"
+#include "lef/lef_writer.hpp"
+#include "tech/kit.hpp"
+#include "tech/row_template.hpp"
+
+namespace fs = std::filesystem;
+using namespace cilt;
+
+namespace {
+
+const char* siteName = "cilt_hv";
+
+// Outputs are staged beside their targets and renamed only when every one is ready,
+// so a failure leaves no partial file behind.
+class OutputSet {
+public:
+    void add(const std::string& path, const std::string& bytes) { files_.push_back({path, bytes}); }
+
+    void commit()
+    {
+        std::vector<std::string> staged;
+        try {
+            for (const auto& [path, bytes] : files_) {
+                fs::path target(path);
+                if (target.has_parent_path()) fs::create_directories(target.parent_path());
+                std::string temporary = path + ".partial";
+                std::ofstream stream(temporary, std::ios::binary);
+                if (!stream) throw Error("cannot write " + path);
+                stream.write(bytes.data(), static_cast<std::streamsize>(bytes.size()));
+                stream.close();
+                if (!stream) throw Error("cannot write " + path);
+                staged.push_back(temporary);
+            }
+        } catch (...) {
+            for (const std::string& temporary : staged) fs::remove(temporary);
+            throw;
+        }
+        for (const auto& [path, bytes] : files_) fs::rename(path + ".partial", path);
+    }
+
+private:
+    std::vector<std::pair<std::string, std::string>> files_;
+};
+
+std::string shapeListing(const Cell& cell, const LayerTable& layers)
+{
+    std::string text;
+    for (const Shape& shape : cell.shapes()) {
+        LayerKey key = layers.lookup(shape.layer);
+        text += fmt::format("BOUNDARY {} {} {} {} {} {}\n", key.layer, key.datatype, shape.rect.x0, shape.rect.y0,
+                            shape.rect.x1, shape.rect.y1);
+    }
+    for (const Label& label : cell.labels()) {
+        LayerKey key = layers.lookup(label.layer);
+        text += fmt::format("TEXT {} {} {} {} {}\n", key.layer, key.datatype, label.x, label.y, label.text);
+    }
+    return text;
+}
+
+struct Setup {
+    Kit kit;
+    RowTemplate rows;
+};
+
+Setup openKit(const std::string& kitName, const std::string& pdkRoot)
+{
+    Setup setup{Kit::open(kitName, pdkRoot), {}};
+    setup.rows = RowTemplate::derive(setup.kit.rules(), setup.kit.pitches());
+    refuse(setup.rows.check(setup.kit.rules()), "row template");
+    return setup;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"cilt: clockless interface library for IHP SG13G2"};
+    app.require_subcommand(1);
+
+    const char* environmentRoot = std::getenv("PDK_ROOT");
+    std::string pdkRoot = environmentRoot ? environmentRoot : "";
+    std::string kitName = "ihp-sg13g2";
+    app.add_option("--pdk-root", pdkRoot, "kit root (default: $PDK_ROOT)");
+    app.add_option("--kit", kitName, "kit name")->capture_default_str();
+
+    // gen
+    CLI::App* gen = app.add_subcommand("gen", "draw cells: GDS, LEF and a shape listing");
+    std::string cellName;
+    std::string sizeText;
+    std::string gdsPath;
+    std::string lefPath;
+    std::string listingPath;
+    bool all = false;
+    std::string gdsDirectory;
+    std::string lefDirectory;
+    gen->add_option("--cell", cellName, "cell to draw");
+    gen->add_option("--size", sizeText, "device sizes in um, such as wn=1.2,wp=2.4");
+    gen->add_option("-o,--output", gdsPath, "GDS file of the cell");
+    gen->add_option("--lef", lefPath, "LEF file of the cell");
+    gen->add_option("--shapes", listingPath, "listing of every shape and label written");
+    gen->add_flag("--all", all, "every cell at its default size, and the site LEF");
+    gen->add_option("--gds-dir", gdsDirectory, "folder for --all GDS files");
+    gen->add_option("--lef-dir", lefDirectory, "folder for --all LEF files");
+
+    // template
+    CLI::App* tmpl = app.add_subcommand("template", "print the row template with its rules");
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (gen->parsed()) {
+            if (all == !cellName.empty()) throw Error("gen needs exactly one of --cell and --all");
+            Setup setup = openKit(kitName, pdkRoot);
+            CellContext context{setup.kit.rules(), setup.rows};
+            OutputSet outputs;
+
+            if (all) {
+                if (gdsDirectory.empty() || lefDirectory.empty())
+                    throw Error("gen --all needs --gds-dir and --lef-dir");
+                if (!sizeText.empty() || !gdsPath.empty() || !lefPath.empty() || !listingPath.empty())
+                    throw Error("gen --all takes no --size, --output, --lef or --shapes");
+                outputs.add(lefDirectory + "/" + siteName + ".lef", writeSiteLef(setup.rows, siteName));
+                for (const CellGenerator& generator : cellGenerators()) {
+                    Cell cell = drawCell(context, generator.name);
+                    outputs.add(gdsDirectory + "/" + cell.name() + ".gds",
+                                writeGds({&cell}, setup.kit.layers(), cell.name()));
+                    outputs.add(lefDirectory + "/" + cell.name() + ".lef", writeCellLef(cell, siteName));
+                }
+            } else {
+                if (gdsPath.empty()) throw Error("gen --cell needs -o FILE.gds");
+                Cell cell = drawCell(context, cellName, parseSizes(sizeText));
+                outputs.add(gdsPath, writeGds({&cell}, setup.kit.layers(), cell.name()));
+                if (!lefPath.empty()) outputs.add(lefPath, writeCellLef(cell, siteName));
+                if (!listingPath.empty()) outputs.add(listingPath, shapeListing(cell, setup.kit.layers()));
+            }
+            outputs.commit();
+        } else if (tmpl->parsed()) {
+            Setup setup = openKit(kitName, pdkRoot);
+            std::cout << setup.rows.table(setup.kit.rules());
+        }
+    } catch (const Error& failure) {
+        std::cerr << "cilt: error: " << failure.what() << "\n";
+        return 1;
+    } catch (const std::exception& failure) {
+        std::cerr << "cilt: error: " << failure.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,16 @@
+# ======================================================================
+# common.py
+# Paths and command runner for the script tests
+# ======================================================================
+import os
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CILT = os.environ.get("CILT", os.path.join(ROOT, "build", "cmake", "bin", "cilt"))
+CELLS = ["INV_X1", "TAP", "FILL1"]
+
+
+def run_cilt(*arguments):
+    if not os.path.exists(CILT):
+        raise RuntimeError(f"cilt is not built at {CILT}")
+    return subprocess.run([CILT, *arguments], capture_output=True, text=True, cwd=ROOT)

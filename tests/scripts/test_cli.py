@@ -1,0 +1,55 @@
+# ======================================================================
+# test_cli.py
+# Command-line refusals leave no output behind
+# ======================================================================
+import os
+import tempfile
+import unittest
+
+from common import CELLS, run_cilt
+
+
+class GenRefusals(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.gds = os.path.join(self.folder.name, "out.gds")
+        self.lef = os.path.join(self.folder.name, "out.lef")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def refused(self, words, *arguments):
+        result = run_cilt(*arguments)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(words, result.stderr)
+        self.assertEqual(os.listdir(self.folder.name), [])
+
+    def test_unknown_cell(self):
+        self.refused("unknown cell 'NAND9'", "gen", "--cell", "NAND9", "-o", self.gds, "--lef", self.lef)
+
+    def test_malformed_size(self):
+        self.refused("malformed size", "gen", "--cell", "INV_X1", "--size", "wn=1.2;wp=2", "-o", self.gds)
+
+    def test_size_that_breaks_a_rule(self):
+        self.refused("NW.d1 missed by 0.10 um", "gen", "--cell", "INV_X1", "--size", "wn=1.3", "-o", self.gds,
+                     "--lef", self.lef)
+
+    def test_unknown_kit(self):
+        self.refused("unknown kit 'nokit'", "--kit", "nokit", "gen", "--cell", "INV_X1", "-o", self.gds)
+
+    def test_missing_kit_files(self):
+        self.refused("is missing", "--pdk-root", self.folder.name + "/none", "gen", "--cell", "INV_X1",
+                     "-o", self.gds)
+
+
+class GenAll(unittest.TestCase):
+    def test_every_cell_and_the_site(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_cilt("gen", "--all", "--gds-dir", folder + "/gds", "--lef-dir", folder + "/lef")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(sorted(os.listdir(folder + "/gds")), sorted(c + ".gds" for c in CELLS))
+            self.assertEqual(sorted(os.listdir(folder + "/lef")), sorted([c + ".lef" for c in CELLS] + ["cilt_hv.lef"]))
+
+
+if __name__ == "__main__":
+    unittest.main()
