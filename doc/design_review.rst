@@ -250,7 +250,9 @@ with a test of its own when its part is built.
 - The four-device stacks of LEDRXOR against their keepers (S1 adds a sweep of
   their flip and hold).
 - How OpenSTA and signoff read the Liberty of LEDRLAT and LEDRENC.
-- The bad-input cases of ``cilt``.
+- The bad-input cases of ``cilt``. Those of ``cilt gen`` now have tests
+  (an unknown cell, a malformed size, a size that breaks a rule, an unknown
+  kit and missing kit files). The other commands are not built yet.
 - Whether OpenROAD's ``tapcell -distance`` keeps the tap interval in the
   top and bottom rows.
 - The run time of the kit's DRC and LVS and of the fault copies.
