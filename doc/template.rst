@@ -178,6 +178,7 @@ Signal track within M1.e of a rail          M1.e
 Gate length under 0.45 or 0.40 um           Gat.a3, Gat.a4
 Gate pitch under its minimum                Cnt.f, Gat.b1
 Side margin under half a space rule         Act.b, pSD.d, Gat.b, Gat.b1, Cnt.b, M1.b, pSD.j1
+Signal Metal1 within M1.b of a rail         M1.b
 Tie too narrow for a contact                Cnt.c
 TAP tie nearer a side edge than 0.62 um     NW.e1
 Tap interval beyond 20 um to a tie          LU.a, LU.b
@@ -188,6 +189,7 @@ Finger too narrow for a contact             Cnt.c
 Any value off the 5 nm grid                 grid
 ==========================================  ================================================
 
-The unit tests in ``tests/unit/test_template.cpp`` set each enforced
-value at its limit, which must pass, and 5 nm past it, which must fail
-with the rule and an amount of 0.005 um.
+The unit tests in ``tests/unit/test_template.cpp`` and
+``tests/unit/test_cells.cpp`` set each enforced value at its limit, which
+must pass, and 5 nm past it (one site for the cell width), which must
+fail with the rule and the amount.

@@ -34,7 +34,7 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 0.55 1.30 5.20 ;
+        RECT 1.005 0.60 1.30 5.15 ;
     END
   END Y
   PIN A

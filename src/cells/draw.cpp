@@ -52,20 +52,29 @@ std::vector<Coord> contactPositions(Coord low, Coord high, const RuleTable& rule
     return starts;
 }
 
-Rect addContactColumn(Cell& cell, Coord centreX, Coord activBottom, Coord activTop, const RuleTable& rules)
+Rect addContactColumn(Cell& cell, Coord centreX, Coord low, Coord high, const RuleTable& rules)
 {
     const Coord size = rules.nm("Cnt_a");
-    const Coord enclosure = rules.nm("Cnt_c");
     Coord x0 = centreX - size / 2;
     Rect box{x0, 0, x0 + size, 0};
     bool first = true;
-    for (Coord y : contactPositions(activBottom + enclosure, activTop - enclosure, rules)) {
+    for (Coord y : contactPositions(low, high, rules)) {
         Rect contact{x0, y, x0 + size, y + size};
         cell.add("Cont.drawing", contact);
         box = first ? contact : box.unite(contact);
         first = false;
     }
     return box;
+}
+
+Coord lowestSignalContact(const RowTemplate& rows, const RuleTable& rules)
+{
+    return rows.railWidth / 2 + rules.nm("M1_b");
+}
+
+Coord highestSignalContact(const RowTemplate& rows, const RuleTable& rules)
+{
+    return rows.height - lowestSignalContact(rows, rules);
 }
 
 Rect addContactArray(Cell& cell, const Rect& activ, const RuleTable& rules)

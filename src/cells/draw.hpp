@@ -19,8 +19,13 @@ void drawRowFrame(Cell& cell, const RowTemplate& rows, bool upperImplant);
 // lower edges of contacts spread evenly over [low, high]
 std::vector<Coord> contactPositions(Coord low, Coord high, const RuleTable& rules);
 
-// a column of contacts in an Activ span; returns the box around them
-Rect addContactColumn(Cell& cell, Coord centreX, Coord activBottom, Coord activTop, const RuleTable& rules);
+// a column of contacts spread over [low, high]; returns the box around them
+Rect addContactColumn(Cell& cell, Coord centreX, Coord low, Coord high, const RuleTable& rules);
+
+// lowest and highest contact edge for wiring that is no rail; such Metal1 takes
+// its M1.c1 end caps at the sides, so the contact edge itself keeps M1.b from a rail
+Coord lowestSignalContact(const RowTemplate& rows, const RuleTable& rules);
+Coord highestSignalContact(const RowTemplate& rows, const RuleTable& rules);
 
 // a contact array over an Activ rectangle; returns the box around them
 Rect addContactArray(Cell& cell, const Rect& activ, const RuleTable& rules);

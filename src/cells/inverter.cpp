@@ -2,6 +2,9 @@
 // inverter.cpp
 // INV_X1: one NMOS and one PMOS finger on a shared gate
 // ======================================================================
+#include <algorithm>
+#include <cstdlib>
+
 #include "cells/draw.hpp"
 #include "cells/library.hpp"
 #include "geometry/error.hpp"
@@ -65,11 +68,13 @@ Cell drawInverter(const CellContext& context, const std::string& name, const Siz
     cell.add("GatPoly.drawing", {gateX - t.lengthN / 2, nActiv.y0 - endCap, gateX + t.lengthN / 2, padTop});
     cell.add("GatPoly.drawing", {gateX - t.lengthP / 2, padTop, gateX + t.lengthP / 2, pActiv.y1 + endCap});
 
-    // source and drain contacts
-    Rect nSource = addContactColumn(cell, sourceX, nActiv.y0, nActiv.y1, r);
-    Rect nDrain = addContactColumn(cell, drainX, nActiv.y0, nActiv.y1, r);
-    Rect pSource = addContactColumn(cell, sourceX, pActiv.y0, pActiv.y1, r);
-    Rect pDrain = addContactColumn(cell, drainX, pActiv.y0, pActiv.y1, r);
+    // source contacts fill the Activ; drain contacts keep their Metal1 clear of the rails
+    const Coord low = lowestSignalContact(t, r);
+    const Coord high = highestSignalContact(t, r);
+    Rect nSource = addContactColumn(cell, sourceX, nActiv.y0 + enclosure, nActiv.y1 - enclosure, r);
+    Rect pSource = addContactColumn(cell, sourceX, pActiv.y0 + enclosure, pActiv.y1 - enclosure, r);
+    Rect nDrain = addContactColumn(cell, drainX, std::max(nActiv.y0 + enclosure, low), nActiv.y1 - enclosure, r);
+    Rect pDrain = addContactColumn(cell, drainX, pActiv.y0 + enclosure, std::min(pActiv.y1 - enclosure, high), r);
 
     // sources to the rails
     const Coord cap = r.nm("M1_c1");
@@ -77,11 +82,11 @@ Cell drawInverter(const CellContext& context, const std::string& name, const Siz
     cell.addMetal1({nSource.x0, -rail, nSource.x1, nSource.y1 + cap}, "VSS");
     cell.addMetal1({pSource.x0, pSource.y0 - cap, pSource.x1, t.height + rail}, "VDD");
 
-    // Y: drains joined, widened over the nearest Metal2 track
+    // Y: drains joined, end caps at the sides, widened over the nearest Metal2 track
     const Coord halfWire = r.nm("Mn_a") / 2;
     const Coord yTrack = nearestVerticalTrack(t, drainX);
-    Rect yMetal{std::min(nDrain.x0, yTrack - halfWire), nDrain.y0 - cap, std::max(nDrain.x1, yTrack + halfWire),
-                pDrain.y1 + cap};
+    Rect yMetal{std::min(nDrain.x0 - cap, yTrack - halfWire), nDrain.y0, std::max(nDrain.x1 + cap, yTrack + halfWire),
+                pDrain.y1};
     addSignalPin(cell, "Y", PinDirection::Output, yMetal, yTrack, gateY);
 
     // A: gate contact, stretched over every signal track

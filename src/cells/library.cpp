@@ -74,7 +74,10 @@ Cell drawCell(const CellContext& context, const std::string& name, const Sizes& 
         sizes[key] = value;
     }
     Cell cell = generator.draw(context, sizes);
-    refuse(checkSideMargins(cell, context.rows), name);
+    std::vector<Violation> found = checkSideMargins(cell, context.rows);
+    std::vector<Violation> nearRails = checkRailClearance(cell, context.rows, context.rules);
+    found.insert(found.end(), nearRails.begin(), nearRails.end());
+    refuse(found, name);
     return cell;
 }
 
@@ -118,6 +121,33 @@ std::vector<Violation> checkSideMargins(const Cell& cell, const RowTemplate& row
         if ((lowerImplant || nmosGate) && nearest < rows.tapImplantMargin)
             found.push_back({"pSD.j1", rows.tapImplantMargin - nearest,
                              shape.layer + " in the NMOS band " + formatUm(nearest) + " um from a side edge"});
+    }
+    return found;
+}
+
+// ----------------------------------------------------------------------
+// Rail clearance
+// ----------------------------------------------------------------------
+
+std::vector<Violation> checkRailClearance(const Cell& cell, const RowTemplate& rows, const RuleTable& rules)
+{
+    std::vector<Violation> found;
+    const Coord space = rules.nm("M1_b");
+    const Coord lowest = rows.railWidth / 2 + space;
+    const Coord highest = cell.height() - lowest;
+    for (const std::string& net : cell.metal1Nets()) {
+        if (net == "VDD" || net == "VSS") continue;
+        for (const Rect& rect : cell.metal1Of(net)) {
+            if (rect.y0 < lowest)
+                found.push_back({"M1.b", lowest - rect.y0,
+                                 "Metal1 of " + (net.empty() ? std::string("inner wiring") : net) + " " +
+                                     formatUm(rect.y0 - rows.railWidth / 2) + " um from the VSS rail"});
+            if (rect.y1 > highest)
+                found.push_back({"M1.b", rect.y1 - highest,
+                                 "Metal1 of " + (net.empty() ? std::string("inner wiring") : net) + " " +
+                                     formatUm(cell.height() - rows.railWidth / 2 - rect.y1) +
+                                     " um from the VDD rail"});
+        }
     }
     return found;
 }

@@ -44,4 +44,7 @@ Cell drawFill(const CellContext& context, const std::string& name, int sites);
 // shapes that come nearer a side edge than half their space rule
 std::vector<Violation> checkSideMargins(const Cell& cell, const RowTemplate& rows);
 
+// Metal1 of signal nets that comes nearer a rail than M1.b
+std::vector<Violation> checkRailClearance(const Cell& cell, const RowTemplate& rows, const RuleTable& rules);
+
 }  // namespace cilt

@@ -2,7 +2,6 @@
 // main.cpp
 // The cilt command line
 // ======================================================================
-#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>

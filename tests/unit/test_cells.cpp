@@ -103,6 +103,31 @@ TEST_CASE("side margins hold at half the space rule on either side")
     CHECK(hasRule(checkSideMargins(metal, rows), "M1.b", 5));
 }
 
+TEST_CASE("signal Metal1 keeps M1.b from both rails")
+{
+    RowTemplate rows = derivedTemplate();
+    const RuleTable& rules = kit().rules();
+    auto near = [&](Coord y0, Coord y1, const std::string& net) {
+        Cell cell("T", 1440, rows.height, rows.grid);
+        cell.addMetal1({500, y0, 700, y1}, net);
+        return checkRailClearance(cell, rows, rules);
+    };
+    CHECK(near(420, 1000, "Y").empty());
+    CHECK(hasRule(near(415, 1000, "Y"), "M1.b", 5));
+    CHECK(near(4000, 5460, "Y").empty());
+    CHECK(hasRule(near(4000, 5465, "Y"), "M1.b", 5));
+    CHECK(hasRule(near(415, 1000, ""), "M1.b", 5));
+    CHECK(near(-240, 1000, "VSS").empty());
+}
+
+TEST_CASE("the inverter's Y stays clear of the rails at every allowed width")
+{
+    for (const char* sizes : {"wn=0.3,wp=0.3", "wn=0.6,wp=1.2", "wn=0.65,wp=2.4", "wn=0.85,wp=1.75", "wn=1.2,wp=2.4"}) {
+        INFO(sizes);
+        CHECK_NOTHROW(draw("INV_X1", sizes));
+    }
+}
+
 TEST_CASE("contacts spread over a span keep their space")
 {
     const RuleTable& rules = kit().rules();

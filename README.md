@@ -53,6 +53,12 @@ The cells drawn so far are listed in the following table. Areas are the
 | TAP    | NWell tie to VDD, substrate tie to VSS, row-end cap | none | 1.92 um | 11.29 um2 |
 | FILL1  | closes a one-site gap                 | none              | 0.48 um | 2.82 um2    |
 
+CI signs off INV_X1 at its default size only. It was also drawn at seven
+other sizes (wn/wp of 0.3/0.3, 0.3/2.4, 0.45/0.9, 0.65/2.4, 0.85/1.75,
+1.2/0.3 and 1.2/2.4 um) in a scratch copy, each with its schematic widths
+changed to match, and passed
+`signoff run signoff/cilt.toml --only drc,lvs,lef,abutment` at every one.
+
 The other cells of the library, the characteriser (`cilt char`), the
 pipeline builder (`cilt pipe`), the sizer (`cilt size`), the routed
 blocks and the studies are not built yet. Each has a row in
