@@ -120,9 +120,11 @@ TEST_CASE("signal Metal1 keeps M1.b from both rails")
     CHECK(near(-240, 1000, "VSS").empty());
 }
 
-TEST_CASE("the inverter's Y stays clear of the rails at every allowed width")
+TEST_CASE("the inverter's Y stays clear of the rails at the band limits and where contacts split")
 {
-    for (const char* sizes : {"wn=0.3,wp=0.3", "wn=0.6,wp=1.2", "wn=0.65,wp=2.4", "wn=0.85,wp=1.75", "wn=1.2,wp=2.4"}) {
+    // one centred drain contact below wn 0.34 um, two from 0.64 um
+    for (const char* sizes : {"wn=0.3,wp=0.3", "wn=0.335,wp=1.2", "wn=0.34,wp=1.2", "wn=0.6,wp=1.2",
+                              "wn=0.635,wp=1.2", "wn=0.64,wp=1.2", "wn=0.85,wp=1.75", "wn=1.2,wp=2.4"}) {
         INFO(sizes);
         CHECK_NOTHROW(draw("INV_X1", sizes));
     }
