@@ -20,6 +20,16 @@ const std::vector<CellGenerator>& cellGenerators()
          [](const CellContext& c, const Sizes& s) { return drawInverter(c, "INV_X1", s); }},
         {"TAP", {}, [](const CellContext& c, const Sizes&) { return drawTap(c, "TAP"); }},
         {"FILL1", {}, [](const CellContext& c, const Sizes&) { return drawFill(c, "FILL1", 1); }},
+        {"C2",
+         {{"wn", 600}, {"wp", 1200}, {"kwn", 300}, {"kln", 2000}, {"kwp", 300}, {"klp", 1000}, {"wno", 600},
+          {"wpo", 1200}},
+         [](const CellContext& c, const Sizes& s) { return drawCElement(c, "C2", s); }},
+        {"XOR2", {{"wn", 600}, {"wp", 1200}, {"wni", 600}, {"wpi", 1200}},
+         [](const CellContext& c, const Sizes& s) { return drawXor(c, "XOR2", s); }},
+        {"LEDRLAT",
+         {{"wn", 600}, {"wp", 1200}, {"wni", 600}, {"wpi", 1200}, {"wno", 600}, {"wpo", 1200}, {"kwn", 300},
+          {"kln", 2000}, {"kwp", 300}, {"klp", 1000}},
+         [](const CellContext& c, const Sizes& s) { return drawLedrLatch(c, "LEDRLAT", s); }},
     };
     return generators;
 }

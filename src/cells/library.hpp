@@ -40,6 +40,9 @@ Cell drawCell(const CellContext& context, const std::string& name, const Sizes& 
 Cell drawInverter(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawTap(const CellContext& context, const std::string& name);
 Cell drawFill(const CellContext& context, const std::string& name, int sites);
+Cell drawCElement(const CellContext& context, const std::string& name, const Sizes& sizes);
+Cell drawXor(const CellContext& context, const std::string& name, const Sizes& sizes);
+Cell drawLedrLatch(const CellContext& context, const std::string& name, const Sizes& sizes);
 
 // shapes that come nearer a side edge than half their space rule
 std::vector<Violation> checkSideMargins(const Cell& cell, const RowTemplate& rows);

@@ -96,9 +96,17 @@ std::string writeCellLef(const Cell& cell, const std::string& siteName)
         if (isPin) continue;
         for (const Rect& rect : cell.metal1Of(net)) blocked.push_back(rect);
     }
-    if (!blocked.empty()) {
-        out << "  OBS\n    LAYER Metal1 ;\n";
+    // Metal2 jumps inside the cell, whatever their net
+    std::vector<Rect> jumps;
+    for (const Shape& shape : cell.shapes())
+        if (shape.layer == "Metal2.drawing") jumps.push_back(shape.rect);
+
+    if (!blocked.empty() || !jumps.empty()) {
+        out << "  OBS\n";
+        if (!blocked.empty()) out << "    LAYER Metal1 ;\n";
         for (const Rect& rect : blocked) out << rectLine(rect);
+        if (!jumps.empty()) out << "    LAYER Metal2 ;\n";
+        for (const Rect& rect : jumps) out << rectLine(rect);
         out << "  END\n";
     }
 

@@ -7,7 +7,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CILT = os.environ.get("CILT", os.path.join(ROOT, "build", "cmake", "bin", "cilt"))
-CELLS = ["INV_X1", "TAP", "FILL1"]
+CELLS = ["INV_X1", "TAP", "FILL1", "C2", "XOR2", "LEDRLAT"]
 
 
 def run_cilt(*arguments):

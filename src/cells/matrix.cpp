@@ -1,0 +1,562 @@
+// ======================================================================
+// matrix.cpp
+// Gate-matrix placement and channel wiring of a cell
+// ======================================================================
+#include "cells/matrix.hpp"
+
+#include <algorithm>
+#include <functional>
+#include <limits>
+#include <map>
+#include <sstream>
+
+#include "cells/draw.hpp"
+#include "geometry/error.hpp"
+
+namespace cilt {
+
+namespace {
+
+// ----------------------------------------------------------------------
+// Description
+// ----------------------------------------------------------------------
+
+bool isRail(const std::string& net) { return net == "VDD" || net == "VSS"; }
+bool isNet(const std::string& token) { return token != "." && token != "|" && token != "-"; }
+
+struct Strip {
+    char band = 'n';
+    std::vector<std::string> nodes;
+    std::vector<std::string> gates;
+    Coord width = 0;
+    Coord length = 0;
+    int first = -1;  // device gates first..last
+    int last = -1;
+    bool hasDevice(int gate) const { return first >= 0 && gate >= first && gate <= last; }
+};
+
+std::vector<std::string> tokens(const std::string& text)
+{
+    std::istringstream in(text);
+    std::vector<std::string> result;
+    std::string word;
+    while (in >> word) result.push_back(word);
+    return result;
+}
+
+Strip parseStrip(const std::string& cell, char band, const std::string& text, Coord width, Coord length)
+{
+    const std::string where = cell + " " + (band == 'n' ? "NMOS" : "PMOS") + " run '" + text + "'";
+    std::vector<std::string> words = tokens(text);
+    if (words.size() < 3 || words.size() % 2 == 0)
+        throw Error(where + ": expected node gate node ... node");
+
+    Strip strip;
+    strip.band = band;
+    strip.width = width;
+    strip.length = length;
+    for (std::size_t i = 0; i < words.size(); ++i) (i % 2 == 0 ? strip.nodes : strip.gates).push_back(words[i]);
+
+    // devices in one unbroken stretch of gates
+    for (int k = 0; k < static_cast<int>(strip.gates.size()); ++k) {
+        const std::string& gate = strip.gates[k];
+        if (gate == "." || gate == "|") throw Error(where + ": '" + gate + "' cannot stand for a gate");
+        if (gate == "-") continue;
+        if (isRail(gate)) throw Error(where + ": gate tied to " + gate + " straight from a rail");
+        if (strip.last >= 0 && strip.last != k - 1) throw Error(where + ": devices must form one run");
+        if (strip.first < 0) strip.first = k;
+        strip.last = k;
+    }
+
+    const std::string wrongRail = band == 'n' ? "VDD" : "VSS";
+    for (int k = 0; k < static_cast<int>(strip.nodes.size()); ++k) {
+        const std::string& node = strip.nodes[k];
+        if (node == "-") throw Error(where + ": '-' cannot stand for a node");
+        if (node == wrongRail) throw Error(where + ": " + node + " in the wrong band");
+        bool inside = strip.first >= 0 && k >= strip.first && k <= strip.last + 1;
+        bool end = inside && (k == strip.first || k == strip.last + 1);
+        if (!inside && node != "|") throw Error(where + ": node '" + node + "' lies outside the devices");
+        if (inside && node == "|") throw Error(where + ": diffusion broken inside the devices");
+        if (end && node == ".") throw Error(where + ": the run must end on a contacted node");
+    }
+    return strip;
+}
+
+// ----------------------------------------------------------------------
+// Wiring records
+// ----------------------------------------------------------------------
+
+enum class Kind { DiffN, DiffP, GateShared, GateN, GateP };
+
+struct Terminal {
+    Kind kind = Kind::DiffN;
+    Coord x = 0;
+    Rect strap;       // diffusion terminals
+    int run = -1;     // gate terminals
+    int column = -1;
+};
+
+struct Net {
+    std::string name;
+    std::vector<Terminal> terminals;
+    Coord left = 0;
+    Coord right = 0;
+    int track = -1;
+    const MatrixPin* pin = nullptr;
+
+    int count(Kind kind) const
+    {
+        return static_cast<int>(std::count_if(terminals.begin(), terminals.end(),
+                                              [kind](const Terminal& t) { return t.kind == kind; }));
+    }
+};
+
+struct Order {  // track[below] < track[above] - gap
+    int below;
+    int above;
+    int gap;
+};
+
+Coord distance(const Rect& a, const Rect& b)
+{
+    Coord dx = std::max<Coord>({0, a.x0 - b.x1, b.x0 - a.x1});
+    Coord dy = std::max<Coord>({0, a.y0 - b.y1, b.y0 - a.y1});
+    if (dx == 0) return dy;
+    if (dy == 0) return dx;
+    return std::max(dx, dy);  // corner to corner: the larger leg, never more than the true distance
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// Drawing
+// ----------------------------------------------------------------------
+
+Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
+{
+    const RuleTable& r = context.rules;
+    const RowTemplate& t = context.rows;
+
+    const Coord contact = r.nm("Cnt_a");
+    const Coord enclosure = r.nm("Cnt_c");
+    const Coord toGate = r.nm("Cnt_f");
+    const Coord gateSpace = r.nm("Gat_b1");
+    const Coord activSpace = r.nm("Act_b");
+    const Coord endCap = r.nm("Gat_c");
+    const Coord padEnclosure = r.nm("Cnt_d");
+    const Coord contactToActiv = r.nm("Cnt_e");
+    const Coord metalCap = r.nm("M1_c1");
+    const Coord metalSpace = r.nm("M1_b");
+    const Coord metalArea = r.nm("M1_d") * 1000;  // um2 read as nm, so nm2 here
+    const Coord via = r.nm("V1_a");
+    const Coord viaEnclosure = r.nm("V1_c");
+    const Coord viaCap = r.nm("V1_c1");
+    const Coord metal2Width = r.nm("Mn_a");
+    const Coord metal2Space = r.nm("Mn_b");
+    const Coord metal2Enclosure = r.nm("Mn_c");
+    const Coord metal2Cap = r.nm("Vn_c1");
+    const Coord metal2Area = r.nm("Mn_d") * 1000;
+
+    const Coord strapHalf = contact / 2 + metalCap;              // Metal1 over a contact column
+    const Coord padHalfX = via / 2 + viaCap;                     // Metal1 pad of a trunk via
+    const Coord padHalfY = via / 2 + viaEnclosure;
+    const Coord gatePadHalf = contact / 2 + metalCap;            // trunk beyond a gate contact
+    const Coord wireHalf = t.wireWidth / 2;
+    const Coord minimumStrap = std::max(via + 2 * viaCap, roundUp(metalArea / (2 * strapHalf), t.grid));
+    const Coord minimumTrunk = roundUp(metalArea / t.wireWidth, t.grid);
+    const Coord minimumJump = roundUp(metal2Area / metal2Width, t.grid);
+
+    // ------------------------------------------------------------------
+    // Runs and device checks
+    // ------------------------------------------------------------------
+
+    struct Run {
+        Strip n;
+        Strip p;
+        std::vector<Coord> gateX;
+        std::vector<Coord> nodeX;
+    };
+    std::vector<Run> runs;
+    std::vector<Violation> violations;
+    for (const MatrixRun& description : spec.runs) {
+        Run run{parseStrip(spec.name, 'n', description.nmos, description.widthN,
+                           description.lengthN ? description.lengthN : t.lengthN),
+                parseStrip(spec.name, 'p', description.pmos, description.widthP,
+                           description.lengthP ? description.lengthP : t.lengthP),
+                {},
+                {}};
+        if (run.n.gates.size() != run.p.gates.size())
+            throw Error(spec.name + ": runs '" + description.nmos + "' and '" + description.pmos +
+                        "' differ in gate count");
+        for (const Strip* strip : {&run.n, &run.p}) {
+            if (strip->first < 0) continue;
+            auto found = t.checkDevice(strip->band, strip->width, strip->length, r);
+            violations.insert(violations.end(), found.begin(), found.end());
+        }
+        runs.push_back(std::move(run));
+    }
+    if (runs.empty()) throw Error(spec.name + ": no runs");
+    refuse(violations, spec.name);
+
+    // ------------------------------------------------------------------
+    // Columns, left to right
+    // ------------------------------------------------------------------
+
+    Coord start = t.activMargin + enclosure + contact / 2;
+    Coord contentRight = 0;
+    for (Run& run : runs) {
+        const int gates = static_cast<int>(run.n.gates.size());
+        std::vector<Coord> half(gates, 0);
+        for (int k = 0; k < gates; ++k) {
+            for (const Strip* strip : {&run.n, &run.p})
+                if (strip->hasDevice(k)) half[k] = std::max(half[k], strip->length / 2);
+            if (half[k] == 0) throw Error(spec.name + ": a column holds no device");
+        }
+        auto contacted = [&](int node) { return isNet(run.n.nodes[node]) || isNet(run.p.nodes[node]); };
+        if (!contacted(0) || !contacted(gates))
+            throw Error(spec.name + ": a run must start and end on a contacted node");
+
+        run.nodeX.assign(gates + 1, 0);
+        run.gateX.assign(gates, 0);
+        run.nodeX[0] = start;
+        for (int k = 0; k < gates; ++k) {
+            if (k == 0) {
+                run.gateX[0] = start + contact / 2 + toGate + half[0];
+            } else if (contacted(k)) {
+                run.nodeX[k] = run.gateX[k - 1] + half[k - 1] + toGate + contact / 2;
+                run.gateX[k] = run.nodeX[k] + contact / 2 + toGate + half[k];
+            } else {
+                run.gateX[k] = run.gateX[k - 1] + half[k - 1] + gateSpace + half[k];
+                run.nodeX[k] = roundDown((run.gateX[k - 1] + run.gateX[k]) / 2, t.grid);
+            }
+        }
+        run.nodeX[gates] = run.gateX[gates - 1] + half[gates - 1] + toGate + contact / 2;
+
+        // next run beyond the Activ space
+        Coord right = 0;
+        for (const Strip* strip : {&run.n, &run.p})
+            if (strip->first >= 0)
+                right = std::max(right, run.nodeX[strip->last + 1] + contact / 2 + enclosure);
+        contentRight = right;
+        start = right + activSpace + enclosure + contact / 2;
+    }
+
+    Coord width = roundUp(contentRight + t.activMargin, t.site);
+    refuse(t.checkCellWidth(width), spec.name);
+    const Coord shift = roundDown((width - contentRight - t.activMargin) / 2, t.grid);
+    for (Run& run : runs) {
+        for (Coord& x : run.gateX) x += shift;
+        for (Coord& x : run.nodeX) x += shift;
+    }
+
+    Cell cell(spec.name, width, t.height, t.grid);
+    drawRowFrame(cell, t, true);
+
+    // ------------------------------------------------------------------
+    // Diffusion, contacts and straps
+    // ------------------------------------------------------------------
+
+    const Coord lowest = lowestSignalContact(t, r);
+    const Coord highest = highestSignalContact(t, r);
+    std::map<std::string, Net> nets;
+    std::vector<std::string> netOrder;
+    auto netNamed = [&](const std::string& name) -> Net& {
+        if (!nets.count(name)) {
+            nets[name].name = name;
+            netOrder.push_back(name);
+        }
+        return nets[name];
+    };
+
+    Coord nTop = t.nmosBottom, nStrapTop = t.nmosBottom;
+    Coord pBottom = t.pmosTop, pStrapBottom = t.pmosTop;
+    for (int runIndex = 0; runIndex < static_cast<int>(runs.size()); ++runIndex) {
+        const Run& run = runs[runIndex];
+        for (const Strip* strip : {&run.n, &run.p}) {
+            if (strip->first < 0) continue;
+            const bool nmos = strip->band == 'n';
+            const Coord y0 = nmos ? t.nmosBottom : t.pmosTop - strip->width;
+            const Coord y1 = nmos ? t.nmosBottom + strip->width : t.pmosTop;
+            const Coord x0 = run.nodeX[strip->first] - contact / 2 - enclosure;
+            const Coord x1 = run.nodeX[strip->last + 1] + contact / 2 + enclosure;
+            cell.add("Activ.drawing", {x0, y0, x1, y1});
+            if (nmos) nTop = std::max(nTop, y1);
+            else pBottom = std::min(pBottom, y0);
+
+            for (int k = strip->first; k <= strip->last + 1; ++k) {
+                const std::string& net = strip->nodes[k];
+                if (!isNet(net)) continue;
+                const Coord x = run.nodeX[k];
+                Coord low = y0 + enclosure, high = y1 - enclosure;
+                if (!isRail(net)) {
+                    low = std::max(low, lowest);
+                    high = std::min(high, highest);
+                }
+                Rect contacts = addContactColumn(cell, x, low, high, r);
+                Rect strap{x - strapHalf, contacts.y0, x + strapHalf, contacts.y1};
+                if (net == "VSS") {
+                    strap.y0 = 0;
+                } else if (net == "VDD") {
+                    strap.y1 = t.height;
+                } else if (strap.height() < minimumStrap) {
+                    if (nmos) strap.y1 = strap.y0 + minimumStrap;
+                    else strap.y0 = strap.y1 - minimumStrap;
+                }
+                cell.addMetal1(strap, net);
+                if (nmos) nStrapTop = std::max(nStrapTop, strap.y1);
+                else pStrapBottom = std::min(pStrapBottom, strap.y0);
+                if (!isRail(net)) netNamed(net).terminals.push_back({nmos ? Kind::DiffN : Kind::DiffP, x, strap, -1, -1});
+            }
+        }
+
+        // gate terminals
+        for (int k = 0; k < static_cast<int>(run.gateX.size()); ++k) {
+            bool hasN = run.n.hasDevice(k), hasP = run.p.hasDevice(k);
+            const Coord x = run.gateX[k];
+            if (hasN && hasP && run.n.gates[k] == run.p.gates[k]) {
+                netNamed(run.n.gates[k]).terminals.push_back({Kind::GateShared, x, {}, runIndex, k});
+                continue;
+            }
+            if (hasN) netNamed(run.n.gates[k]).terminals.push_back({Kind::GateN, x, {}, runIndex, k});
+            if (hasP) netNamed(run.p.gates[k]).terminals.push_back({Kind::GateP, x, {}, runIndex, k});
+        }
+    }
+
+    // ------------------------------------------------------------------
+    // Channel tracks between the bands
+    // ------------------------------------------------------------------
+
+    int bottomTrack = -1, topTrack = -1;
+    for (int k = t.firstSignalTrack; k <= t.lastSignalTrack; ++k) {
+        const Coord y = t.trackY(k);
+        bool clearN = y - contact / 2 - contactToActiv >= nTop && y - padHalfY - metalSpace >= nStrapTop;
+        bool clearP = y + contact / 2 + contactToActiv <= pBottom && y + padHalfY + metalSpace <= pStrapBottom;
+        if (clearN && clearP) {
+            if (bottomTrack < 0) bottomTrack = k;
+            topTrack = k;
+        }
+    }
+    if (bottomTrack < 0)
+        throw Error(spec.name + ": the device widths leave no channel track between the bands (Cnt.e, M1.b)");
+
+    // ------------------------------------------------------------------
+    // Trunk extents
+    // ------------------------------------------------------------------
+
+    for (const MatrixPin& pin : spec.pins) {
+        if (!nets.count(pin.net)) throw Error(spec.name + ": pin " + pin.net + " reaches no device");
+        nets[pin.net].pin = &pin;
+    }
+    for (auto& [name, net] : nets) {
+        if (net.terminals.size() < 2 && !net.pin)
+            throw Error(spec.name + ": net " + name + " has a single terminal and no pin");
+        net.left = std::numeric_limits<Coord>::max();
+        net.right = std::numeric_limits<Coord>::min();
+        for (const Terminal& terminal : net.terminals) {
+            bool diffusion = terminal.kind == Kind::DiffN || terminal.kind == Kind::DiffP;
+            Coord reach = diffusion ? padHalfX : gatePadHalf;
+            net.left = std::min(net.left, terminal.x - reach);
+            net.right = std::max(net.right, terminal.x + reach);
+        }
+
+        // a pin covers a Metal2 track with room for a via pad
+        if (net.pin) {
+            Coord centre = (net.left + net.right) / 2;
+            Coord trackX = nearestVerticalTrack(t, centre);
+            bool covered = false;
+            for (Coord x = t.site / 2; x < width; x += t.site)
+                if (x - padHalfX >= net.left && x + padHalfX <= net.right) covered = true;
+            if (!covered) {
+                net.left = std::min(net.left, trackX - padHalfX);
+                net.right = std::max(net.right, trackX + padHalfX);
+            }
+        }
+        if (net.right - net.left < minimumTrunk) {
+            Coord grow = roundUp((minimumTrunk - (net.right - net.left) + 1) / 2, t.grid);
+            net.left -= grow;
+            net.right += grow;
+        }
+        net.left = std::max(net.left, t.metal1Margin);
+        net.right = std::min(net.right, width - t.metal1Margin);
+    }
+
+    // ------------------------------------------------------------------
+    // Track assignment
+    // ------------------------------------------------------------------
+
+    std::vector<Net*> list;
+    for (const std::string& name : netOrder) list.push_back(&nets[name]);
+    std::map<const Net*, int> index;
+    for (std::size_t i = 0; i < list.size(); ++i) index[list[i]] = static_cast<int>(i);
+
+    // ordering between nets that share a column
+    std::vector<Order> orders;
+    for (const Run& run : runs) {
+        for (int k = 0; k < static_cast<int>(run.nodeX.size()); ++k) {
+            const std::string& a = run.n.nodes[k];
+            const std::string& b = run.p.nodes[k];
+            if (isNet(a) && isNet(b) && !isRail(a) && !isRail(b) && a != b)
+                orders.push_back({index[&nets[a]], index[&nets[b]], 1});
+        }
+        for (int k = 0; k < static_cast<int>(run.gateX.size()); ++k)
+            if (run.n.hasDevice(k) && run.p.hasDevice(k) && run.n.gates[k] != run.p.gates[k])
+                orders.push_back({index[&nets[run.n.gates[k]]], index[&nets[run.p.gates[k]]], 2});
+    }
+
+    std::vector<int> sequence(list.size());
+    for (std::size_t i = 0; i < list.size(); ++i) sequence[i] = static_cast<int>(i);
+    std::stable_sort(sequence.begin(), sequence.end(), [&](int a, int b) {
+        return list[a]->right - list[a]->left > list[b]->right - list[b]->left;
+    });
+
+    std::vector<int> track(list.size(), -1);
+    long steps = 0;
+    const long stepLimit = 200000;
+    auto fits = [&](int i, int k) {
+        for (std::size_t j = 0; j < list.size(); ++j) {
+            if (track[j] != k || static_cast<int>(j) == i) continue;
+            if (list[i]->left < list[j]->right + metalSpace && list[j]->left < list[i]->right + metalSpace)
+                return false;
+        }
+        for (const Order& order : orders) {
+            int below = order.below == i ? k : track[order.below];
+            int above = order.above == i ? k : track[order.above];
+            if (below < 0 || above < 0) continue;
+            if (above - below < order.gap) return false;
+        }
+        return true;
+    };
+    std::function<bool(std::size_t)> place = [&](std::size_t position) {
+        if (position == sequence.size()) return true;
+        if (++steps > stepLimit) return false;
+        int i = sequence[position];
+        std::vector<std::pair<long, int>> choices;
+        for (int k = bottomTrack; k <= topTrack; ++k) {
+            long cost = static_cast<long>(list[i]->count(Kind::DiffN) + list[i]->count(Kind::GateN)) *
+                            (k - bottomTrack) +
+                        static_cast<long>(list[i]->count(Kind::DiffP) + list[i]->count(Kind::GateP)) *
+                            (topTrack - k);
+            choices.push_back({cost, k});
+        }
+        std::stable_sort(choices.begin(), choices.end());
+        for (const auto& [cost, k] : choices) {
+            if (!fits(i, k)) continue;
+            track[i] = k;
+            if (place(position + 1)) return true;
+            track[i] = -1;
+        }
+        return false;
+    };
+    if (!place(0))
+        throw Error(spec.name + ": " + std::to_string(list.size()) + " nets do not fit on the " +
+                    std::to_string(topTrack - bottomTrack + 1) + " channel tracks left by the device widths" +
+                    (steps > stepLimit ? " within the search limit" : ""));
+    for (std::size_t i = 0; i < list.size(); ++i) list[i]->track = track[i];
+
+    // ------------------------------------------------------------------
+    // Trunks, gate contacts and diffusion connections
+    // ------------------------------------------------------------------
+
+    auto trunkRect = [&](const Net& net) {
+        Coord y = t.trackY(net.track);
+        return Rect{net.left, y - wireHalf, net.right, y + wireHalf};
+    };
+    std::vector<std::pair<std::string, Rect>> metal2;
+
+    for (const std::string& name : netOrder) {
+        const Net& net = nets[name];
+        const Coord y = t.trackY(net.track);
+        Rect trunk = trunkRect(net);
+        if (net.pin) {
+            cell.addMetal1(trunk, name);
+            cell.addPin(name, net.pin->direction, PinUse::Signal, {trunk});
+            cell.addLabel("Metal1.text", name, roundDown((net.left + net.right) / 2, t.grid), y);
+        } else {
+            cell.addMetal1(trunk, name);
+        }
+
+        for (const Terminal& terminal : net.terminals) {
+            const Coord x = terminal.x;
+
+            // gates: contact on the trunk, poly from the bands
+            if (terminal.kind == Kind::GateShared || terminal.kind == Kind::GateN ||
+                terminal.kind == Kind::GateP) {
+                const Run* owner = &runs[terminal.run];
+                const Coord padTop = y + contact / 2 + padEnclosure;
+                const Coord padBottom = y - contact / 2 - padEnclosure;
+                cell.add("Cont.drawing", centredRect(x, y, contact, contact));
+                bool withN = terminal.kind != Kind::GateP;
+                bool withP = terminal.kind != Kind::GateN;
+                if (withN) {
+                    Coord length = owner->n.length;
+                    cell.add("GatPoly.drawing",
+                             {x - length / 2, t.nmosBottom - endCap, x + length / 2, padTop});
+                }
+                if (withP) {
+                    Coord length = owner->p.length;
+                    cell.add("GatPoly.drawing",
+                             {x - length / 2, withN ? padTop : padBottom, x + length / 2, t.pmosTop + endCap});
+                }
+                continue;
+            }
+
+            // diffusion: straight in Metal1 where the way is clear
+            const bool nmos = terminal.kind == Kind::DiffN;
+            const Rect& strap = terminal.strap;
+            Rect straight = nmos ? Rect{strap.x0, strap.y0, strap.x1, y + wireHalf}
+                                 : Rect{strap.x0, y - wireHalf, strap.x1, strap.y1};
+            bool clear = true;
+            for (const Net* other : list) {
+                if (other == &net) continue;
+                bool between = nmos ? other->track < net.track : other->track > net.track;
+                if (!between) continue;
+                if (distance(trunkRect(*other), straight) < metalSpace) clear = false;
+            }
+            if (clear) {
+                cell.addMetal1(straight, name);
+                continue;
+            }
+
+            // otherwise a Metal2 jump from the strap to the trunk
+            Rect strapVia = nmos ? Rect{x - via / 2, strap.y1 - viaCap - via, x + via / 2, strap.y1 - viaCap}
+                                 : Rect{x - via / 2, strap.y0 + viaCap, x + via / 2, strap.y0 + viaCap + via};
+            Rect trunkVia = centredRect(x, y, via, via);
+            cell.add("Via1.drawing", strapVia);
+            cell.add("Via1.drawing", trunkVia);
+            cell.addMetal1({x - padHalfX, y - padHalfY, x + padHalfX, y + padHalfY}, name);
+            const Coord wire = metal2Width / 2;
+            Rect jump = nmos ? Rect{x - wire, strapVia.y0 - metal2Cap, x + wire, y + via / 2 + metal2Enclosure}
+                             : Rect{x - wire, y - via / 2 - metal2Enclosure, x + wire, strapVia.y1 + metal2Cap};
+            if (jump.height() < minimumJump) {
+                if (nmos) jump.y0 = jump.y1 - minimumJump;
+                else jump.y1 = jump.y0 + minimumJump;
+            }
+            Rect pad{x - padHalfX, y - via / 2 - metal2Enclosure, x + padHalfX, y + via / 2 + metal2Enclosure};
+            cell.add("Metal2.drawing", jump);
+            cell.add("Metal2.drawing", pad);
+            metal2.push_back({name, jump});
+            metal2.push_back({name, pad});
+        }
+    }
+
+    // ------------------------------------------------------------------
+    // Shorts and clearances between nets
+    // ------------------------------------------------------------------
+
+    for (std::size_t i = 0; i < metal2.size(); ++i)
+        for (std::size_t j = i + 1; j < metal2.size(); ++j)
+            if (metal2[i].first != metal2[j].first && distance(metal2[i].second, metal2[j].second) < metal2Space)
+                throw Error(spec.name + ": Metal2 jumps of " + metal2[i].first + " and " + metal2[j].first +
+                            " come closer than Mn.b");
+    std::vector<std::string> wired = cell.metal1Nets();
+    for (std::size_t i = 0; i < wired.size(); ++i)
+        for (std::size_t j = i + 1; j < wired.size(); ++j)
+            for (const Rect& a : cell.metal1Of(wired[i]))
+                for (const Rect& b : cell.metal1Of(wired[j]))
+                    if (distance(a, b) < metalSpace && !(isRail(wired[i]) && isRail(wired[j])))
+                        throw Error(spec.name + ": Metal1 of " + wired[i] + " and " + wired[j] +
+                                    " come closer than M1.b");
+    return cell;
+}
+
+}  // namespace cilt

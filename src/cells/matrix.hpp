@@ -1,0 +1,46 @@
+// ======================================================================
+// matrix.hpp
+// Gate-matrix placement and channel wiring of a cell
+// ======================================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "cells/library.hpp"
+#include "geometry/geometry.hpp"
+
+namespace cilt {
+
+// One diffusion run in each band, written left to right as alternating nodes
+// and gates: "VSS B . A n". A node is a net (contacted), "." (a series node
+// inside a stack, uncontacted) or "|" (no diffusion). A gate is a net or "-"
+// (no device in this band). Gate k of the NMOS string shares its column with
+// gate k of the PMOS string.
+struct MatrixRun {
+    std::string nmos;
+    std::string pmos;
+    Coord widthN = 0;
+    Coord widthP = 0;
+    Coord lengthN = 0;  // 0 takes the template's length
+    Coord lengthP = 0;
+};
+
+struct MatrixPin {
+    std::string net;
+    PinDirection direction = PinDirection::Input;
+};
+
+struct MatrixCell {
+    std::string name;
+    std::vector<MatrixRun> runs;
+    std::vector<MatrixPin> pins;
+};
+
+// Places the runs side by side, then wires every net on a Metal1 trunk in the
+// channel between the bands. A diffusion contact reaches its trunk straight up
+// or down in Metal1 where no other trunk is in the way, and over a Metal2 jump
+// where one is. Refuses, with the rule or the shortage named, what it cannot draw.
+Cell drawMatrix(const CellContext& context, const MatrixCell& spec);
+
+}  // namespace cilt

@@ -1,0 +1,171 @@
+// ======================================================================
+// test_matrix.cpp
+// Gate-matrix cells: placement, channel wiring, refusals
+// ======================================================================
+#include <algorithm>
+#include <map>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "cells/library.hpp"
+#include "cells/matrix.hpp"
+#include "lef/lef_writer.hpp"
+#include "support.hpp"
+
+using namespace cilt;
+using namespace cilt::testing;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const RowTemplate& rows()
+{
+    static const RowTemplate derived = derivedTemplate();
+    return derived;
+}
+
+Cell draw(const std::string& name, const std::string& sizes = "")
+{
+    CellContext context{kit().rules(), rows()};
+    return drawCell(context, name, parseSizes(sizes));
+}
+
+Cell drawSpec(const MatrixCell& spec)
+{
+    CellContext context{kit().rules(), rows()};
+    return drawMatrix(context, spec);
+}
+
+MatrixCell inverterSpec(const std::string& nmos, const std::string& pmos)
+{
+    MatrixCell spec;
+    spec.name = "TEST";
+    spec.runs = {{nmos, pmos, 600, 1200, 0, 0}};
+    spec.pins = {{"A", PinDirection::Input}, {"Y", PinDirection::Output}};
+    return spec;
+}
+
+// the channel trunk of a net: its Metal1 one wire high, centred on a track
+int trunkTrack(const Cell& cell, const std::string& net)
+{
+    for (const Rect& rect : cell.metal1Of(net)) {
+        Coord centre = (rect.y0 + rect.y1) / 2;
+        if (rect.height() == rows().wireWidth && centre % rows().track == 0) return centre / rows().track;
+    }
+    return -1;
+}
+
+std::vector<Rect> layerShapes(const Cell& cell, const std::string& layer)
+{
+    std::vector<Rect> found;
+    for (const Shape& shape : cell.shapes())
+        if (shape.layer == layer) found.push_back(shape.rect);
+    return found;
+}
+
+}  // namespace
+
+TEST_CASE("the central cells draw at their default sizes")
+{
+    const std::map<std::string, Coord> widths = {{"C2", 6720}, {"XOR2", 6240}, {"LEDRLAT", 24000}};
+    const std::map<std::string, std::vector<std::string>> pins = {
+        {"C2", {"A", "B", "Y"}}, {"XOR2", {"A", "B", "Y"}}, {"LEDRLAT", {"D1", "D0", "S", "Q1", "Q0"}}};
+    for (const auto& [name, width] : widths) {
+        Cell cell = draw(name);
+        CHECK(cell.width() == width);
+        for (const std::string& pin : pins.at(name)) {
+            INFO(name << " pin " << pin);
+            int track = trunkTrack(cell, pin);
+            CHECK(track >= rows().firstSignalTrack);
+            CHECK(track <= rows().lastSignalTrack);
+
+            // some Metal2 track crosses the pin with room for a via pad
+            bool reachable = false;
+            for (const Pin& entry : cell.pins()) {
+                if (entry.name != pin) continue;
+                for (const Rect& rect : entry.access)
+                    for (Coord x = rows().site / 2; x < cell.width(); x += rows().site)
+                        if (x - 145 >= rect.x0 && x + 145 <= rect.x1) reachable = true;
+            }
+            CHECK(reachable);
+        }
+    }
+}
+
+TEST_CASE("series stacks sit at the uncontacted pitch")
+{
+    Cell cell = draw("C2");
+    std::vector<Coord> centres;
+    for (const Rect& rect : layerShapes(cell, "GatPoly.drawing"))
+        if (rect.y0 == rows().nmosBottom - 180) centres.push_back((rect.x0 + rect.x1) / 2);
+    std::sort(centres.begin(), centres.end());
+    REQUIRE(centres.size() >= 2);
+    CHECK(centres[1] - centres[0] == rows().stackPitchN);
+}
+
+TEST_CASE("nets that share a column keep the NMOS net below the PMOS net")
+{
+    // XOR2's Y and p meet at three columns
+    Cell cell = draw("XOR2");
+    int y = trunkTrack(cell, "Y");
+    int p = trunkTrack(cell, "p");
+    REQUIRE(y > 0);
+    REQUIRE(p > 0);
+    CHECK(y < p);
+}
+
+TEST_CASE("a blocked contact reaches its trunk over Metal2, and the LEF blocks it")
+{
+    Cell cell = draw("LEDRLAT");
+    std::vector<Rect> jumps = layerShapes(cell, "Metal2.drawing");
+    std::vector<Rect> vias = layerShapes(cell, "Via1.drawing");
+    CHECK(!jumps.empty());
+    CHECK(vias.size() == jumps.size());
+    CHECK_THAT(writeCellLef(cell, "cilt_hv"), ContainsSubstring("LAYER Metal2 ;"));
+
+    Cell inverter = draw("INV_X1");
+    CHECK_THAT(writeCellLef(inverter, "cilt_hv"), !ContainsSubstring("Metal2"));
+}
+
+TEST_CASE("widths that leave too few channel tracks are refused")
+{
+    // P Activ at 1.64 um leaves track 8 its Cnt.e space; 1.645 does not
+    CHECK_NOTHROW(draw("XOR2", "wp=1.64"));
+    CHECK_THROWS_WITH(draw("XOR2", "wp=1.645"), ContainsSubstring("6 nets do not fit on the 5 channel tracks"));
+    CHECK_THROWS_WITH(draw("LEDRLAT", "wn=1.2,wp=2.4"), ContainsSubstring("channel tracks"));
+    CHECK_THROWS_WITH(draw("C2", "wn=1.205"), ContainsSubstring("NW.d1 missed by 0.005 um"));
+    CHECK_THROWS_WITH(draw("C2", "kln=0.445"), ContainsSubstring("Gat.a3 missed by 0.005 um"));
+}
+
+TEST_CASE("a cell past the widest cell is refused")
+{
+    MatrixCell spec = inverterSpec("VSS A Y", "VDD A Y");
+    MatrixRun run = spec.runs.front();
+    spec.runs.clear();
+    for (int i = 0; i < 40; ++i) spec.runs.push_back(run);
+    CHECK_THROWS_WITH(drawSpec(spec), ContainsSubstring("LU.a"));
+}
+
+TEST_CASE("malformed runs are refused with the run named")
+{
+    CHECK_NOTHROW(drawSpec(inverterSpec("VSS A Y", "VDD A Y")));
+    CHECK_THROWS_WITH(drawSpec(inverterSpec("VSS A", "VDD A Y")), ContainsSubstring("node gate node"));
+    CHECK_THROWS_WITH(drawSpec(inverterSpec("VSS A Y", "VDD A Y A Y")), ContainsSubstring("gate count"));
+    CHECK_THROWS_WITH(drawSpec(inverterSpec("VSS A .", "VDD A Y")), ContainsSubstring("contacted node"));
+    CHECK_THROWS_WITH(drawSpec(inverterSpec("VDD A Y", "VDD A Y")), ContainsSubstring("wrong band"));
+    CHECK_THROWS_WITH(drawSpec(inverterSpec("VSS VDD Y", "VDD A Y")), ContainsSubstring("straight from a rail"));
+    CHECK_THROWS_WITH(drawSpec(inverterSpec("VSS A Y - |", "VDD A Y - |")),
+                      ContainsSubstring("a column holds no device"));
+    CHECK_THROWS_WITH(drawSpec(inverterSpec("VSS A Y A | - |", "VDD A Y A | - |")),
+                      ContainsSubstring("diffusion broken"));
+    CHECK_THROWS_WITH(drawSpec(inverterSpec("VSS . Y", "VDD A Y")), ContainsSubstring("cannot stand for a gate"));
+    CHECK_THROWS_WITH(drawSpec(inverterSpec("VSS A Y - Y", "VDD A Y - |")), ContainsSubstring("outside the devices"));
+
+    MatrixCell floating = inverterSpec("VSS A Y A x", "VDD A Y - |");
+    CHECK_THROWS_WITH(drawSpec(floating), ContainsSubstring("net x has a single terminal"));
+
+    MatrixCell unreached = inverterSpec("VSS A Y", "VDD A Y");
+    unreached.pins.push_back({"Z", PinDirection::Output});
+    CHECK_THROWS_WITH(drawSpec(unreached), ContainsSubstring("pin Z reaches no device"));
+}
