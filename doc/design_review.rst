@@ -14,11 +14,12 @@ the specification only, and nothing was simulated. The plan has been
 changed for each finding, and each finding names the test or run that
 covers it or will cover it.
 
-The library holds INV_X1, TAP and FILL1 today. They are drawn by
-``cilt gen`` and signed off for drc, lvs, pex, lef, original, abutment and
-logic. C2, XOR2, LEDRLAT, LEDRENC, LEDRXOR, LEDRLATR, the benches, the
-characteriser, the pipelines, the blocks and the studies are not built
-yet. The test of a finding is added with the part that it needs.
+The library holds INV_X1, TAP, FILL1, C2, XOR2 and LEDRLAT today. They
+are drawn by ``cilt gen`` and signed off for drc, lvs, pex, lef, original,
+abutment and logic, and the C2 hold and LEDRLAT strictness benches run on
+the extracted cells. LEDRENC, LEDRXOR, LEDRLATR, the characteriser, the
+pipelines, the blocks and the studies are not built yet. The test of a
+finding is added with the part that it needs.
 
 1. Plan review
 ==============
@@ -135,8 +136,10 @@ The test or run that covers each finding is given in the following table.
      - not built yet, with ledr_ser8
    * - R2
      - Strictness case "new token at a latch that still passes the
-       previous one, S steady", and signoff logic on LEDRLAT
-     - not built yet, with LEDRLAT
+       previous one, S steady" in ``benches/strict_ledrlat.sp`` on the
+       extracted LEDRLAT at both corners, signoff logic on LEDRLAT, and
+       the fault ``ledrlat_select_swapped``
+     - in place
    * - R3
      - pipe4 and pipe8 benches against the 10% prediction tolerance
      - not built yet, with ``cilt pipe``
@@ -144,9 +147,11 @@ The test or run that covers each finding is given in the following table.
      - Start-up bench with both power-up phases of every unreset element
      - not built yet, with LEDRENC and ledr_ser8
    * - R5
-     - C2 keeper sweep in ``make test``, C2 hold bench at the slow corner
-       and the keeper-contact fault
-     - not built yet, with C2
+     - C2 keeper sweep in ``make test`` on the extracted C2,
+       ``benches/c2_hold.sp`` in both stored states at both corners, and
+       the fault ``c2_keeper_contact``, which the hold bench catches at the
+       slow corner only
+     - in place
    * - R6
      - Stage times printed by ``.ci/run``
      - not built yet, with the block benches
@@ -161,7 +166,7 @@ The test or run that covers each finding is given in the following table.
      - Template check unit test, in which an NMOS band 5 nm closer to the
        row edge than TGO.c fails and the band at the limit passes, and
        signoff's drc and abutment checks of each cell
-     - in place for INV_X1, TAP and FILL1
+     - in place for every drawn cell
    * - R10
      - Nothing more is needed
      - closed
@@ -239,7 +244,74 @@ The run that will cover each case is given in the following table.
        unloaded
      - not built yet, pending
 
-3. Not examined
+3. Later reviews
+================
+
+Three more readings of the plan, after the first issue, found the cases
+S4 to S15. Their fixes changed the encoder (Sections 4.3 and 5.2 of the
+plan), the PRBS ring and the cycle prediction (Sections 5.1 and 9.1).
+The cases, the fixes and what will cover them are listed in the
+following table. None of their parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Item
+     - Failing case and fix
+     - Covered by
+   * - S4
+     - An encoder reset to 00 cannot produce the paper's stream with one
+       flip a token. LEDRENC resets to 01 (ODD, state 0) and loads while P
+       differs from its output phase.
+     - Encoding bench from reset, start-up bench with the plain inverter
+       loop
+   * - S5
+     - An encoder with an enable from P races its own D ^ P node. LEDRENC
+       is built from full-decode terms in P, D, Z1 and Z0 with keepers.
+     - Encoding bench with D changing at the setup limit, both corners
+   * - S6
+     - A D window that ends when the output changes is too short. Setup and
+       hold are characterised over the whole closing path.
+     - Encoding bench at the hold limit
+   * - S7
+     - The first stage was reset to a phase, not to a token. It is a
+       LEDRLATR reset to the token that the PRBS LEDRXOR drives.
+     - Start-up bench with both power-up phases, DRDY free of pulses
+   * - S8
+     - The start-up event had no arc. RN to Z0 and Z1 are conditional
+       delay arcs of LEDRENC.
+     - Those arcs in the Liberty and signoff's arcs check
+   * - S9
+     - A ring runs slower than an open pipeline. The prediction is checked
+       on open 4- and 8-stage pipelines, rings against their own bound.
+     - pipe4 and pipe8 benches, a ring bench
+   * - S10
+     - Delays measured with bench-inverter edges run about 10% fast. Delays
+       are taken at the slews of the cells' own neighbours.
+     - pipe4 and pipe8 prediction rows
+   * - S11
+     - Loops through the LEDRXORs set the block's rate. The block is
+       predicted by the maximum cycle ratio of its token graph.
+     - Prediction in ``doc/ledr_ser8.rst`` against the start-up bench
+   * - S12
+     - A tap without a latch forms a slower reconvergent cycle. Both
+       branches hold latches.
+     - The same prediction
+   * - S13
+     - Six values at reset builds a 63-bit sequence or an unequal fork C2.
+       Counts are phase steps.
+     - Icarus test that DOUT first repeats after 127 bits, start-up bench
+   * - S14
+     - An inversion without an inverted acknowledge deadlocks. Each
+       inversion is paired with one on the acknowledge.
+     - Start-up bench and the 127-bit Icarus test
+   * - S15
+     - A ring sized for the pipeline's rate doubles the block. The ring
+       gets the fewest stages that keep it off the critical cycle.
+     - Stage times printed by ``.ci/run``
+
+4. Not examined
 ===============
 
 The first review did not reach the items below. Each is to be settled

@@ -182,6 +182,7 @@ Signal Metal1 within M1.b of a rail         M1.b
 Tie too narrow for a contact                Cnt.c
 TAP tie nearer a side edge than 0.62 um     NW.e1
 Tap interval beyond 20 um to a tie          LU.a, LU.b
+Widths that leave too few channel tracks    Cnt.e, M1.b (the shortage is named)
 Cell wider than 38.40 um                    LU.a
 Cell width not a whole number of sites      site
 Finger wider than its band                  NW.d1 (NMOS), NW.c1 (PMOS)
@@ -189,7 +190,45 @@ Finger too narrow for a contact             Cnt.c
 Any value off the 5 nm grid                 grid
 ==========================================  ================================================
 
-The unit tests in ``tests/unit/test_template.cpp`` and
-``tests/unit/test_cells.cpp`` set each enforced value at its limit, which
-must pass, and 5 nm past it (one site for the cell width), which must
-fail with the rule and the amount.
+The unit tests in ``tests/unit/test_template.cpp``,
+``tests/unit/test_cells.cpp`` and ``tests/unit/test_matrix.cpp`` set each
+enforced value at its limit, which must pass, and 5 nm past it (one site
+for the cell width), which must fail with the rule and the amount.
+
+4. Cell layout
+==============
+
+INV_X1, TAP and FILL1 are drawn shape by shape. C2, XOR2 and LEDRLAT are
+written as gate-matrix runs and drawn by one placer and channel router
+(``src/cells/matrix.cpp``). A run is one diffusion strip in each band,
+given left to right as alternating nodes and gates. Gate k of the NMOS
+strip shares its column, and its poly, with gate k of the PMOS strip.
+A node is contacted where it carries a net, and a series node inside a
+stack is left uncontacted, so stacks sit at the uncontacted pitch of
+0.70 um (NMOS) and 0.65 um (PMOS). Runs of different widths are set
+side by side one Act.b space apart.
+
+Every net other than the rails is wired on one Metal1 trunk on a channel
+track between the bands. The channel holds the tracks whose gate
+contacts keep Cnt.e from the widest Activ of each band and whose via
+pads keep M1.b from the contact straps. A gate reaches its trunk through
+its own poly, with the contact on the trunk. A diffusion contact reaches
+its trunk straight up or down in Metal1 where no other trunk lies
+between, and over a Metal2 jump with a via at each end where one does.
+Where two nets meet one column in the two bands, the NMOS net takes the
+lower track. A pin is its trunk, widened where needed to cover a Metal2
+track with room for a via pad, and the LEF blocks every Metal2 jump.
+
+The channel limits the device widths that a cell accepts. The defaults
+(0.6 um NMOS and 1.2 um PMOS in every stack) leave seven tracks, tracks
+3 to 9. XOR2 needs six and refuses a PMOS width over 1.64 um, where
+track 8 loses its Cnt.e space. LEDRLAT needs six as well. A
+size that leaves too few tracks is refused with the count of nets and
+tracks. The channel is taken over the whole cell, so a wide output
+inverter also narrows it over the term stacks.
+
+Beside the default sizes that CI signs off, the cells were drawn at C2
+wn/wp 1.2/2.4 um, XOR2 wn 1.0 um, XOR2 wp 1.6 um, LEDRLAT wn 1.0 um and
+LEDRLAT wp 1.6 um in a scratch copy and passed
+``signoff run signoff/cilt.toml --only drc``. Their schematics were not
+changed to match, so LVS was not run at those sizes.

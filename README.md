@@ -52,12 +52,19 @@ The cells drawn so far are listed in the following table. Areas are the
 | INV_X1 | Y = !A                                | wn 0.6, wp 1.2 um | 1.44 um | 8.47 um2    |
 | TAP    | NWell tie to VDD, substrate tie to VSS, row-end cap | none | 1.92 um | 11.29 um2 |
 | FILL1  | closes a one-site gap                 | none              | 0.48 um | 2.82 um2    |
+| C2     | Muller C-element, Y follows A when A = B | 8: stacks wn 0.6, wp 1.2 um; keeper 0.3/2 and 0.3/1 um | 6.72 um | 39.51 um2 |
+| XOR2   | Y = A ^ B, static CMOS                | 12: wn 0.6, wp 1.2 um | 6.24 um | 36.69 um2 |
+| LEDRLAT | LEDR identity-function latch, Q1 Q0 = D1 D0 while D1 ^ D0 ^ S = 1 | 34: three-device terms wn 0.6, wp 1.2 um; keepers as C2 | 24.00 um | 141.12 um2 |
 
 CI signs off INV_X1 at its default size only. It was also drawn at seven
 other sizes (wn/wp of 0.3/0.3, 0.3/2.4, 0.45/0.9, 0.65/2.4, 0.85/1.75,
 1.2/0.3 and 1.2/2.4 um) in a scratch copy, each with its schematic widths
 changed to match, and passed
 `signoff run signoff/cilt.toml --only drc,lvs,lef,abutment` at every one.
+
+C2, XOR2 and LEDRLAT are drawn from gate-matrix runs with a channel
+router (`doc/template.rst`, Section 4) and take `--size` for their
+stacks, keepers and inverters (`cilt gen --cell LEDRLAT --size wn=0.6,wp=1.2`).
 
 The other cells of the library, the characteriser (`cilt char`), the
 pipeline builder (`cilt pipe`), the sizer (`cilt size`), the routed
