@@ -12,7 +12,7 @@ CONFIG     := signoff/cilt.toml
 
 PACKAGES := cmake g++ make rsync libcli11-dev nlohmann-json3-dev libfmt-dev libpugixml-dev catch2
 
-.PHONY: all deps tool library lef test drc lvs signoff clean kit
+.PHONY: all deps tool library lef test keeper drc lvs signoff clean kit
 
 all: deps library
 
@@ -54,9 +54,20 @@ lef: library
 # Tests
 # ----------------------------------------------------------------------
 
-test: tool kit
+test: library
 	$(CMAKE_DIR)/bin/cilt_tests --rng-seed 1
 	cd tests/scripts && CILT=$(CURDIR)/$(CILT) $(PYTHON_EXE) -m unittest discover -p 'test_*.py' -v
+	$(MAKE) --no-print-directory keeper
+
+# keeper flip and hold at 20 corner points, on the netlists that signoff extracts
+KEEPER_CELLS := C2 LEDRLAT
+
+keeper: library
+	signoff extract $(CONFIG) $(KEEPER_CELLS)
+	for cell in $(KEEPER_CELLS); do \
+	  $(PYTHON_EXE) tests/scripts/keeper_sweep.py $(BUILD)/extracted/$$cell.spice --cell $$cell \
+	    --workers $(JOBS) --out $(BUILD)/keeper_sweep/$$cell || exit 1; \
+	done
 
 # ----------------------------------------------------------------------
 # Sign-off

@@ -1,0 +1,632 @@
+#!/usr/bin/env python3
+# ======================================================================
+# keeper_sweep.py
+# Keeper flip and hold margins over corners
+# ======================================================================
+import argparse
+import concurrent.futures
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+
+PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
+SUPPLIES     = (3.0, 3.6)
+TEMPERATURES = (-40, 125)
+
+MODEL_LIBRARY = ("ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerMOShv.lib")
+OSDI_FILES    = (("ihp-sg13g2", "libs.tech", "ngspice", "osdi", "psp103.osdi"),
+                 ("ihp-sg13g2", "libs.tech", "ngspice", "osdi", "psp103_nqs.osdi"))
+
+# ----------------------------------------------------------------------
+# Transient timing
+# ----------------------------------------------------------------------
+
+STEP        = 10e-12
+EDGE_START  = 1e-9
+EDGE        = 100e-12
+FLIP_STEPS  = 500
+TAIL_STEPS  = 50
+SWEEP_STEPS = 720
+RAIL_BAND   = 0.1
+
+KINDS = ("flip to 0", "flip to 1", "hold of 1", "hold of 0")
+
+# ----------------------------------------------------------------------
+# Cells with keepers
+# ----------------------------------------------------------------------
+# A vector is written "A=1 B=0". fall vectors turn on a stack that pulls
+# the storage node low, rise vectors one that pulls it high, and hold
+# vectors leave both off so that only the keeper holds the node.
+
+
+@dataclasses.dataclass(frozen=True)
+class StorageNode:
+    name: str
+    output: str
+    fall: tuple
+    rise: tuple
+    hold: tuple
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    supply: str
+    ground: str
+    nodes: tuple
+
+
+CELLS = {
+    "C2": Cell("C2", "VDD", "VSS", (
+        StorageNode("n", "Y",
+                    fall=("A=1 B=1",),
+                    rise=("A=0 B=0",),
+                    hold=("A=1 B=0", "A=0 B=1")),
+    )),
+    "LEDRLAT": Cell("LEDRLAT", "VDD", "VSS", (
+        StorageNode("m0", "Q0",
+                    fall=("D1=1 D0=1 S=1", "D1=0 D0=1 S=0"),
+                    rise=("D1=1 D0=0 S=0", "D1=0 D0=0 S=1"),
+                    hold=("D1=0 D0=0 S=0", "D1=1 D0=1 S=0", "D1=1 D0=0 S=1", "D1=0 D0=1 S=1")),
+        StorageNode("m1", "Q1",
+                    fall=("D1=1 D0=1 S=1", "D1=1 D0=0 S=0"),
+                    rise=("D1=0 D0=1 S=0", "D1=0 D0=0 S=1"),
+                    hold=("D1=0 D0=0 S=0", "D1=1 D0=1 S=0", "D1=1 D0=0 S=1", "D1=0 D0=1 S=1")),
+    )),
+}
+
+
+class SweepError(Exception):
+    pass
+
+
+def parse_vector(text):
+    levels = {}
+    for word in text.split():
+        port, _, level = word.partition("=")
+        if level not in ("0", "1"):
+            raise SweepError(f"vector '{text}': level of {port} is not 0 or 1")
+        levels[port] = int(level)
+    return levels
+
+
+def cell_ports(cell):
+    ports = {cell.supply, cell.ground}
+    for node in cell.nodes:
+        ports.add(node.output)
+        for text in (*node.fall, *node.rise, *node.hold):
+            ports.update(parse_vector(text))
+    return ports
+
+# ----------------------------------------------------------------------
+# Netlist reading
+# ----------------------------------------------------------------------
+
+TOP_CARDS   = (".global", ".param", ".model", ".func", ".csparam")
+PATH_CARDS  = (".include", ".inc", ".lib")
+NODE_COUNTS = {"m": 4, "q": 3, "j": 3, "z": 3, "e": 4, "g": 4}
+
+
+@dataclasses.dataclass
+class Subcircuit:
+    ports: list
+    header: str
+    body: list
+
+
+def logical_lines(text, path):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise SweepError(f"{path}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return [(number, line) for number, line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def element_nodes(line):
+    words = [word for word in re.sub(r"\s*=\s*", "=", line.split(";")[0]).split() if "=" not in word]
+    letter = words[0][0].lower()
+    if letter == "x":
+        return words[1:-1]
+    return words[1:1 + NODE_COUNTS.get(letter, 2)]
+
+
+def read_netlist(path, cell_name):
+    """Split a netlist into the cell's subcircuit and the cards it needs."""
+    if not os.path.isfile(path):
+        raise SweepError(f"netlist {path} does not exist")
+    with open(path, errors="replace") as file:
+        lines = logical_lines(file.read(), path)
+
+    target, others, cards = None, [], []
+    block, depth = None, 0
+    for number, line in lines:
+        words = line.split()
+        card = words[0].lower()
+        if card == ".subckt":
+            if len(words) < 2:
+                raise SweepError(f"{path}:{number}: .subckt without a name")
+            if depth == 0:
+                block = (number, words, [])
+            else:
+                block[2].append(line)
+            depth += 1
+            continue
+        if card == ".ends":
+            if depth == 0:
+                raise SweepError(f"{path}:{number}: .ends without .subckt")
+            depth -= 1
+            if depth:
+                block[2].append(line)
+                continue
+            start, header, body = block
+            if header[1].lower() == cell_name.lower():
+                if target is not None:
+                    raise SweepError(f"{path}:{number}: subcircuit {cell_name} defined twice")
+                target = Subcircuit([word for word in header[2:] if "=" not in word], " ".join(word for word in header[2:] if "=" in word), body)
+            else:
+                others.append("\n".join([" ".join(header), *body, ".ends"]))
+            block = None
+            continue
+        if depth:
+            block[2].append(line)
+        elif card in TOP_CARDS:
+            cards.append(line)
+        elif card in PATH_CARDS and len(words) >= 2:
+            where = words[1].strip("'\"")
+            if not os.path.isabs(where):
+                where = os.path.join(os.path.dirname(os.path.abspath(path)), where)
+            cards.append(" ".join([words[0], f"'{where}'", *words[2:]]))
+        elif card == ".end":
+            continue
+        else:
+            raise SweepError(f"{path}:{number}: unparsed line outside a subcircuit: {line.strip()[:80]}")
+    if depth:
+        raise SweepError(f"{path}: .subckt {block[1][1]} (line {block[0]}) has no .ends")
+    if target is None:
+        raise SweepError(f"{path}: no .subckt {cell_name}")
+    return target, others, cards
+
+
+def probe_netlist(path, cell):
+    """The cell's body in a subcircuit that also exposes the storage nodes."""
+    target, others, cards = read_netlist(path, cell.name)
+    lowered = [port.lower() for port in target.ports]
+    missing = sorted(port for port in cell_ports(cell) if port.lower() not in lowered)
+    if missing:
+        raise SweepError(f"{path}: subcircuit {cell.name} has no port {', '.join(missing)}")
+
+    used, depth = set(), 0
+    for line in target.body:
+        card = line.split()[0].lower()
+        depth += card == ".subckt"
+        depth -= card == ".ends"
+        if depth == 0 and not card.startswith("."):
+            used.update(node.lower() for node in element_nodes(line))
+    for node in cell.nodes:
+        if node.name.lower() not in used:
+            raise SweepError(f"{path}: storage node '{node.name}' not found in subcircuit {cell.name}")
+
+    extra = [node.name for node in cell.nodes if node.name.lower() not in lowered]
+    header = " ".join([f".subckt {cell.name}_probe", *target.ports, *extra, target.header]).rstrip()
+    text = [f"* {cell.name} from {os.path.abspath(path)}, storage nodes as ports", *cards, *others, header, *target.body, f".ends {cell.name}_probe", ""]
+    return "\n".join(text), target.ports + extra
+
+# ----------------------------------------------------------------------
+# Deck writing
+# ----------------------------------------------------------------------
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    process: str
+    supply: float
+    temperature: int
+
+    @property
+    def label(self):
+        return f"{self.process} {self.supply:.1f} V {self.temperature} C"
+
+    @property
+    def folder(self):
+        return f"{self.process}_{self.supply:.1f}V_{self.temperature}C"
+
+
+@dataclasses.dataclass(frozen=True)
+class Probe:
+    tag: str
+    node: str
+    kind: str
+    vector: str
+
+
+def corners():
+    return [Corner(process, supply, temperature) for process in PROCESSES for supply in SUPPLIES for temperature in TEMPERATURES]
+
+
+def instance(tag, cell, ports, nets):
+    wired = []
+    for port in ports:
+        key = port.lower()
+        wired.append(nets.get(key, f"{tag}_{key}"))
+    return f"x{tag} {' '.join(wired)} {cell.name}_probe"
+
+
+def level_net(level):
+    return "vdd" if level else "0"
+
+
+def fixed_nets(cell, vector):
+    nets = {cell.supply.lower(): "vdd", cell.ground.lower(): "0"}
+    nets.update({port.lower(): level_net(level) for port, level in parse_vector(vector).items()})
+    return nets
+
+
+def flip_window():
+    start = EDGE_START + EDGE / 2
+    return start, EDGE_START + FLIP_STEPS * STEP
+
+
+def deck(cell, corner, library, tag, title, body, control):
+    """One instance a deck: several in one circuit can stall Newton at -40 C."""
+    lines = [f"* {title} of {cell.name} at {corner.label}",
+             f".lib '{library}' mos_{corner.process}",
+             ".include 'probe.spice'",
+             f".temp {corner.temperature}",
+             "",
+             "* supplies",
+             f"vsupply vdd 0 {corner.supply:g}",
+             "",
+             *body,
+             "",
+             ".control",
+             *control,
+             ".endc",
+             ".end",
+             ""]
+    # Batch-mode ngspice measures only the last of several dot analyses
+    # and drops the others silently, so every deck runs from a control
+    # block and names each figure that it must print.
+    expected = {line.split()[2].lower() for line in control if line.startswith("meas ")}
+    expected |= {line.split()[1].lower() for line in control if line.startswith("print ")}
+    return f"{tag}.sp", "\n".join(lines), expected
+
+
+def write_decks(cell, ports, corner, library):
+    supply = corner.supply
+    middle = supply / 2
+    decks, probes = [], []
+
+    # output inverter threshold
+    for node in cell.nodes:
+        tag = f"vtc_{node.name}"
+        nets = fixed_nets(cell, node.hold[0]) | {node.name.lower(): "sweep"}
+        body = ["* storage node forced by the sweep",
+                "vsweep sweep 0 0",
+                instance(tag, cell, ports, nets),
+                f"b{tag} {tag}_difference 0 v=v({tag}_{node.output.lower()})-v(sweep)"]
+        control = [f"dc vsweep 0 {supply:g} {supply / SWEEP_STEPS:g}",
+                   f"meas dc threshold_{node.name.lower()} when v({tag}_difference)=0"]
+        decks.append(deck(cell, corner, library, tag, "output inverter threshold", body, control))
+
+    # stack and keeper levels
+    # Every stored state is forced by a source and never set by .nodeset,
+    # which gmin stepping, source stepping and the transient op drop, so
+    # each operating point here is the only one.
+    for node in cell.nodes:
+        levels = [("flip to 0", "f0", node.fall, 0, "stack against a fully-on keeper, output forced to the old state"),
+                  ("flip to 1", "f1", node.rise, 1, "stack against a fully-on keeper, output forced to the old state"),
+                  ("hold of 1", "h1", node.hold, 0, "keeper against leakage, stacks off, output forced to the stored state"),
+                  ("hold of 0", "h0", node.hold, 1, "keeper against leakage, stacks off, output forced to the stored state")]
+        for kind, prefix, vectors, output, title in levels:
+            for index, vector in enumerate(vectors):
+                tag = f"{prefix}_{node.name}_{index}"
+                nets = fixed_nets(cell, vector) | {node.output.lower(): level_net(output)}
+                body = [f"* {title}", instance(tag, cell, ports, nets)]
+                control = ["op", f"let {tag} = v({tag}_{node.name.lower()})", f"print {tag}"]
+                decks.append(deck(cell, corner, library, tag, kind, body, control))
+                probes.append(Probe(tag, node.name, kind, vector))
+
+    # flip transients
+    start, end = flip_window()
+    stop = end + TAIL_STEPS * STEP
+    for node in cell.nodes:
+        for kind, vectors, before, edge in (("flip to 0", node.fall, node.rise[0], "rise"), ("flip to 1", node.rise, node.fall[0], "fall")):
+            held = 1 if kind == "flip to 0" else 0
+            for index, vector in enumerate(vectors):
+                tag = f"t{kind[-1]}_{node.name}_{index}"
+                nets = {cell.supply.lower(): "vdd", cell.ground.lower(): "0"}
+                old, new = parse_vector(before), parse_vector(vector)
+                body = ["* inputs switch from the old state, held by .ic until the start"]
+                for port in sorted(set(old) | set(new)):
+                    first, last = supply * old.get(port, new.get(port)), supply * new.get(port, old.get(port))
+                    net = f"{tag}_{port.lower()}"
+                    nets[port.lower()] = net
+                    body.append(f"v{tag}_{port.lower()} {net} 0 pwl(0 {first:g} {EDGE_START:g} {first:g} {EDGE_START + EDGE:g} {last:g})")
+                body.append(instance(tag, cell, ports, nets))
+                body.append(f".ic v({tag}_{node.name.lower()})={supply * held:g} v({tag}_{node.output.lower()})={supply * (1 - held):g}")
+                output = f"v({tag}_{node.output.lower()})"
+                control = [f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+                           f"meas tran {tag}_before find {output} at={EDGE_START:g}",
+                           f"meas tran {tag}_cross when {output}={middle:g} {edge}=1",
+                           f"meas tran {tag}_after find {output} at={end:g}"]
+                decks.append(deck(cell, corner, library, tag, kind, body, control))
+                probes.append(Probe(tag, node.name, kind, vector))
+    return decks, probes
+
+
+def write_spiceinit(folder, pdk_root):
+    lines = ["set num_threads=1"]
+    lines += [f"osdi '{os.path.join(pdk_root, *parts)}'" for parts in OSDI_FILES]
+    with open(os.path.join(folder, ".spiceinit"), "w") as file:
+        file.write("\n".join(lines) + "\n")
+
+# ----------------------------------------------------------------------
+# Running and reading
+# ----------------------------------------------------------------------
+
+
+@dataclasses.dataclass
+class Point:
+    corner: Corner
+    folder: str
+    threshold: float = 0.0
+    margins: dict = dataclasses.field(default_factory=dict)
+    worst: dict = dataclasses.field(default_factory=dict)
+    delays: dict = dataclasses.field(default_factory=dict)
+    misses: list = dataclasses.field(default_factory=list)
+    error: str = ""
+
+    @property
+    def passed(self):
+        return not self.error and not self.misses
+
+
+MEASURE_LINE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s|$)", re.I)
+
+
+def read_measures(text, expected):
+    values = {}
+    for line in text.splitlines():
+        found = MEASURE_LINE.match(line)
+        if found and found.group(1).lower() in expected:
+            name = found.group(1).lower()
+            if name in values:
+                raise SweepError(f"measurement {name} printed twice")
+            values[name] = float(found.group(2))
+    return values
+
+
+def run_deck(folder, name, text, expected, temperature):
+    with open(os.path.join(folder, name), "w") as file:
+        file.write(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    stem = os.path.splitext(name)[0]
+    with open(os.path.join(folder, f"{stem}.out"), "w") as file:
+        file.write(result.stdout)
+    with open(os.path.join(folder, f"{stem}.err"), "w") as file:
+        file.write(result.stderr)
+
+    # A crossing that never comes is a miss that evaluate() explains
+    # from the output level, so only its own error line is let through.
+    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.I) and not re.match(r"\s*Error: measure\s+t[01]_\w+_cross\s+when\(WHEN\) : out of interval$", line)]
+    if result.returncode != 0:
+        raise SweepError(f"ngspice exited {result.returncode} on {name}" + (f": {errors[0][:120]}" if errors else ""))
+    if errors:
+        raise SweepError(f"ngspice on {name}: {errors[0][:120]}")
+    temperatures = re.findall(r"analysis at TEMP = ([-\d.]+)", result.stdout)
+    if not temperatures or any(abs(float(value) - temperature) > 1e-6 for value in temperatures):
+        raise SweepError(f"ngspice ran {name} at TEMP {temperatures or 'unknown'}, not {temperature}")
+    return read_measures(result.stdout, expected)
+
+
+def run_corner(cell, probe_text, ports, corner, out, pdk_root):
+    folder = os.path.join(out, cell.name, corner.folder)
+    point = Point(corner, folder)
+    try:
+        os.makedirs(folder, exist_ok=True)
+        for name in os.listdir(folder):
+            if name.endswith((".sp", ".out", ".err")) or name == "margins.txt":
+                os.remove(os.path.join(folder, name))
+        write_spiceinit(folder, pdk_root)
+        with open(os.path.join(folder, "probe.spice"), "w") as file:
+            file.write(probe_text)
+
+        decks, probes = write_decks(cell, ports, corner, os.path.join(pdk_root, *MODEL_LIBRARY))
+        values = {}
+        for name, text, expected in decks:
+            values.update(run_deck(folder, name, text, expected, corner.temperature))
+        evaluate(point, cell, probes, values)
+        write_margins(point, probes)
+    except (SweepError, OSError) as error:
+        point.error = f"{error} (run folder {folder})"
+    return point
+
+
+def measure(values, name, low=None, high=None):
+    if name not in values:
+        raise SweepError(f"measurement {name} missing")
+    value = values[name]
+    if (low is not None and value < low) or (high is not None and value > high):
+        raise SweepError(f"measurement {name} = {value:g} outside {low:g} to {high:g}")
+    return value
+
+
+def evaluate(point, cell, probes, values):
+    supply = point.corner.supply
+    start, end = flip_window()
+    stop = end + TAIL_STEPS * STEP
+    thresholds = {node.name: measure(values, f"threshold_{node.name.lower()}", 0.0, supply) for node in cell.nodes}
+    point.threshold = min(thresholds.values())
+
+    for probe in probes:
+        threshold = thresholds[probe.node]
+        if probe.tag.startswith("t"):
+            before = measure(values, f"{probe.tag}_before")
+            after = measure(values, f"{probe.tag}_after")
+            rises = probe.kind == "flip to 0"
+            old, new = (0.0, supply) if rises else (supply, 0.0)
+            where = f"{probe.node} {probe.kind} ({probe.vector})"
+            if abs(before - old) > RAIL_BAND * supply:
+                point.misses.append(f"{where}: output {before:.3f} V before the edge, not the old state")
+            elif f"{probe.tag}_cross" not in values:
+                if abs(after - new) <= RAIL_BAND * supply:
+                    raise SweepError(f"measurement {probe.tag}_cross missing although the output went from {before:.3f} to {after:.3f} V")
+                point.misses.append(f"{where}: output never crossed mid-supply, {after:.3f} V after {FLIP_STEPS} steps")
+            else:
+                cross = measure(values, f"{probe.tag}_cross", 0.0, stop)
+                if not start < cross <= end:
+                    point.misses.append(f"{where}: output crossed at {cross * 1e9:.3f} ns, outside {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+                elif abs(after - new) > RAIL_BAND * supply:
+                    point.misses.append(f"{where}: output {after:.3f} V after {FLIP_STEPS} steps, not the new state")
+                else:
+                    point.delays[probe.kind] = max(point.delays.get(probe.kind, 0.0), cross - start)
+            continue
+
+        level = measure(values, probe.tag, -0.5, supply + 0.5)
+        margin = {"flip to 0": threshold - level, "flip to 1": level - threshold,
+                  "hold of 1": level - threshold, "hold of 0": threshold - level}[probe.kind]
+        point.margins[probe.tag] = margin
+        if probe.kind not in point.worst or margin < point.worst[probe.kind][0]:
+            point.worst[probe.kind] = (margin, probe)
+        if margin <= 0:
+            point.misses.append(f"{probe.node} {probe.kind} ({probe.vector}): margin {margin:+.3f} V")
+
+    absent = [kind for kind in KINDS if kind not in point.worst]
+    if absent:
+        raise SweepError(f"no probe of {', '.join(absent)}")
+
+
+def write_margins(point, probes):
+    lines = [f"# keeper margins at {point.corner.label}, threshold {point.threshold:.4f} V"]
+    for probe in probes:
+        if probe.tag in point.margins:
+            lines.append(f"{probe.tag:<12} {probe.node:<6} {probe.kind:<10} {probe.vector:<16} {point.margins[probe.tag]:+.4f}")
+    with open(os.path.join(point.folder, "margins.txt"), "w") as file:
+        file.write("\n".join(lines) + "\n")
+
+# ----------------------------------------------------------------------
+# Reporting
+# ----------------------------------------------------------------------
+
+
+def worst_point(points, kind):
+    """The finished point with the least margin of one kind; the first in order on a tie."""
+    chosen = None
+    for point in points:
+        if point.error or kind not in point.worst:
+            continue
+        if chosen is None or point.worst[kind][0] < chosen.worst[kind][0]:
+            chosen = point
+    return chosen
+
+
+def report(cell, path, points):
+    print(f"keeper sweep of {cell.name} from {path}")
+    print("margins in V of the storage node against the output inverter's threshold (DC):")
+    print("  flip to 0  threshold - node, pull-down stack on, output forced low, keeper pulling high")
+    print("  flip to 1  node - threshold, pull-up stack on, output forced high, keeper pulling low")
+    print("  hold of 1  node - threshold, stacks off, output forced low, keeper against leakage, worst hold vector")
+    print("  hold of 0  threshold - node, the same with the node low")
+    print(f"delays in ps from the input edge to the output at mid-supply, limit {FLIP_STEPS} steps of {STEP * 1e12:g} ps")
+    print()
+
+    header = f"{'process':<8}{'supply':>7}{'temp':>7}{'thresh':>9}{'flip 0':>9}{'flip 1':>9}{'hold 1':>9}{'hold 0':>9}{'t flip 0':>10}{'t flip 1':>10}  verdict"
+    print(header)
+    print("-" * len(header))
+    for point in points:
+        corner = point.corner
+        start = f"{corner.process:<8}{corner.supply:>5.1f} V{corner.temperature:>5} C"
+        if point.error:
+            print(f"{start}  FAIL  {point.error}")
+            continue
+        margins = "".join(f"{point.worst[kind][0]:>9.3f}" for kind in KINDS)
+        delays = "".join(f"{point.delays[kind] * 1e12:>10.0f}" if kind in point.delays else f"{'-':>10}" for kind in ("flip to 0", "flip to 1"))
+        print(f"{start}{point.threshold:>9.3f}{margins}{delays}  {'PASS' if point.passed else 'MISS'}")
+        for miss in point.misses:
+            print(f"{'':<22}miss: {miss}")
+    print()
+
+    print("worst margins:")
+    for kind in KINDS:
+        point = worst_point(points, kind)
+        if point is None:
+            print(f"  {kind:<10}  none, no run finished")
+            continue
+        margin, probe = point.worst[kind]
+        print(f"  {kind:<10} {margin:>8.3f} V  at {point.corner.label:<18} node {probe.node}, {probe.vector}")
+    print()
+
+    failed = [point for point in points if point.error]
+    missed = [point for point in points if not point.error and point.misses]
+    if failed:
+        print(f"keeper sweep {cell.name}: FAIL, {len(failed)} of {len(points)} runs failed, {len(missed)} missed")
+        return 2
+    if missed:
+        print(f"keeper sweep {cell.name}: MISS at {len(missed)} of {len(points)} points")
+        return 1
+    print(f"keeper sweep {cell.name}: PASS at all {len(points)} points")
+    return 0
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+
+def find_kit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SweepError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+    for parts in (MODEL_LIBRARY, *OSDI_FILES):
+        path = os.path.join(pdk_root, *parts)
+        if not os.path.isfile(path):
+            raise SweepError(f"kit file {path} is missing (PDK_ROOT={pdk_root})")
+    return os.path.abspath(pdk_root)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Flip and hold margins of a cell's keepers over 20 corner points.")
+    parser.add_argument("netlist", help="the cell's schematic or extracted netlist")
+    parser.add_argument("--cell", default="C2", help="cell name (default C2)")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs (default: cores)")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "keeper_sweep"), help="run folders (default build/keeper_sweep)")
+    options = parser.parse_args(arguments)
+
+    try:
+        if options.cell not in CELLS:
+            raise SweepError(f"no keeper table for cell '{options.cell}' (known: {', '.join(sorted(CELLS))})")
+        if options.workers < 1:
+            raise SweepError("--workers must be at least 1")
+        cell = CELLS[options.cell]
+        pdk_root = find_kit()
+        if shutil.which("ngspice") is None:
+            raise SweepError("ngspice is not on PATH")
+        probe_text, ports = probe_netlist(options.netlist, cell)
+    except SweepError as error:
+        print(f"keeper_sweep: {error}", file=sys.stderr)
+        print(f"keeper sweep {options.cell}: FAIL, nothing simulated")
+        return 2
+
+    out = os.path.abspath(options.out)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
+        jobs = [pool.submit(run_corner, cell, probe_text, ports, corner, out, pdk_root) for corner in corners()]
+        points = [job.result() for job in jobs]
+    return report(cell, os.path.abspath(options.netlist), points)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,9 +20,17 @@ the library into `build/gds` and writes its LEF into `build/lef`:
 
     make
 
-The tests build the tool and run the unit and script tests:
+The tests build the tool, draw the library, and run the unit and script
+tests and the keeper sweep:
 
     make test
+
+The keeper sweep (`make keeper`) extracts C2 and LEDRLAT with
+`signoff extract` and checks at 20 corner points (tt, ss, ff, sf, fs at
+3.0 and 3.6 V, -40 and 125 C) that each stack flips a storage node
+against its keeper and that the keeper holds it with the stacks off. It
+prints every point's margins and the worst of each kind with its corner,
+and fails on a missed point.
 
 Both need `PDK_ROOT` to name the folder that holds `ihp-sg13g2`, and the
 tests need a Python with KLayout's `klayout` module (`PYTHON_EXE`,
@@ -38,7 +46,10 @@ does not contain. It is run on the whole library with
 
 and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, each
-row with its reason. `make drc` and `make lvs` run those checks alone.
+row with its reason. `make drc` and `make lvs` run those checks alone. The run also simulates
+the project's benches in `benches/` on the extracted cells at the typical
+and slow corners, and plants the faults of `tests/faults/` in copies of
+the project, each of which a named specification row must catch.
 `.ci/run` builds from a clean clone, runs `make test`, runs the whole
 sign-off and prints the pending list and each stage's time.
 
