@@ -12,9 +12,11 @@ CONFIG     := signoff/cilt.toml
 
 PACKAGES := cmake g++ make rsync libcli11-dev nlohmann-json3-dev libfmt-dev libpugixml-dev catch2
 
-.PHONY: all deps tool library lef test keeper drc lvs signoff clean kit
+.PHONY: all deps tool library lef test keeper verilog route block drc lvs signoff clean kit flow
 
-all: deps library
+SHELL := /bin/bash
+
+all: deps library route
 
 # ----------------------------------------------------------------------
 # Packages
@@ -34,6 +36,9 @@ deps:
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2"; exit 1; }
+
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder"; exit 1; }
 
 # ----------------------------------------------------------------------
 # Tool and library
@@ -57,7 +62,15 @@ lef: library
 test: library
 	$(CMAKE_DIR)/bin/cilt_tests --rng-seed 1
 	cd tests/scripts && CILT=$(CURDIR)/$(CILT) $(PYTHON_EXE) -m unittest discover -p 'test_*.py' -v
+	$(MAKE) --no-print-directory verilog
 	$(MAKE) --no-print-directory keeper
+
+# pipe4 on the Verilog models: token order, one-wire steps, queueing
+verilog:
+	mkdir -p $(BUILD)/verilog
+	iverilog -g2012 -o $(BUILD)/verilog/pipe4_tb.vvp tests/verilog/pipe4_tb.v blocks/pipe4/pipe4.v \
+	  cells/LEDRLAT/LEDRLAT.v cells/XOR2/XOR2.v cells/C2/C2.v cells/INV_X1/INV_X1.v
+	vvp -n $(BUILD)/verilog/pipe4_tb.vvp
 
 # keeper flip and hold at 20 corner points, on the netlists that signoff extracts
 KEEPER_CELLS := C2 LEDRLAT
@@ -68,6 +81,27 @@ keeper: library
 	  $(PYTHON_EXE) tests/scripts/keeper_sweep.py $(BUILD)/extracted/$$cell.spice --cell $$cell \
 	    --workers $(JOBS) --out $(BUILD)/keeper_sweep/$$cell || exit 1; \
 	done
+
+# ----------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------
+
+BLOCK       := pipe4
+BLOCK_DIR   := $(BUILD)/block/$(BLOCK)
+BLOCK_CELLS := INV_X1 TAP FILL1 C2 XOR2 LEDRLAT
+
+# place, route and fill, then stream the GDS
+route: library flow
+	mkdir -p $(BLOCK_DIR)
+	BLOCK_DIR=$(BLOCK_DIR) openroad -exit -no_init blocks/$(BLOCK)/flow.tcl 2>&1 | tee $(BLOCK_DIR)/flow.log; \
+	  test $${PIPESTATUS[0]} -eq 0
+	$(PYTHON_EXE) blocks/stream.py $(BLOCK_DIR)/$(BLOCK).def $(BLOCK_DIR)/$(BLOCK).gds \
+	  --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef --lef lef/cilt_hv.lef \
+	  $(foreach cell,$(BLOCK_CELLS),--lef lef/$(cell).lef) --cells $(BUILD)/gds
+
+# the routed block, then its DRC and LVS
+block: route
+	signoff run $(CONFIG) --only routed
 
 # ----------------------------------------------------------------------
 # Sign-off

@@ -326,6 +326,9 @@ with a test of its own when its part is built.
   (an unknown cell, a malformed size, a size that breaks a rule, an unknown
   kit and missing kit files). The other commands are not built yet.
 - Whether OpenROAD's ``tapcell -distance`` keeps the tap interval in the
-  top and bottom rows.
+  top and bottom rows. Settled on pipe4: ``tapcell`` sets taps twice the
+  given distance apart within a row and offsets alternate rows, so the
+  flow gives it half the interval. The top and bottom rows then get taps
+  19.20 um apart, closer than needed (``doc/pipe4.rst``).
 - The run time of the kit's DRC and LVS and of the fault copies.
 - The cost of the 40 sizing evaluations.

@@ -1,0 +1,143 @@
+.. ======================================================================
+.. pipe4.rst
+.. The four-stage PTDR1 pipeline block
+.. ======================================================================
+
+==============
+pipe4 pipeline
+==============
+
+pipe4 is a four-stage PTDR1 shift pipeline of LEDRLAT stages on
+``cilt_hv`` rows. Each stage passes a token while the phase of its input
+pair differs from its select S, and S is the phase of the next stage,
+taken from an XOR2 on that stage's outputs. A stage therefore takes a
+new token only after the next stage has copied the one it holds. Stage 1
+also drives an observation port, so its S is the C2 join of stage 2's
+phase and the observer's acknowledge. The source is acknowledged with
+the phase of stage 0, driven through two INV_X1. The block holds every
+row cell drawn so far.
+
+1. Ports
+========
+
+The ports are listed in the following table.
+
+======  =========  ===============================================
+Port    Direction  Function
+======  =========  ===============================================
+DIN1    input      input LEDR pair, state rail
+DIN0    input      input LEDR pair, phase rail
+DACK    output     phase of the token taken by stage 0
+OBS1    output     stage 1's pair, state rail, for the observer
+OBS0    output     stage 1's pair, phase rail
+OACK    input      phase of the last token taken by the observer
+Z1      output     output LEDR pair, state rail
+Z0      output     output LEDR pair, phase rail
+ACK     input      phase of the last token taken by the receiver
+======  =========  ===============================================
+
+A source offers a new token by moving one input wire once DACK equals
+the phase of the token it offered last. The receiver and the observer
+copy the phase of the pair they have taken into ACK and OACK.
+
+2. Structure
+============
+
+The instances of ``blocks/pipe4/pipe4.v`` are listed in the following
+table.
+
+=================  =======  ======================================
+Instance           Cell     Role
+=================  =======  ======================================
+stage0 to stage3   LEDRLAT  pipeline stages
+done0 to done3     XOR2     phase of each stage's pair
+join1              C2       stage 1's select from stage 2 and OACK
+dack_drive0, 1     INV_X1   DACK driver
+=================  =======  ======================================
+
+With every stage empty and EVEN (all pairs 00, join1 at 0, ACK and
+OACK at 0) the pipeline is at rest. The block has no reset, and its
+power-up state is set by the testbench.
+
+3. Layout
+=========
+
+``make block`` runs ``blocks/pipe4/flow.tcl`` in OpenROAD with the kit's
+technology LEF and the cells' LEF, streams the GDS from the DEF and the
+cells' GDS with ``blocks/stream.py`` (layer map ``blocks/cilt.map``), and
+runs ``signoff run signoff/cilt.toml --only routed``. ``make route`` does
+the first two steps alone. The core is six rows of 144 sites with tracks
+at 0.48 um in x, on the cells' Metal2 track centres, and 0.42 um in y.
+TAP is the tap and the row-end cap. ``tapcell`` is given half the tap
+interval of ``doc/template.rst``, because it offsets alternate rows by
+that amount and sets taps a whole interval (40.32 um) apart within a
+row. The top and bottom rows get taps at 19.20 um. Metal1 follow-pins
+under Metal4 straps (1.2 um wide, 20.16 um pitch) carry VDD and VSS.
+Signals route on Metal2 to Metal5, and FILL1 closes every gap.
+
+The results of one ``make block`` run are given in the following table.
+
+=============================  ==============================
+Figure                         Value
+=============================  ==============================
+Die                            78.72 um by 47.04 um
+Core                           69.12 um by 35.28 um, 6 rows
+Cell area and utilisation      1039 um2, 43%
+Taps and row-end caps          12 and 12
+Fill cells                     496 FILL1
+Signal wire length             591 um (Metal2 317, Metal3 274)
+Vias                           81
+Detailed-route violations      0
+Run time                       about 30 s, signoff included
+=============================  ==============================
+
+4. Timing
+=========
+
+The pipeline has no clock. Every loop runs from a stage's S input
+through its output, the next stage's D to Q arc and a completion XOR2
+back to S. ``blocks/pipe4/pipe4.sdc`` opens each loop at the S to Q arcs
+of the stage that completion frees, as listed in the following table.
+
+=========  ================  ==================================================
+Instance   Disabled arcs     Loop opened
+=========  ================  ==================================================
+stage0     S to Q1, S to Q0  stage0, stage1, done1
+stage1     S to Q1, S to Q0  stage1, stage2, done2, join1
+stage2     S to Q1, S to Q0  stage2, stage3, done3
+=========  ================  ==================================================
+
+stage3's S is the port ACK and lies on no loop inside the block. The D to
+Q arcs stay enabled, so the forward path from DIN to Z is timed. OpenSTA
+has not been run on pipe4, because the cells have no Liberty yet. The
+item is in ``signoff/pending``.
+
+5. Verification
+===============
+
+``signoff run signoff/cilt.toml`` passes the routed check on the GDS and
+database of ``make block``: the block uses every row cell as drawn and
+passes the kit's DRC and LVS.
+
+``tests/verilog/pipe4_tb.v`` runs in ``make test`` (``make verilog``) on
+the cells' Verilog models. A source offers 400 random tokens (seed 7),
+and the receiver and the observer each acknowledge after a random delay.
+The testbench checks that both see the sent sequence in order, that each
+token moves exactly one wire, and that no output wire moves while its
+receiver still holds its phase. Four cases are run, as listed in the
+following table.
+
+===============  ===========  =============  =============  ==============
+Case             Source (ns)  Receiver (ns)  Observer (ns)  Most in flight
+===============  ===========  =============  =============  ==============
+eager receiver   1 to 3       0 to 2         0 to 2         3
+slow receiver    0 to 1       5 to 15        0 to 2         5
+slow observer    0 to 1       0 to 2         5 to 15        3
+both slow        0 to 1       5 to 15        4 to 12        5
+===============  ===========  =============  =============  ==============
+
+In the slow-receiver cases the tokens queue, so every stage must hold a
+new token while its S says the next stage has not copied the last one.
+``tests/scripts/test_pipe4_tb.py`` also runs the testbench on a pipe4
+whose join ignores the observer and on a latch model that never holds,
+and both must fail.
