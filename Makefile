@@ -12,11 +12,11 @@ CONFIG     := signoff/cilt.toml
 
 PACKAGES := cmake g++ make rsync libcli11-dev nlohmann-json3-dev libfmt-dev libpugixml-dev catch2
 
-.PHONY: all deps tool library lef test keeper verilog route block drc lvs signoff clean kit flow
+.PHONY: all deps tool library lef extract char lib test keeper verilog route block sta drc lvs signoff clean kit flow
 
 SHELL := /bin/bash
 
-all: deps library route
+all: deps library char route
 
 # ----------------------------------------------------------------------
 # Packages
@@ -56,10 +56,28 @@ lef: library
 	cp $(BUILD)/lef/*.lef lef/
 
 # ----------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------
+
+LOGIC_CELLS := INV_X1 XOR2 C2 LEDRLAT
+
+# the netlists that signoff simulates, and the Liberty of both corners from them
+extract: library
+	signoff extract $(CONFIG) $(LOGIC_CELLS)
+
+char: extract
+	$(CILT) char --all --corners typ,slow --lib-dir $(BUILD)/lib --runs $(BUILD)/char --jobs $(JOBS)
+
+# copy the fresh Liberty over the committed views, and the specify blocks from it
+lib: char
+	cp $(BUILD)/lib/*.lib lib/
+	$(CILT) specify --lib lib/cilt_typ.lib --models cells
+
+# ----------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------
 
-test: library
+test: extract
 	$(CMAKE_DIR)/bin/cilt_tests --rng-seed 1
 	cd tests/scripts && CILT=$(CURDIR)/$(CILT) $(PYTHON_EXE) -m unittest discover -p 'test_*.py' -v
 	$(MAKE) --no-print-directory verilog
@@ -75,8 +93,7 @@ verilog:
 # keeper flip and hold at 20 corner points, on the netlists that signoff extracts
 KEEPER_CELLS := C2 LEDRLAT
 
-keeper: library
-	signoff extract $(CONFIG) $(KEEPER_CELLS)
+keeper: extract
 	for cell in $(KEEPER_CELLS); do \
 	  $(PYTHON_EXE) tests/scripts/keeper_sweep.py $(BUILD)/extracted/$$cell.spice --cell $$cell \
 	    --workers $(JOBS) --out $(BUILD)/keeper_sweep/$$cell || exit 1; \
@@ -102,6 +119,10 @@ route: library flow
 # the routed block, then its DRC and LVS
 block: route
 	signoff run $(CONFIG) --only routed
+
+# forward and completion paths of the block at both corners
+sta:
+	for corner in typ slow; do LIB=lib/cilt_$$corner.lib sta -exit blocks/$(BLOCK)/sta.tcl || exit 1; done
 
 # ----------------------------------------------------------------------
 # Sign-off

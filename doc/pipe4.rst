@@ -108,9 +108,24 @@ stage2     S to Q1, S to Q0  stage2, stage3, done3
 =========  ================  ==================================================
 
 stage3's S is the port ACK and lies on no loop inside the block. The D to
-Q arcs stay enabled, so the forward path from DIN to Z is timed. OpenSTA
-has not been run on pipe4, because the cells have no Liberty yet. The
-item is in ``signoff/pending``.
+Q arcs stay enabled, so the forward path from DIN to Z is timed.
+
+``make sta`` runs ``blocks/pipe4/sta.tcl`` in OpenSTA on the netlist, the
+SDC and each corner's Liberty (``LIB=lib/cilt_slow.lib sta -exit
+blocks/pipe4/sta.tcl`` for one corner). The ports have a 0.2 ns input
+transition and a 0.01 pF load. The longest forward path and the longest
+completion path, from the input pair through stage 0 and done0 to DACK,
+are given in the following table.
+
+==========  ===========================================  ========  =========
+Path        Through                                      typ (ns)  slow (ns)
+==========  ===========================================  ========  =========
+Forward     DIN0, D0 to Q0 of stage0 to stage3, Z0       2.892     4.390
+Completion  DIN0, stage0 D0 to Q0, done0, dack_drive     1.136     1.709
+==========  ===========================================  ========  =========
+
+Each stage's D0 to Q0 delay is 0.67 to 0.79 ns at typ, against about
+0.11 ns for an INV_X1 driving one INV_X1. The cells are not sized yet.
 
 5. Verification
 ===============

@@ -16,5 +16,13 @@ module C2 (A, B, Y);
             Y = A;
         else if ((A !== 1'b0 && A !== 1'b1 && Y !== B) || (B !== 1'b0 && B !== 1'b1 && Y !== A))
             Y = 1'bx;
+
+    // written by cilt specify from cilt_typ.lib: input transition 0.2 ns, load 0.012 pF
+    specify
+        if (B == 1'b0) (A +=> Y) = (0.3585);
+        if (B == 1'b1) (A +=> Y) = (0.2942);
+        if (A == 1'b0) (B +=> Y) = (0.3303);
+        if (A == 1'b1) (B +=> Y) = (0.2643);
+    endspecify
 endmodule
 `endcelldefine

@@ -6,13 +6,18 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <string>
+#include <thread>
 #include <vector>
 
 #include <CLI/CLI.hpp>
 #include <fmt/core.h>
 
 #include "cells/library.hpp"
+#include "char/characterise.hpp"
+#include "char/liberty.hpp"
+#include "char/specify.hpp"
 #include "gds/gds_writer.hpp"
 #include "geometry/error.hpp"
 #include "lef/lef_writer.hpp"
@@ -86,6 +91,88 @@ Setup openKit(const std::string& kitName, const std::string& pdkRoot)
     return setup;
 }
 
+std::string readText(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// every corner's library, with the given cells characterised again
+void characteriseCells(const std::string& kitName, const std::string& pdkRoot, bool all,
+                       std::vector<std::string> cells, const std::string& cornerText, const std::string& netlists,
+                       const std::string& libDirectory, const std::string& runDirectory, int workers)
+{
+    if (all == !cells.empty()) throw Error("char needs exactly one of --cell and --all");
+    if (workers < 1) throw Error("--jobs must be at least 1");
+    if (all)
+        for (const CellPlan& plan : cellPlans()) cells.push_back(plan.name);
+
+    std::vector<const Corner*> chosen;
+    std::stringstream list(cornerText);
+    std::string name;
+    while (std::getline(list, name, ',')) chosen.push_back(&findCorner(name));
+    if (chosen.empty()) throw Error("no corner given");
+
+    Setup setup = openKit(kitName, pdkRoot);
+    CellContext context{setup.kit.rules(), setup.rows};
+
+    // every input is checked before the first run
+    std::vector<const CellPlan*> plans;
+    for (const std::string& cell : cells) {
+        plans.push_back(&findPlan(cell));
+        if (!fs::exists(netlists + "/" + cell + ".spice"))
+            throw Error("no netlist " + netlists + "/" + cell + ".spice (run signoff extract signoff/cilt.toml " + cell +
+                        ")");
+    }
+    std::map<std::string, LibraryText> existing;
+    for (const Corner* corner : chosen) {
+        std::string path = libDirectory + "/" + libraryName(*corner) + ".lib";
+        existing[corner->name] = fs::exists(path) ? readLibrary(readText(path), path) : LibraryText{};
+    }
+
+    OutputSet outputs;
+    for (const Corner* corner : chosen) {
+        std::map<std::string, std::string> groups;
+        for (const CellPlan* plan : plans) {
+            Cell drawn = drawCell(context, plan->name);
+            double area = toUm(drawn.width()) * toUm(drawn.height());
+            CharacteriseSetup run;
+            run.netlist = fs::absolute(netlists + "/" + plan->name + ".spice").string();
+            run.runFolder = fs::absolute(runDirectory).string();
+            run.deviceModels = setup.kit.files().deviceModels;
+            run.simulator.modelCode = setup.kit.files().modelCode;
+            run.workers = workers;
+            std::string label = plan->name + " at " + corner->name;
+            run.progress = [label](std::size_t done, std::size_t planned) {
+                if (done % 10 == 0 || done == planned)
+                    std::cerr << "cilt char: " << label << ": " << done << " of " << planned << " runs\n";
+            };
+            CellResult result = characterise(*plan, *corner, area, run);
+            groups[plan->name] = cellGroup(*plan, result);
+        }
+        outputs.add(libDirectory + "/" + libraryName(*corner) + ".lib",
+                    composeLibrary(*corner, groups, existing[corner->name]));
+    }
+
+    outputs.commit();
+}
+
+// specify blocks of every cell of a library that has a model in the folder
+void writeSpecify(const std::string& libraryPath, const std::string& modelDirectory)
+{
+    LibraryText library = readLibrary(readText(libraryPath), libraryPath);
+    OutputSet outputs;
+    for (const auto& [cell, group] : library.cells) {
+        std::string path = modelDirectory + "/" + cell + "/" + cell + ".v";
+        if (group.find("timing ()") == std::string::npos) continue;
+        outputs.add(path, withSpecify(readText(path), group, fs::path(libraryPath).filename().string(), path));
+    }
+    outputs.commit();
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -121,6 +208,30 @@ int main(int argc, char** argv)
     // template
     CLI::App* tmpl = app.add_subcommand("template", "print the row template with its rules");
 
+    // char
+    CLI::App* chr = app.add_subcommand("char", "characterise cells into Liberty");
+    std::vector<std::string> charCells;
+    bool charAll = false;
+    std::string cornerText = "typ,slow";
+    std::string netlistDirectory = "build/extracted";
+    std::string libDirectory = "build/lib";
+    std::string runDirectory = "build/char";
+    int workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    chr->add_option("--cell", charCells, "cell to characterise (repeat, or a comma list)")->delimiter(',');
+    chr->add_flag("--all", charAll, "every cell with a characterisation plan");
+    chr->add_option("--corners", cornerText, "corners, such as typ,slow")->capture_default_str();
+    chr->add_option("--netlists", netlistDirectory, "folder of the extracted CELL.spice")->capture_default_str();
+    chr->add_option("--lib-dir", libDirectory, "folder of the Liberty files")->capture_default_str();
+    chr->add_option("--runs", runDirectory, "folder of the ngspice run folders")->capture_default_str();
+    chr->add_option("-j,--jobs", workers, "ngspice runs at once (default: the number of cores)");
+
+    // specify
+    CLI::App* spec = app.add_subcommand("specify", "write Verilog specify blocks from a Liberty file");
+    std::string specifyLibrary = "lib/cilt_typ.lib";
+    std::string modelDirectory = "cells";
+    spec->add_option("--lib", specifyLibrary, "Liberty file")->capture_default_str();
+    spec->add_option("--models", modelDirectory, "folder of CELL/CELL.v")->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -153,6 +264,11 @@ int main(int argc, char** argv)
         } else if (tmpl->parsed()) {
             Setup setup = openKit(kitName, pdkRoot);
             std::cout << setup.rows.table(setup.kit.rules());
+        } else if (chr->parsed()) {
+            characteriseCells(kitName, pdkRoot, charAll, charCells, cornerText, netlistDirectory, libDirectory,
+                              runDirectory, workers);
+        } else if (spec->parsed()) {
+            writeSpecify(specifyLibrary, modelDirectory);
         }
     } catch (const Error& failure) {
         std::cerr << "cilt: error: " << failure.what() << "\n";

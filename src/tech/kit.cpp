@@ -170,7 +170,11 @@ KitFiles locateKit(const std::string& kitName, const std::string& pdkRoot)
     files.layerProperties = base + "/libs.tech/klayout/tech/sg13g2.lyp";
     files.ruleValues = base + "/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
     files.technologyLef = base + "/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
-    for (const std::string& path : {files.layerProperties, files.ruleValues, files.technologyLef})
+    files.deviceModels = base + "/libs.tech/ngspice/models/cornerMOShv.lib";
+    files.modelCode = {base + "/libs.tech/ngspice/osdi/psp103.osdi", base + "/libs.tech/ngspice/osdi/psp103_nqs.osdi"};
+    std::vector<std::string> all = {files.layerProperties, files.ruleValues, files.technologyLef, files.deviceModels};
+    all.insert(all.end(), files.modelCode.begin(), files.modelCode.end());
+    for (const std::string& path : all)
         if (!fileExists(path)) throw Error("kit file " + path + " is missing");
     return files;
 }
@@ -180,6 +184,7 @@ Kit Kit::open(const std::string& kitName, const std::string& pdkRoot)
     KitFiles files = locateKit(kitName, pdkRoot);
     Kit kit;
     kit.name_ = kitName;
+    kit.files_ = files;
     kit.layers_ = LayerTable::readLyp(files.layerProperties);
     kit.rules_ = RuleTable::readJson(files.ruleValues);
     kit.pitches_ = RoutingPitches::readTechLef(files.technologyLef);

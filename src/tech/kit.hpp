@@ -6,6 +6,7 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 #include "geometry/geometry.hpp"
 
@@ -59,6 +60,8 @@ struct KitFiles {
     std::string layerProperties;
     std::string ruleValues;
     std::string technologyLef;
+    std::string deviceModels;            // ngspice corner library of the sg13_hv devices
+    std::vector<std::string> modelCode;  // compiled Verilog-A models that it needs
 };
 
 // files of a kit under the kit root; an unknown kit name fails
@@ -72,9 +75,11 @@ public:
     const LayerTable& layers() const { return layers_; }
     const RuleTable& rules() const { return rules_; }
     const RoutingPitches& pitches() const { return pitches_; }
+    const KitFiles& files() const { return files_; }
 
 private:
     std::string name_;
+    KitFiles files_;
     LayerTable layers_;
     RuleTable rules_;
     RoutingPitches pitches_;

@@ -1,0 +1,257 @@
+// ======================================================================
+// test_char.cpp
+// ngspice output, worst picks, Liberty text and specify blocks
+// ======================================================================
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "char/characterise.hpp"
+#include "char/liberty.hpp"
+#include "char/specify.hpp"
+#include "geometry/error.hpp"
+#include "spice/ngspice.hpp"
+
+using namespace cilt;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+EdgeTables flat(double delay, double slew, double energy)
+{
+    EdgeTables tables;
+    tables.present = true;
+    Table shape(grid().slews.size(), std::vector<double>(grid().loads.size()));
+    tables.delay = tables.slew = tables.energy = shape;
+    for (auto& row : tables.delay) std::fill(row.begin(), row.end(), delay);
+    for (auto& row : tables.slew) std::fill(row.begin(), row.end(), slew);
+    for (auto& row : tables.energy) std::fill(row.begin(), row.end(), energy);
+    return tables;
+}
+
+CellResult inverterResult()
+{
+    const CellPlan& plan = findPlan("INV_X1");
+    CellResult result;
+    result.cell = plan.name;
+    result.corner = "typ";
+    result.area = 8.4672;
+    result.riseCapacitance["A"] = 0.0056;
+    result.fallCapacitance["A"] = 0.0058;
+    result.leakage = {0.00024, 0.00058};
+    GroupResult group;
+    group.rise = flat(0.15, 0.12, 0.05);
+    group.fall = flat(0.12, 0.10, 0.04);
+    group.rise.delay[2][2] = 0.1627;
+    group.fall.delay[2][2] = 0.1420;
+    result.groups = {group};
+    return result;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// ngspice output
+// ----------------------------------------------------------------------
+
+TEST_CASE("a good run output gives its figures in order")
+{
+    std::string text = "Circuit: deck\nDoing analysis at TEMP = 25\ncilt delay 1.5E-10\ncilt delay 2.5e-10\n"
+                       "tin = 3e-9\ncilt slew 7E-11\n";
+    RunResult result = readRunOutput(text, {{"delay", 2}, {"slew", 1}}, "run");
+    REQUIRE(result.at("delay").size() == 2);
+    CHECK(result.at("delay")[0] == Approx(1.5e-10));
+    CHECK(result.at("delay")[1] == Approx(2.5e-10));
+    CHECK(result.at("slew")[0] == Approx(7e-11));
+}
+
+TEST_CASE("a garbled or missing figure stops the run's reading")
+{
+    CHECK_THROWS_WITH(readRunOutput("cilt delay\n", {{"delay", 1}}, "run7"), ContainsSubstring("run7"));
+    CHECK_THROWS_WITH(readRunOutput("cilt delay 1e-9 extra\n", {{"delay", 1}}, "run"),
+                      ContainsSubstring("not 'cilt NAME VALUE'"));
+    CHECK_THROWS_WITH(readRunOutput("cilt delay 1e-9x\n", {{"delay", 1}}, "run"), ContainsSubstring("not a finite"));
+    CHECK_THROWS_WITH(readRunOutput("cilt delay nan\n", {{"delay", 1}}, "run"), ContainsSubstring("not a finite"));
+    CHECK_THROWS_WITH(readRunOutput("cilt slew 1e-9\n", {{"delay", 1}, {"slew", 1}}, "run"),
+                      ContainsSubstring("delay reported 0 times"));
+    CHECK_THROWS_WITH(readRunOutput("cilt delay 1e-9\ncilt delay 2e-9\n", {{"delay", 1}}, "run"),
+                      ContainsSubstring("reported 2 times, expected 1"));
+    CHECK_THROWS_WITH(readRunOutput("cilt other 1\n", {}, "run"), ContainsSubstring("not asked for"));
+    CHECK_THROWS_WITH(readRunOutput("Error: measure tout failed\ncilt delay 1e-9\n", {{"delay", 1}}, "run"),
+                      ContainsSubstring("reports a failure"));
+}
+
+TEST_CASE("a run that cannot start names its folder")
+{
+    SimulatorSetup setup;
+    setup.program = "false";
+    RunRequest request{"build/test_runs/cannot_start", "* empty\n.end\n", {{"delay", 1}}};
+    CHECK_THROWS_WITH(runAll({request}, setup, 1), ContainsSubstring("build/test_runs/cannot_start"));
+    CHECK_THROWS_WITH(runAll({request}, setup, 0), ContainsSubstring("at least 1"));
+}
+
+// ----------------------------------------------------------------------
+// Worst picks
+// ----------------------------------------------------------------------
+
+TEST_CASE("the slowest side state is kept at each point, in either order")
+{
+    EdgeTables fast = flat(0.10, 0.20, 0.30);
+    EdgeTables slow = flat(0.15, 0.25, 0.35);
+    fast.delay[4][4] = 0.90;
+    fast.slew[4][4] = 0.95;
+    for (const auto& order : {std::vector<EdgeTables>{fast, slow}, std::vector<EdgeTables>{slow, fast}}) {
+        EdgeTables chosen = slowest(order);
+        CHECK(chosen.delay[0][0] == Approx(0.15));
+        CHECK(chosen.slew[0][0] == Approx(0.25));
+        CHECK(chosen.energy[0][0] == Approx(0.35));
+        CHECK(chosen.delay[4][4] == Approx(0.90));
+        CHECK(chosen.slew[4][4] == Approx(0.95));
+        CHECK(chosen.energy[4][4] == Approx(0.35));
+    }
+    CHECK_THROWS(slowest({}));
+}
+
+// ----------------------------------------------------------------------
+// Arcs from the next-state function
+// ----------------------------------------------------------------------
+
+TEST_CASE("arcs, side states and states follow from each cell's function")
+{
+    auto count = [](const CellPlan& plan, const std::string& related, const std::string& output) {
+        int groups = 0;
+        for (const TimingGroup& group : plan.groups) groups += group.related == related && group.output == output;
+        return groups;
+    };
+
+    const CellPlan& inverter = findPlan("INV_X1");
+    REQUIRE(inverter.groups.size() == 1);
+    CHECK(inverter.groups[0].sense == "negative_unate");
+    CHECK(inverter.groups[0].when.empty());
+    CHECK(inverter.groups[0].rise.size() == 1);
+    CHECK(inverter.groups[0].fall.size() == 1);
+    CHECK_FALSE(inverter.pinRuns.at("A").quiet);
+
+    const CellPlan& xor2 = findPlan("XOR2");
+    CHECK(xor2.groups.size() == 4);
+    CHECK(xor2.leakage.size() == 4);
+
+    // C2: each input drives Y up while the other is high, down while it is low
+    const CellPlan& c2 = findPlan("C2");
+    REQUIRE(c2.groups.size() == 4);
+    for (const TimingGroup& group : c2.groups) {
+        CHECK(group.sense == "positive_unate");
+        CHECK(group.rise.size() + group.fall.size() == 1);
+        CHECK((group.rise.empty() ? group.when.front() == '!' : group.when.front() != '!'));
+    }
+    CHECK(c2.leakage.size() == 6);
+    CHECK(c2.pinRuns.at("A").quiet);
+
+    // LEDRLAT: twelve groups an output, each one edge; the data arcs have a lagging side state
+    const CellPlan& latch = findPlan("LEDRLAT");
+    CHECK(latch.groups.size() == 24);
+    CHECK(count(latch, "D1", "Q1") == 4);
+    CHECK(count(latch, "D0", "Q1") == 4);
+    CHECK(count(latch, "S", "Q0") == 4);
+    for (const TimingGroup& group : latch.groups) {
+        CHECK(group.rise.empty() != group.fall.empty());
+        if (group.related == "D1" && group.output == "Q1") CHECK(group.rise.size() + group.fall.size() == 2);
+        if (group.related == "S") CHECK(group.rise.size() + group.fall.size() == 1);
+    }
+    CHECK(latch.pinRuns.at("S").quiet);
+}
+
+TEST_CASE("a function that no vector settles, or that moves an output both ways, is refused")
+{
+    CellPlan holding;
+    holding.name = "HOLD";
+    holding.inputs = {"A"};
+    holding.outputs = {"Y"};
+    holding.next = [](unsigned, unsigned out) { return out; };
+    CHECK_THROWS_WITH(deriveArcs(holding), ContainsSubstring("no input vector sets a known state"));
+
+    // Y toggles on every move of A while B is high
+    CellPlan toggling = holding;
+    toggling.name = "TOGGLE";
+    toggling.inputs = {"A", "B"};
+    toggling.next = [](unsigned in, unsigned out) { return in & 2u ? (out ^ (in & 1u)) & 1u : 0u; };
+    CHECK_THROWS_WITH(deriveArcs(toggling), ContainsSubstring("both ways"));
+}
+
+// ----------------------------------------------------------------------
+// Liberty text
+// ----------------------------------------------------------------------
+
+TEST_CASE("a written library reads back cell by cell and is updated in place")
+{
+    const Corner& typ = findCorner("typ");
+    const CellPlan& plan = findPlan("INV_X1");
+    std::string group = cellGroup(plan, inverterResult());
+    std::string text = composeLibrary(typ, {{"INV_X1", group}}, {});
+    CHECK_THAT(text, ContainsSubstring("library (cilt_typ)"));
+    CHECK_THAT(text, ContainsSubstring("slew_lower_threshold_pct_rise : 20;"));
+
+    LibraryText library = readLibrary(text, "typ.lib");
+    CHECK(library.name == "cilt_typ");
+    REQUIRE(library.cells.count("INV_X1") == 1);
+    CHECK(library.cells.at("INV_X1") == group);
+
+    // the other cells of an existing library stay as they were
+    LibraryText existing = library;
+    existing.cells["XOR2"] = "  cell (XOR2) {\n    area : 1;\n  }\n";
+    std::string updated = composeLibrary(typ, {{"INV_X1", group}}, existing);
+    CHECK_THAT(updated, ContainsSubstring("  cell (XOR2) {\n    area : 1;\n  }\n"));
+    CHECK(readLibrary(updated, "updated").cells.size() == 2);
+}
+
+TEST_CASE("text that is no library is refused")
+{
+    CHECK_THROWS_WITH(readLibrary("cell (A) { }\n", "x.lib"), ContainsSubstring("not library"));
+    CHECK_THROWS_WITH(readLibrary("library (x) { cell (A) { }\n", "x.lib"), ContainsSubstring("do not balance"));
+    CHECK_THROWS_WITH(readLibrary("library (x) { } }\n", "x.lib"), ContainsSubstring("closing brace"));
+    CHECK_THROWS_WITH(readLibrary("library (x) { cell (A) { } cell (A) { } }\n", "x.lib"),
+                      ContainsSubstring("appears twice"));
+    CHECK_THROWS_WITH(readLibrary("library (x) { /* open\n", "x.lib"), ContainsSubstring("comment"));
+    CHECK_THROWS_WITH(readLibrary("", "x.lib"), ContainsSubstring("no library"));
+    CHECK_THROWS_WITH(composeLibrary(findCorner("typ"), {}, readLibrary("library (cilt_slow) { }", "s")),
+                      ContainsSubstring("not the library of corner typ"));
+    CHECK_THROWS_WITH(findCorner("nokit"), ContainsSubstring("unknown corner"));
+}
+
+// ----------------------------------------------------------------------
+// Specify
+// ----------------------------------------------------------------------
+
+TEST_CASE("specify delays are the Liberty tables' values at the stated point, rise before fall")
+{
+    const CellPlan& plan = findPlan("INV_X1");
+    std::string group = cellGroup(plan, inverterResult());
+    std::string model = "module INV_X1 (A, Y);\n    not (Y, A);\nendmodule\n";
+    std::string written = withSpecify(model, group, "cilt_typ.lib", "INV_X1.v");
+    CHECK_THAT(written, ContainsSubstring("(A -=> Y) = (0.1627, 0.1420);"));
+
+    // writing again replaces the block
+    std::string again = withSpecify(written, group, "cilt_typ.lib", "INV_X1.v");
+    CHECK(again == written);
+    CHECK_THROWS_WITH(withSpecify("module X; endmodule\nendmodule\n", group, "cilt_typ.lib", "X.v"),
+                      ContainsSubstring("exactly one endmodule"));
+}
+
+TEST_CASE("a timing group that cannot be read back is refused")
+{
+    std::string group = cellGroup(findPlan("INV_X1"), inverterResult());
+    std::vector<TimingValues> timings = readTimings(group, 2, 2, "INV_X1");
+    REQUIRE(timings.size() == 1);
+    CHECK(timings[0].related == "A");
+    CHECK(timings[0].rise == Approx(0.1627));
+    CHECK(timings[0].fall == Approx(0.1420));
+    CHECK(timings[0].riseMost == Approx(0.1627));
+
+    std::string shortRow = group;
+    shortRow.replace(shortRow.find("\"0.15, "), 7, "\"");
+    CHECK_THROWS_WITH(readTimings(shortRow, 2, 2, "INV_X1"), ContainsSubstring("has 4 values"));
+    std::string unrelated = group;
+    unrelated.replace(unrelated.find("related_pin : \"A\""), 19, "related_pin : \"\"");
+    CHECK_THROWS_WITH(readTimings(unrelated, 2, 2, "INV_X1"), ContainsSubstring("no related pin"));
+}
