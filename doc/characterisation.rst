@@ -97,8 +97,8 @@ Every run has its own folder under ``build/char`` and one thread, and
 4. Run time
 ===========
 
-``make lib`` on this machine (8 cores, ``--jobs 8``) made 168 runs for the
+``make lib`` on this machine (8 cores, ``--jobs 8``) made 164 runs for the
 four cells at both corners in 7 min 32 s of wall time and 54.8 min of
-processor time. LEDRLAT takes most of it: 51 runs a corner, 24 of them
+processor time. LEDRLAT takes most of it: 51 runs a corner, 32 of them
 tables of 25 transients on 34 devices. The budget is 15 minutes on 8
 cores, and ``.ci/run`` prints the time of its ``char`` stage.

@@ -214,7 +214,7 @@ int main(int argc, char** argv)
     bool charAll = false;
     std::string cornerText = "typ,slow";
     std::string netlistDirectory = "build/extracted";
-    std::string libDirectory = "build/lib";
+    std::string libDirectory = "lib";
     std::string runDirectory = "build/char";
     int workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     chr->add_option("--cell", charCells, "cell to characterise (repeat, or a comma list)")->delimiter(',');

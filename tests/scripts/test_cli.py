@@ -53,3 +53,47 @@ class GenAll(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CharRefusals(unittest.TestCase):
+    """cilt char stops before its first run, and leaves every library as it was."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.libs = os.path.join(self.folder.name, "lib")
+        self.netlists = os.path.join(self.folder.name, "extracted")
+        os.makedirs(self.libs)
+        os.makedirs(self.netlists)
+        with open(os.path.join(self.netlists, "INV_X1.spice"), "w") as netlist:
+            netlist.write(".subckt INV_X1 A Y VDD VSS\n.ends\n")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def refused(self, words, *arguments):
+        before = sorted(os.listdir(self.libs))
+        result = run_cilt("char", "--lib-dir", self.libs, "--netlists", self.netlists, "--runs",
+                          os.path.join(self.folder.name, "runs"), *arguments)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(words, result.stderr)
+        self.assertEqual(sorted(os.listdir(self.libs)), before)
+
+    def test_unknown_cell(self):
+        self.refused("no characterisation plan for cell 'TAP'", "--cell", "TAP")
+
+    def test_unknown_corner(self):
+        self.refused("unknown corner 'nokit'", "--cell", "INV_X1", "--corners", "typ,nokit")
+
+    def test_missing_netlist(self):
+        self.refused("no netlist", "--cell", "XOR2")
+
+    def test_no_workers(self):
+        self.refused("at least 1", "--cell", "INV_X1", "--jobs", "0")
+
+    def test_garbled_library(self):
+        path = os.path.join(self.libs, "cilt_typ.lib")
+        with open(path, "w") as library:
+            library.write("library (cilt_typ) {\n  cell (INV_X1) {\n")
+        self.refused("braces do not balance", "--cell", "INV_X1", "--corners", "typ")
+        with open(path) as library:
+            self.assertEqual(library.read(), "library (cilt_typ) {\n  cell (INV_X1) {\n")

@@ -105,7 +105,7 @@ yet. Each has a row in
 | `cilt gen --cell INV_X1 --size wn=0.6,wp=1.2 -o build/gds/INV_X1.gds --lef INV_X1.lef` | draws one cell; a size that breaks a rule is refused with the rule and the amount |
 | `cilt gen --all --gds-dir build/gds --lef-dir build/lef` | draws every cell and writes the site LEF |
 | `cilt template` | prints the row template with the rule behind each value |
-| `cilt char --cell LEDRLAT --corners typ,slow` | characterises cells on their extracted netlists and updates their entries in `build/lib/cilt_typ.lib` and `cilt_slow.lib` (`--all`, `--jobs N`, `--lib-dir`, `--runs`) |
+| `cilt char --cell LEDRLAT --corners typ,slow` | characterises cells on their extracted netlists and updates their entries in `lib/cilt_typ.lib` and `lib/cilt_slow.lib` (`--all`, `--jobs N`, `--lib-dir`, `--runs`) |
 | `cilt specify --lib lib/cilt_typ.lib --models cells` | writes each model's specify block from the Liberty tables |
 
 `--pdk-root` overrides `PDK_ROOT`. A failed command writes no output file.
