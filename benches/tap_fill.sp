@@ -1,6 +1,6 @@
 * tap_fill.sp
 * ----------------------------------------------------------------------
-* TAP and FILL1 between the rails, supply current
+* TAP, FILL1 and FILL4 between the rails, supply current
 * ----------------------------------------------------------------------
 
 vdd  vdd 0 {vdd}
@@ -8,6 +8,7 @@ vss  vss 0 0
 
 xtap  vdd vss TAP
 xfill vdd vss FILL1
+xfill4 vdd vss FILL4
 
 .control
 op

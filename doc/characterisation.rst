@@ -58,6 +58,9 @@ the following table.
 Cell     Groups  Form
 =======  ======  ==============================================
 INV_X1   1       ``function : "!A"``
+INV_X4   1       ``function : "!A"``
+BUF_X2   1       ``function : "A"``
+TIEHL    0       ``function : "1"`` and ``"0"``, leakage only
 XOR2     4       ``function : "(A ^ B)"``, each input's sense by the other's level
 C2       4       statetable, each group one edge
 LEDRLAT  24      statetable, 12 for each output, each group one edge

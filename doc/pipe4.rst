@@ -14,8 +14,10 @@ taken from an XOR2 on that stage's outputs. A stage therefore takes a
 new token only after the next stage has copied the one it holds. Stage 1
 also drives an observation port, so its S is the C2 join of stage 2's
 phase and the observer's acknowledge. The source is acknowledged with
-the phase of stage 0, driven through two INV_X1. The block holds every
-row cell drawn so far.
+the phase of stage 0 through a BUF_X2, the receiver's acknowledge enters
+through a BUF_X2, and each rail of the output pair leaves through an
+INV_X1 and an INV_X4. The block holds every row cell of the library drawn
+so far.
 
 1. Ports
 ========
@@ -46,18 +48,23 @@ copy the phase of the pair they have taken into ACK and OACK.
 The instances of ``blocks/pipe4/pipe4.v`` are listed in the following
 table.
 
-=================  =======  ======================================
-Instance           Cell     Role
-=================  =======  ======================================
-stage0 to stage3   LEDRLAT  pipeline stages
-done0 to done3     XOR2     phase of each stage's pair
-join1              C2       stage 1's select from stage 2 and OACK
-dack_drive0, 1     INV_X1   DACK driver
-=================  =======  ======================================
+=====================  =======  ======================================
+Instance               Cell     Role
+=====================  =======  ======================================
+stage0 to stage3       LEDRLAT  pipeline stages
+done0 to done3         XOR2     phase of each stage's pair
+join1                  C2       stage 1's select from stage 2 and OACK
+dack_drive, ack_drive  BUF_X2   DACK driver, ACK input buffer
+z1_drive0, z0_drive0   INV_X1   first stage of the Z1, Z0 drivers
+z1_drive1, z0_drive1   INV_X4   Z1, Z0 drivers
+spare_tie              TIEHL    spare, outputs unconnected
+=====================  =======  ======================================
 
 With every stage empty and EVEN (all pairs 00, join1 at 0, ACK and
 OACK at 0) the pipeline is at rest. The block has no reset, and its
-power-up state is set by the testbench.
+power-up state is set by the testbench. pipe4 has no constant input, so
+its TIEHL is a spare whose outputs drive nothing. It is placed because
+signoff's routed check asks for every row cell in the block.
 
 3. Layout
 =========
@@ -66,29 +73,31 @@ power-up state is set by the testbench.
 technology LEF and the cells' LEF, streams the GDS from the DEF and the
 cells' GDS with ``blocks/stream.py`` (layer map ``blocks/cilt.map``), and
 runs ``signoff run signoff/cilt.toml --only routed``. ``make route`` does
-the first two steps alone. The core is six rows of 144 sites with tracks
+the first two steps alone. The core is four rows of 216 sites (103.68
+um), so that every row holds more than two tap intervals, with tracks
 at 0.48 um in x, on the cells' Metal2 track centres, and 0.42 um in y.
 TAP is the tap and the row-end cap. ``tapcell`` is given half the tap
 interval of ``doc/template.rst``, because it offsets alternate rows by
 that amount and sets taps a whole interval (40.32 um) apart within a
 row. The top and bottom rows get taps at 19.20 um. Metal1 follow-pins
 under Metal4 straps (1.2 um wide, 20.16 um pitch) carry VDD and VSS.
-Signals route on Metal2 to Metal5, and FILL1 closes every gap.
+Signals route on Metal2 to Metal5, and FILL4, then FILL1, close every
+gap.
 
 The results of one ``make block`` run are given in the following table.
 
 =============================  ==============================
 Figure                         Value
 =============================  ==============================
-Die                            78.72 um by 47.04 um
-Core                           69.12 um by 35.28 um, 6 rows
-Cell area and utilisation      1039 um2, 43%
-Taps and row-end caps          12 and 12
-Fill cells                     496 FILL1
-Signal wire length             591 um (Metal2 317, Metal3 274)
-Vias                           81
+Die                            113.28 um by 35.28 um
+Core                           103.68 um by 23.52 um, 4 rows
+Cell area and utilisation      1126 um2, 46%
+Taps and row-end caps          15 and 8
+Fill cells                     109 FILL4, 29 FILL1
+Signal wire length             830 um
+Vias                           99
 Detailed-route violations      0
-Run time                       about 30 s, signoff included
+Run time                       about 40 s, signoff included
 =============================  ==============================
 
 4. Timing
@@ -117,15 +126,15 @@ transition and a 0.01 pF load. The longest forward path and the longest
 completion path, from the input pair through stage 0 and done0 to DACK,
 are given in the following table.
 
-==========  ===========================================  ========  =========
-Path        Through                                      typ (ns)  slow (ns)
-==========  ===========================================  ========  =========
-Forward     DIN0, D0 to Q0 of stage0 to stage3, Z0       2.892     4.390
-Completion  DIN0, stage0 D0 to Q0, done0, dack_drive     1.136     1.709
-==========  ===========================================  ========  =========
+==========  ==================================================  ========  =========
+Path        Through                                             typ (ns)  slow (ns)
+==========  ==================================================  ========  =========
+Forward     DIN0, D0 to Q0 of stage0 to stage3, z0 drivers, Z0  3.098     4.700
+Completion  DIN0, stage0 D0 to Q0, done0, dack_drive, DACK      1.075     1.618
+==========  ==================================================  ========  =========
 
-Each stage's D0 to Q0 delay is 0.67 to 0.79 ns at typ, against about
-0.11 ns for an INV_X1 driving one INV_X1. The cells are not sized yet.
+Each stage's D0 to Q0 delay is 0.64 to 0.79 ns at typ, about 3 to 3.7
+FO4 of INV_X1 (``doc/cells.rst``). The cells are not sized yet.
 
 5. Verification
 ===============

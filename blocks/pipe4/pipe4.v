@@ -13,27 +13,35 @@ module pipe4 (DIN1, DIN0, DACK, OBS1, OBS0, OACK, Z1, Z0, ACK);
     output Z0;
     input  ACK;
 
-    wire q1_0, q0_0, q1_2, q0_2;
+    wire q1_0, q0_0, q1_2, q0_2, q1_3, q0_3;
     wire phase0, phase1, phase2, phase3;
-    wire select1, dack_n;
+    wire select1, ack_in, z1_n, z0_n;
 
     // stages: each passes a token while its phase differs from the next
     // stage's; stage 1 drives the observation port OBS1, OBS0 as well
     LEDRLAT stage0 (.D1(DIN1), .D0(DIN0), .S(phase1),  .Q1(q1_0), .Q0(q0_0));
     LEDRLAT stage1 (.D1(q1_0), .D0(q0_0), .S(select1), .Q1(OBS1), .Q0(OBS0));
     LEDRLAT stage2 (.D1(OBS1), .D0(OBS0), .S(phase3),  .Q1(q1_2), .Q0(q0_2));
-    LEDRLAT stage3 (.D1(q1_2), .D0(q0_2), .S(ACK),     .Q1(Z1),   .Q0(Z0));
+    LEDRLAT stage3 (.D1(q1_2), .D0(q0_2), .S(ack_in),  .Q1(q1_3), .Q0(q0_3));
 
     // completion: the phase of each stage's pair
     XOR2 done0 (.A(q1_0), .B(q0_0), .Y(phase0));
     XOR2 done1 (.A(OBS1), .B(OBS0), .Y(phase1));
     XOR2 done2 (.A(q1_2), .B(q0_2), .Y(phase2));
-    XOR2 done3 (.A(Z1),   .B(Z0),   .Y(phase3));
+    XOR2 done3 (.A(q1_3), .B(q0_3), .Y(phase3));
 
     // stage 1 feeds stage 2 and the observation port, so both must have taken its token
     C2 join1 (.A(phase2), .B(OACK), .Y(select1));
 
-    // acknowledge to the source, driven through two inverters
-    INV_X1 dack_drive0 (.A(phase0), .Y(dack_n));
-    INV_X1 dack_drive1 (.A(dack_n), .Y(DACK));
+    // port drivers: the acknowledges through buffers, the output pair
+    // through an inverter pair each, so the pair keeps its sense
+    BUF_X2 dack_drive (.A(phase0), .X(DACK));
+    BUF_X2 ack_drive  (.A(ACK),    .X(ack_in));
+    INV_X1 z1_drive0  (.A(q1_3),   .Y(z1_n));
+    INV_X4 z1_drive1  (.A(z1_n),   .Y(Z1));
+    INV_X1 z0_drive0  (.A(q0_3),   .Y(z0_n));
+    INV_X4 z0_drive1  (.A(z0_n),   .Y(Z0));
+
+    // pipe4 has no constant input; a spare tie cell stands ready for one
+    TIEHL spare_tie (.HI(), .LO());
 endmodule

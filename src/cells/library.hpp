@@ -43,6 +43,9 @@ Cell drawFill(const CellContext& context, const std::string& name, int sites);
 Cell drawCElement(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawXor(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawLedrLatch(const CellContext& context, const std::string& name, const Sizes& sizes);
+Cell drawInverterX4(const CellContext& context, const std::string& name, const Sizes& sizes);
+Cell drawBuffer(const CellContext& context, const std::string& name, const Sizes& sizes);
+Cell drawTie(const CellContext& context, const std::string& name);
 
 // shapes that come nearer a side edge than half their space rule
 std::vector<Violation> checkSideMargins(const Cell& cell, const RowTemplate& rows);

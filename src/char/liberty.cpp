@@ -111,6 +111,7 @@ std::string cellGroup(const CellPlan& plan, const CellResult& result)
     for (double value : result.leakage) total += value;
     if (!result.leakage.empty()) out << "    cell_leakage_power : " << figure(total / result.leakage.size()) << ";\n";
     for (std::size_t s = 0; s < plan.leakage.size(); ++s) {
+        if (plan.leakage[s].when.empty()) continue;
         out << "    leakage_power () {\n";
         out << "      when : \"" << plan.leakage[s].when << "\";\n";
         out << "      value : " << figure(result.leakage[s]) << ";\n";

@@ -172,6 +172,37 @@ CellPlan inverter()
     return plan;
 }
 
+CellPlan inverterX4()
+{
+    CellPlan plan = inverter();
+    plan.name = "INV_X4";
+    return plan;
+}
+
+CellPlan buffer()
+{
+    CellPlan plan;
+    plan.name = "BUF_X2";
+    plan.ports = {"A", "X", "VDD", "VSS"};
+    plan.inputs = {"A"};
+    plan.outputs = {"X"};
+    plan.next = [](unsigned in, unsigned) { return in & 1u; };
+    plan.functions = {{"X", "A"}};
+    return plan;
+}
+
+// HI and LO hold whatever the inputs, and there are none
+CellPlan tie()
+{
+    CellPlan plan;
+    plan.name = "TIEHL";
+    plan.ports = {"HI", "LO", "VDD", "VSS"};
+    plan.outputs = {"HI", "LO"};
+    plan.next = [](unsigned, unsigned) { return 1u; };
+    plan.functions = {{"HI", "1"}, {"LO", "0"}};
+    return plan;
+}
+
 CellPlan exclusiveOr()
 {
     CellPlan plan;
@@ -237,7 +268,7 @@ CellPlan ledrLatch()
 
 std::vector<CellPlan> derived()
 {
-    std::vector<CellPlan> plans = {inverter(), exclusiveOr(), cElement(), ledrLatch()};
+    std::vector<CellPlan> plans = {inverter(), inverterX4(), buffer(), tie(), exclusiveOr(), cElement(), ledrLatch()};
     for (CellPlan& plan : plans) deriveArcs(plan);
     return plans;
 }

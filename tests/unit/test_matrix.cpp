@@ -169,3 +169,29 @@ TEST_CASE("malformed runs are refused with the run named")
     unreached.pins.push_back({"Z", PinDirection::Output});
     CHECK_THROWS_WITH(drawSpec(unreached), ContainsSubstring("pin Z reaches no device"));
 }
+
+TEST_CASE("the drivers take sizes up to each limit and refuse past it")
+{
+    // INV_X4: finger widths to the bands, finger count to the widest cell
+    CHECK(draw("INV_X4").width() == 3840);
+    CHECK_NOTHROW(draw("INV_X4", "wn=1.2,wp=2.4"));
+    CHECK_THROWS_WITH(draw("INV_X4", "wn=1.205"), ContainsSubstring("NW.d1 missed by 0.005 um"));
+    CHECK_THROWS_WITH(draw("INV_X4", "wp=2.405"), ContainsSubstring("NW.c1 missed by 0.005 um"));
+    CHECK_NOTHROW(draw("INV_X4", "fingers=45"));
+    CHECK_THROWS_WITH(draw("INV_X4", "fingers=46"), ContainsSubstring("LU.a"));
+    CHECK_THROWS_WITH(draw("INV_X4", "fingers=0"), ContainsSubstring("at least 1"));
+    CHECK_THROWS_WITH(draw("INV_X4", "fingers=4.5"), ContainsSubstring("whole number"));
+
+    // BUF_X2: both stages to the bands, and apart where their widths differ
+    CHECK(draw("BUF_X2").width() == 3360);
+    CHECK_NOTHROW(draw("BUF_X2", "wn=1.2,wp=2.4"));
+    CHECK(draw("BUF_X2", "wni=0.3").width() > 3360);
+    CHECK_THROWS_WITH(draw("BUF_X2", "wn=1.205"), ContainsSubstring("NW.d1 missed by 0.005 um"));
+    CHECK_THROWS_WITH(draw("BUF_X2", "wpi=2.405"), ContainsSubstring("NW.c1 missed by 0.005 um"));
+    CHECK_THROWS_WITH(draw("BUF_X2", "wni=0.295"), ContainsSubstring("Cnt.c missed by 0.005 um"));
+
+    // TIEHL and FILL4 take no size
+    CHECK(draw("TIEHL").width() == 2400);
+    CHECK(draw("FILL4").width() == 1920);
+    CHECK_THROWS_WITH(draw("TIEHL", "wn=1"), ContainsSubstring("takes none"));
+}

@@ -1,0 +1,14 @@
+// ======================================================================
+// TIEHL.v
+// Constant high and low outputs, functional model
+// ======================================================================
+`timescale 1ns / 1ps
+`celldefine
+module TIEHL (HI, LO);
+    output HI;
+    output LO;
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine

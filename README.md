@@ -64,6 +64,8 @@ sign-off and prints the pending list and each stage's time.
 
 The cells drawn so far are listed in the following table. Areas are the
 `CELL.area_um2` figures of `signoff run signoff/cilt.toml`.
+`doc/cells.rst` compares their area and delay with the kit's nearest
+cells, in units of each process's own FO4.
 
 | Cell   | Function                              | Devices           | Width   | Area        |
 |--------|---------------------------------------|-------------------|---------|-------------|
@@ -73,6 +75,10 @@ The cells drawn so far are listed in the following table. Areas are the
 | C2     | Muller C-element, Y follows A when A = B | 8: stacks wn 0.6, wp 1.2 um; keeper 0.3/2 and 0.3/1 um | 6.72 um | 39.51 um2 |
 | XOR2   | Y = A ^ B, static CMOS                | 12: wn 0.6, wp 1.2 um | 6.24 um | 36.69 um2 |
 | LEDRLAT | LEDR identity-function latch, Q1 Q0 = D1 D0 while D1 ^ D0 ^ S = 1 | 34: three-device terms wn 0.6, wp 1.2 um; keepers as C2 | 24.00 um | 141.12 um2 |
+| INV_X4 | Y = !A, output and long-wire driver | 8: four fingers of wn 0.6, wp 1.2 um | 3.84 um | 22.58 um2 |
+| BUF_X2 | X = A | 6: INV_X1 stage, two-finger output stage | 3.36 um | 19.76 um2 |
+| TIEHL  | HI = 1, LO = 0, gates driven through diode-connected devices | 4 | 2.40 um | 14.11 um2 |
+| FILL4  | closes a four-site gap                | none              | 1.92 um | 11.29 um2   |
 
 CI signs off INV_X1 at its default size only. It was also drawn at seven
 other sizes (wn/wp of 0.3/0.3, 0.3/2.4, 0.45/0.9, 0.65/2.4, 0.85/1.75,
@@ -85,11 +91,12 @@ router (`doc/template.rst`, Section 4) and take `--size` for their
 stacks, keepers and inverters (`cilt gen --cell LEDRLAT --size wn=0.6,wp=1.2`).
 
 The block pipe4 (`doc/pipe4.rst`) is a four-stage PTDR1 pipeline of
-LEDRLAT stages with XOR2 completion, a C2 join and INV_X1 drivers, placed
-and routed by OpenROAD on `cilt_hv` rows. Its Icarus testbench
+LEDRLAT stages with XOR2 completion and a C2 join, with BUF_X2, INV_X1
+and INV_X4 port drivers and a spare TIEHL, placed and routed by OpenROAD
+on `cilt_hv` rows of 103.68 um. Its Icarus testbench
 `tests/verilog/pipe4_tb.v` runs in `make test`.
 
-INV_X1, XOR2, C2 and LEDRLAT have Liberty at the typ (tt, 3.3 V, 25 C)
+INV_X1, INV_X4, BUF_X2, TIEHL, XOR2, C2 and LEDRLAT have Liberty at the typ (tt, 3.3 V, 25 C)
 and slow (ss, 3.0 V, 125 C) corners from `cilt char`, and their Verilog
 models carry specify blocks from it.
 
