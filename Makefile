@@ -83,13 +83,16 @@ test: extract
 	$(MAKE) --no-print-directory verilog
 	$(MAKE) --no-print-directory keeper
 
-# pipe4 on the Verilog models: token order, one-wire steps, queueing
+# pipe4 on the Verilog models: token order, one-wire steps, queueing;
+# LEDRENC's model on the LEDR paper's stream and random bits
 verilog:
 	mkdir -p $(BUILD)/verilog
 	iverilog -g2012 -o $(BUILD)/verilog/pipe4_tb.vvp tests/verilog/pipe4_tb.v blocks/pipe4/pipe4.v \
 	  cells/LEDRLAT/LEDRLAT.v cells/XOR2/XOR2.v cells/C2/C2.v cells/INV_X1/INV_X1.v cells/INV_X4/INV_X4.v \
 	  cells/BUF_X2/BUF_X2.v cells/TIEHL/TIEHL.v
 	vvp -n $(BUILD)/verilog/pipe4_tb.vvp
+	iverilog -g2012 -o $(BUILD)/verilog/encoding_tb.vvp tests/verilog/encoding_tb.v cells/LEDRENC/LEDRENC.v
+	vvp -n $(BUILD)/verilog/encoding_tb.vvp
 
 # keeper flip and hold at 20 corner points, on the netlists that signoff extracts
 KEEPER_CELLS := C2 LEDRLAT
