@@ -156,8 +156,10 @@ The test or run that covers each finding is given in the following table.
      - Stage times printed by ``.ci/run``
      - not built yet, with the block benches
    * - R7
-     - Characterisation stage time printed by ``.ci/run``
-     - not built yet, with ``cilt char``
+     - Characterisation stage time printed by ``.ci/run``: 451 s for
+       seven cells at two corners on 8 cores, against the 15-minute
+       budget (``doc/characterisation.rst``)
+     - in place
    * - R8
      - Template check unit test, in which a cell one site wider than the
        widest cell is refused, and LEDRXOR placed in the routed block
@@ -251,7 +253,8 @@ Three more readings of the plan, after the first issue, found the cases
 S4 to S15. Their fixes changed the encoder (Sections 4.3 and 5.2 of the
 plan), the PRBS ring and the cycle prediction (Sections 5.1 and 9.1).
 The cases, the fixes and what will cover them are listed in the
-following table. None of their parts is built yet.
+following table. Of their parts, only LEDRENC's schematic, model and
+encoding bench exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -264,11 +267,13 @@ following table. None of their parts is built yet.
      - An encoder reset to 00 cannot produce the paper's stream with one
        flip a token. LEDRENC resets to 01 (ODD, state 0) and loads while P
        differs from its output phase.
-     - Encoding bench from reset, start-up bench with the plain inverter
-       loop
+     - Encoding bench from reset (``benches/encoding.sp``, passing on the
+       schematic, not yet on a layout), ``tests/verilog/encoding_tb.v`` on
+       the model, start-up bench with the plain inverter loop
    * - S5
      - An encoder with an enable from P races its own D ^ P node. LEDRENC
-       is built from full-decode terms in P, D, Z1 and Z0 with keepers.
+       is built from full-decode terms in P, D, Z1 and Z0 with keepers
+       (``cells/LEDRENC/LEDRENC.spice``, no D ^ P node).
      - Encoding bench with D changing at the setup limit, both corners
    * - S6
      - A D window that ends when the output changes is too short. Setup and
