@@ -8,26 +8,13 @@ import subprocess
 import tempfile
 import unittest
 
-from common import ROOT
+from common import ROOT, kit_models
 
 LIBRARY = os.path.join(ROOT, "lib", "cilt_typ.lib")
 NETLIST = os.path.join(ROOT, "build", "extracted", "INV_X1.spice")
 VDD = 3.3
 SLEW, LOAD = 0.2e-9, 0.012e-12  # grid point 2, 2
 HEAVY = 0.08e-12                 # grid point 2, 4
-
-
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    base = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
-    models = os.path.join(base, "models", "cornerMOShv.lib")
-    code = [os.path.join(base, "osdi", name) for name in ("psp103.osdi", "psp103_nqs.osdi")]
-    for path in [models, *code]:
-        if not os.path.isfile(path):
-            raise RuntimeError(f"kit file {path} is missing")
-    return models, code
 
 
 def inverter_group(text, table):
@@ -47,7 +34,7 @@ def pin_value(text, attribute):
 
 def simulate(body):
     """Runs a deck of its own on the extracted inverter; returns its echoed numbers."""
-    models, code = kit()
+    models, code = kit_models()
     if not os.path.isfile(NETLIST):
         raise RuntimeError(f"no {NETLIST}: run signoff extract signoff/cilt.toml INV_X1")
     with tempfile.TemporaryDirectory() as folder:

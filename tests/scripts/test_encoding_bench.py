@@ -8,25 +8,12 @@ import subprocess
 import tempfile
 import unittest
 
-from common import ROOT
+from common import ROOT, kit_models
 
 BENCH = os.path.join(ROOT, "benches", "encoding.sp")
 SCHEMATIC = os.path.join(ROOT, "cells", "LEDRENC", "LEDRENC.spice")
 T0, PERIOD, VDD = 20e-9, 10e-9, 3.3
 TOKENS = ["01", "00", "01", "11", "01", "00", "10", "11", "10"]  # reset, then tokens 1 to 8
-
-
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    base = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
-    models = os.path.join(base, "models", "cornerMOShv.lib")
-    code = [os.path.join(base, "osdi", name) for name in ("psp103.osdi", "psp103_nqs.osdi")]
-    for path in [models, *code]:
-        if not os.path.isfile(path):
-            raise RuntimeError(f"kit file {path} is missing")
-    return models, code
 
 
 def planted(tokens, extra_move=None):
@@ -51,7 +38,7 @@ def planted(tokens, extra_move=None):
 
 def run(device):
     """The bench with its cell line replaced by `device`; returns its two figures."""
-    models, code = kit()
+    models, code = kit_models()
     with open(BENCH) as stream:
         bench = stream.read()
     if "xdut d p rn z1 z0 vdd vss LEDRENC" not in bench:

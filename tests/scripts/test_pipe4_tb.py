@@ -16,9 +16,20 @@ MODELS = {name: os.path.join(ROOT, "cells", name, name + ".v")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
+JOIN = "C2 join1 (.A(phase2), .B(OACK), .Y(select1));"
+
+
 def simulate(netlist=NETLIST, **replaced):
     models = dict(MODELS, **replaced)
     with tempfile.TemporaryDirectory() as folder:
+        if netlist == "no join":
+            with open(NETLIST) as stream:
+                text = stream.read()
+            if JOIN not in text:
+                raise RuntimeError("pipe4's join line has changed")
+            netlist = os.path.join(folder, "pipe4_no_join.v")
+            with open(netlist, "w") as stream:
+                stream.write(text.replace(JOIN, JOIN.replace("OACK", "phase2")))
         program = os.path.join(folder, "pipe4_tb.vvp")
         compiled = subprocess.run(["iverilog", "-g2012", "-o", program, BENCH, netlist, *models.values()],
                                   capture_output=True, text=True)
@@ -43,7 +54,7 @@ class Pipe4Bench(unittest.TestCase):
         self.assertGreaterEqual(deepest, 4, line)
 
     def test_a_join_that_ignores_the_observer_fails(self):
-        status, output = simulate(netlist=os.path.join(CASES, "pipe4_no_join.v"))
+        status, output = simulate(netlist="no join")
         self.assertNotEqual(status, 0, output)
         self.assertIn("FAIL", output)
         self.assertNotIn("PASS pipe4_tb", output)

@@ -8,30 +8,17 @@ import subprocess
 import tempfile
 import unittest
 
-from common import ROOT
+from common import ROOT, kit_models
 
 NETLIST = os.path.join(ROOT, "build", "extracted", "TIEHL.spice")
 CORNERS = {"typ": ("tt", 3.3, 25), "slow": ("ss", 3.0, 125)}
 SHARE = 0.05  # of the supply, from the rail
 
 
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    base = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
-    models = os.path.join(base, "models", "cornerMOShv.lib")
-    code = [os.path.join(base, "osdi", name) for name in ("psp103.osdi", "psp103_nqs.osdi")]
-    for path in [models, *code]:
-        if not os.path.isfile(path):
-            raise RuntimeError(f"kit file {path} is missing")
-    return models, code
-
-
 def levels(corner, high_load, low_load):
     """HI and LO 100 ns after the supply ramps up, with the given loads in farads."""
     process, vdd, temperature = CORNERS[corner]
-    models, code = kit()
+    models, code = kit_models()
     if not os.path.isfile(NETLIST):
         raise RuntimeError(f"no {NETLIST}: run signoff extract signoff/cilt.toml TIEHL")
     with tempfile.TemporaryDirectory() as folder:
