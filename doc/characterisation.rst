@@ -100,8 +100,10 @@ Every run has its own folder under ``build/char`` and one thread, and
 4. Run time
 ===========
 
-``make lib`` on this machine (8 cores, ``--jobs 8``) made 164 runs for the
-four cells at both corners in 7 min 32 s of wall time and 54.8 min of
-processor time. LEDRLAT takes most of it: 51 runs a corner, 32 of them
-tables of 25 transients on 34 devices. The budget is 15 minutes on 8
-cores, and ``.ci/run`` prints the time of its ``char`` stage.
+In the CI run of commit fa75150 (``HOME=$(mktemp -d) bash .ci/run`` on a
+fresh clone, 8 cores, ``--jobs 8``) the ``char`` stage took 499 s for the
+seven logic cells at both corners, against the budget of 15 minutes.
+LEDRLAT takes most of it: 51 runs a corner, 32 of them tables of 25
+transients on 34 devices. An earlier ``make lib`` of the first four cells
+alone took 7 min 32 s of wall time and 54.8 min of processor time for 164
+runs, on a machine that other work shared.
