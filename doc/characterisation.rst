@@ -106,4 +106,4 @@ seven logic cells at both corners, against the budget of 15 minutes.
 LEDRLAT takes most of it: 51 runs a corner, 32 of them tables of 25
 transients on 34 devices. An earlier ``make lib`` of the first four cells
 alone took 7 min 32 s of wall time and 54.8 min of processor time for 164
-runs, on a machine that other work shared.
+runs.
