@@ -134,10 +134,6 @@ std::string inputSource(const std::string& pin, const std::vector<Vector>& setup
     return source.str();
 }
 
-struct EventDeck {
-    RunRequest request;
-};
-
 std::string eventDeck(const CellPlan& plan, const Corner& corner, const CharacteriseSetup& setup,
                       const TimingGroup& group, const Event& event, bool outputRises)
 {

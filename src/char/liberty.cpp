@@ -322,16 +322,12 @@ std::vector<TimingValues> readTimings(const std::string& cellGroup, std::size_t 
             if (rows.size() != grid().slews.size())
                 throw Error(origin + ": a " + table + " table of " + current->related + " has " +
                             std::to_string(rows.size()) + " rows");
-            double least = rows[0][0], most = rows[0][0];
-            for (const auto& row : rows) {
+            for (const auto& row : rows)
                 if (row.size() != grid().loads.size())
                     throw Error(origin + ": a " + table + " row of " + current->related + " has " +
                                 std::to_string(row.size()) + " values");
-                for (double value : row) least = std::min(least, value), most = std::max(most, value);
-            }
             double value = rows.at(slew).at(load);
-            if (table == "cell_rise") current->rise = value, current->riseLeast = least, current->riseMost = most;
-            else current->fall = value, current->fallLeast = least, current->fallMost = most;
+            (table == "cell_rise" ? current->rise : current->fall) = value;
             table.clear();
         }
     }

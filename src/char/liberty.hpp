@@ -45,7 +45,6 @@ struct TimingValues {
     std::string sense;
     double rise = -1;       // ns, -1 where the group has no such edge
     double fall = -1;
-    double riseLeast = 0, riseMost = 0, fallLeast = 0, fallMost = 0;
 };
 
 // The timing groups of a cell group as cilt char writes it, each at the

@@ -4,6 +4,7 @@
 # ======================================================================
 import os
 import subprocess
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CILT = os.environ.get("CILT", os.path.join(ROOT, "build", "cmake", "bin", "cilt"))
@@ -28,3 +29,16 @@ def kit_models():
         if not os.path.isfile(path):
             raise RuntimeError(f"kit file {path} is missing")
     return models, code
+
+
+def run_ngspice(deck):
+    """Runs a whole deck in a fresh folder, one thread, with the kit's compiled
+    models loaded; returns ngspice's exit status and its output."""
+    _, code = kit_models()
+    with tempfile.TemporaryDirectory() as folder:
+        with open(os.path.join(folder, ".spiceinit"), "w") as init:
+            init.write("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in code))
+        with open(os.path.join(folder, "deck.sp"), "w") as stream:
+            stream.write(deck)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        return run.returncode, run.stdout + run.stderr

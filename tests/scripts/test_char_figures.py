@@ -4,11 +4,9 @@
 # ======================================================================
 import os
 import re
-import subprocess
-import tempfile
 import unittest
 
-from common import ROOT, kit_models
+from common import ROOT, kit_models, run_ngspice
 
 LIBRARY = os.path.join(ROOT, "lib", "cilt_typ.lib")
 NETLIST = os.path.join(ROOT, "build", "extracted", "INV_X1.spice")
@@ -34,21 +32,15 @@ def pin_value(text, attribute):
 
 def simulate(body):
     """Runs a deck of its own on the extracted inverter; returns its echoed numbers."""
-    models, code = kit_models()
+    models, _ = kit_models()
     if not os.path.isfile(NETLIST):
         raise RuntimeError(f"no {NETLIST}: run signoff extract signoff/cilt.toml INV_X1")
-    with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, ".spiceinit"), "w") as init:
-            init.write("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in code))
-        with open(os.path.join(folder, "deck.sp"), "w") as deck:
-            deck.write(f"* separate deck\n.lib '{models}' mos_tt\n.include '{NETLIST}'\n.temp 25\n"
-                       f".options reltol=1e-5\nvdd VDD 0 {VDD}\nvss VSS 0 0\n{body}\n.end\n")
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        output = run.stdout + run.stderr
-        if run.returncode != 0 or "rror" in output:
-            raise RuntimeError(output[-2000:])
-        found = dict(re.findall(r"^figure (\w+) ([0-9.eE+-]+)$", output, re.M))
-        return {name: float(value) for name, value in found.items()}
+    status, output = run_ngspice(f"* separate deck\n.lib '{models}' mos_tt\n.include '{NETLIST}'\n.temp 25\n"
+                                 f".options reltol=1e-5\nvdd VDD 0 {VDD}\nvss VSS 0 0\n{body}\n.end\n")
+    if status != 0 or "rror" in output:
+        raise RuntimeError(output[-2000:])
+    found = dict(re.findall(r"^figure (\w+) ([0-9.eE+-]+)$", output, re.M))
+    return {name: float(value) for name, value in found.items()}
 
 
 class InverterFigures(unittest.TestCase):

@@ -4,11 +4,9 @@
 # ======================================================================
 import os
 import re
-import subprocess
-import tempfile
 import unittest
 
-from common import ROOT, kit_models
+from common import ROOT, kit_models, run_ngspice
 
 BENCH = os.path.join(ROOT, "benches", "encoding.sp")
 SCHEMATIC = os.path.join(ROOT, "cells", "LEDRENC", "LEDRENC.spice")
@@ -38,24 +36,18 @@ def planted(tokens, extra_move=None):
 
 def run(device):
     """The bench with its cell line replaced by `device`; returns its two figures."""
-    models, code = kit_models()
+    models, _ = kit_models()
     with open(BENCH) as stream:
         bench = stream.read()
     if "xdut d p rn z1 z0 vdd vss LEDRENC" not in bench:
         raise RuntimeError("the bench's cell line has changed")
     bench = bench.replace("xdut d p rn z1 z0 vdd vss LEDRENC", device)
-    with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, ".spiceinit"), "w") as init:
-            init.write("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in code))
-        with open(os.path.join(folder, "deck.sp"), "w") as deck:
-            deck.write(bench.replace("* supplies\n", f"* supplies\n.lib '{models}' mos_tt\n.param vdd = {VDD}\n"
-                                     f".include '{SCHEMATIC}'\n", 1))
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        found = dict(re.findall(r"^(code_errors|extra_flips) = ([0-9.eE+-]+)$", output, re.M))
-        if result.returncode != 0 or set(found) != {"code_errors", "extra_flips"}:
-            raise RuntimeError(output[-2000:])
-        return float(found["code_errors"]), float(found["extra_flips"])
+    status, output = run_ngspice(bench.replace(
+        "* supplies\n", f"* supplies\n.lib '{models}' mos_tt\n.param vdd = {VDD}\n.include '{SCHEMATIC}'\n", 1))
+    found = dict(re.findall(r"^(code_errors|extra_flips) = ([0-9.eE+-]+)$", output, re.M))
+    if status != 0 or set(found) != {"code_errors", "extra_flips"}:
+        raise RuntimeError(output[-2000:])
+    return float(found["code_errors"]), float(found["extra_flips"])
 
 
 class EncodingCounts(unittest.TestCase):

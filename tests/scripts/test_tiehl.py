@@ -4,11 +4,9 @@
 # ======================================================================
 import os
 import re
-import subprocess
-import tempfile
 import unittest
 
-from common import ROOT, kit_models
+from common import ROOT, kit_models, run_ngspice
 
 NETLIST = os.path.join(ROOT, "build", "extracted", "TIEHL.spice")
 CORNERS = {"typ": ("tt", 3.3, 25), "slow": ("ss", 3.0, 125)}
@@ -18,26 +16,21 @@ SHARE = 0.05  # of the supply, from the rail
 def levels(corner, high_load, low_load):
     """HI and LO 100 ns after the supply ramps up, with the given loads in farads."""
     process, vdd, temperature = CORNERS[corner]
-    models, code = kit_models()
+    models, _ = kit_models()
     if not os.path.isfile(NETLIST):
         raise RuntimeError(f"no {NETLIST}: run signoff extract signoff/cilt.toml TIEHL")
-    with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, ".spiceinit"), "w") as init:
-            init.write("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in code))
-        with open(os.path.join(folder, "deck.sp"), "w") as deck:
-            deck.write(f"* TIEHL levels\n.lib '{models}' mos_{process}\n.include '{NETLIST}'\n.temp {temperature}\n"
-                       f"vdd VDD 0 pwl(0 0 10n {vdd})\nvss VSS 0 0\nchi HI 0 {high_load}\nclo LO 0 {low_load}\n"
-                       "x1 HI LO VDD VSS TIEHL\n.control\ntran 100p 110n\n"
-                       "meas tran high find v(hi) at=110n\nmeas tran low find v(lo) at=110n\n"
-                       "echo figure high $&high\necho figure low $&low\n.endc\n.end\n")
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        output = run.stdout + run.stderr
-        if run.returncode != 0 or "rror" in output:
-            raise RuntimeError(output[-2000:])
-        found = dict(re.findall(r"^figure (\w+) ([0-9.eE+-]+)$", output, re.M))
-        if set(found) != {"high", "low"}:
-            raise RuntimeError("missing levels in:\n" + output[-2000:])
-        return {"HI": float(found["high"]), "LO": float(found["low"])}, vdd
+    status, output = run_ngspice(
+        f"* TIEHL levels\n.lib '{models}' mos_{process}\n.include '{NETLIST}'\n.temp {temperature}\n"
+        f"vdd VDD 0 pwl(0 0 10n {vdd})\nvss VSS 0 0\nchi HI 0 {high_load}\nclo LO 0 {low_load}\n"
+        "x1 HI LO VDD VSS TIEHL\n.control\ntran 100p 110n\n"
+        "meas tran high find v(hi) at=110n\nmeas tran low find v(lo) at=110n\n"
+        "echo figure high $&high\necho figure low $&low\n.endc\n.end\n")
+    if status != 0 or "rror" in output:
+        raise RuntimeError(output[-2000:])
+    found = dict(re.findall(r"^figure (\w+) ([0-9.eE+-]+)$", output, re.M))
+    if set(found) != {"high", "low"}:
+        raise RuntimeError("missing levels in:\n" + output[-2000:])
+    return {"HI": float(found["high"]), "LO": float(found["low"])}, vdd
 
 
 def misses(measured, vdd):

@@ -246,7 +246,6 @@ TEST_CASE("a timing group that cannot be read back is refused")
     CHECK(timings[0].related == "A");
     CHECK(timings[0].rise == Approx(0.1627));
     CHECK(timings[0].fall == Approx(0.1420));
-    CHECK(timings[0].riseMost == Approx(0.1627));
 
     std::string shortRow = group;
     shortRow.replace(shortRow.find("\"0.15, "), 7, "\"");
