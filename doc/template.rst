@@ -198,8 +198,8 @@ for the cell width), which must fail with the rule and the amount.
 4. Cell layout
 ==============
 
-INV_X1, TAP and FILL1 are drawn shape by shape. C2, XOR2 and LEDRLAT are
-written as gate-matrix runs and drawn by one placer and channel router
+INV_X1, TAP and FILL1 are drawn shape by shape. C2, XOR2, LEDRLAT and
+LEDRENC are written as gate-matrix runs and drawn by one placer and channel router
 (``src/cells/matrix.cpp``). A run is one diffusion strip in each band,
 given left to right as alternating nodes and gates. Gate k of the NMOS
 strip shares its column, and its poly, with gate k of the PMOS strip.
@@ -219,16 +219,31 @@ Where two nets meet one column in the two bands, the NMOS net takes the
 lower track. A pin is its trunk, widened where needed to cover a Metal2
 track with room for a via pad, and the LEF blocks every Metal2 jump.
 
+Where Metal1 alone cannot hold the nets, the router tries again with a
+second layer. A net without a pin may then take a Metal2 trunk on a
+channel track. Its gates are contacted on that track, with a Metal1 pad
+and a via under the trunk, so Metal1 of that track must be free at each
+of its gate columns. Its diffusion contacts rise to the trunk over Metal2,
+so no other Metal2 trunk may lie between. Branch nodes inside term stacks,
+which have no gates, take Metal2 first. In this pass the net with the
+fewest open places is placed next. A cell that fits on Metal1 is drawn as
+before, and the LEF blocks every Metal2 trunk as it blocks the jumps.
+LEDRENC is the only default cell that needs the second layer.
+
 The channel limits the device widths that a cell accepts. The defaults
 (0.6 um NMOS and 1.2 um PMOS in every stack) leave seven tracks, tracks
-3 to 9. XOR2 needs six and refuses a PMOS width over 1.64 um, where
-track 8 loses its Cnt.e space. LEDRLAT needs six as well. A
-size that leaves too few tracks is refused with the count of nets and
-tracks. The channel is taken over the whole cell, so a wide output
-inverter also narrows it over the term stacks.
+3 to 9. XOR2 fits on Metal1 up to a PMOS width of 1.64 um, where track 8
+loses its Cnt.e space, moves one net to Metal2 up to 2.06 um, and
+refuses a wider PMOS, where four tracks are left. LEDRLAT needs six
+tracks. LEDRENC has 19 nets, with its PMOS at 0.8 um it gets eight
+tracks, and it uses both layers. A size that leaves too few tracks is
+refused with the count of nets and tracks. The channel is taken over the
+whole cell, so a wide output inverter also narrows it over the term
+stacks.
 
 Beside the default sizes that CI signs off, the cells were drawn at C2
 wn/wp 1.2/2.4 um, XOR2 wn 1.0 um, XOR2 wp 1.6 um, LEDRLAT wn 1.0 um and
 LEDRLAT wp 1.6 um in a scratch copy and passed
-``signoff run signoff/cilt.toml --only drc``. Their schematics were not
+``signoff run signoff/cilt.toml --only drc``, and XOR2 at wp 2.06 um,
+with one Metal2 trunk, passed the same run. Their schematics were not
 changed to match, so LVS was not run at those sizes.

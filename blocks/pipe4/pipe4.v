@@ -1,10 +1,11 @@
 // ======================================================================
 // pipe4.v
-// Four-stage PTDR1 shift pipeline of LEDR latches
+// Encoder and four-stage PTDR1 pipeline of LEDR latches
 // ======================================================================
-module pipe4 (DIN1, DIN0, DACK, OBS1, OBS0, OACK, Z1, Z0, ACK);
-    input  DIN1;
-    input  DIN0;
+module pipe4 (DIN, DPIN, RST_N, DACK, OBS1, OBS0, OACK, Z1, Z0, ACK);
+    input  DIN;
+    input  DPIN;
+    input  RST_N;
     output DACK;
     output OBS1;
     output OBS0;
@@ -13,13 +14,16 @@ module pipe4 (DIN1, DIN0, DACK, OBS1, OBS0, OACK, Z1, Z0, ACK);
     output Z0;
     input  ACK;
 
-    wire q1_0, q0_0, q1_2, q0_2, q1_3, q0_3;
+    wire din1, din0, q1_0, q0_0, q1_2, q0_2, q1_3, q0_3;
     wire phase0, phase1, phase2, phase3;
     wire select1, ack_in, z1_n, z0_n;
 
+    // encoder: the bit on DIN becomes a token each time DPIN moves
+    LEDRENC encoder (.D(DIN), .P(DPIN), .RN(RST_N), .Z1(din1), .Z0(din0));
+
     // stages: each passes a token while its phase differs from the next
     // stage's; stage 1 drives the observation port OBS1, OBS0 as well
-    LEDRLAT stage0 (.D1(DIN1), .D0(DIN0), .S(phase1),  .Q1(q1_0), .Q0(q0_0));
+    LEDRLAT stage0 (.D1(din1), .D0(din0), .S(phase1),  .Q1(q1_0), .Q0(q0_0));
     LEDRLAT stage1 (.D1(q1_0), .D0(q0_0), .S(select1), .Q1(OBS1), .Q0(OBS0));
     LEDRLAT stage2 (.D1(OBS1), .D0(OBS0), .S(phase3),  .Q1(q1_2), .Q0(q0_2));
     LEDRLAT stage3 (.D1(q1_2), .D0(q0_2), .S(ack_in),  .Q1(q1_3), .Q0(q0_3));

@@ -43,6 +43,7 @@ Cell drawFill(const CellContext& context, const std::string& name, int sites);
 Cell drawCElement(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawXor(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawLedrLatch(const CellContext& context, const std::string& name, const Sizes& sizes);
+Cell drawLedrEncoder(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawInverterX4(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawBuffer(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawTie(const CellContext& context, const std::string& name);

@@ -9,6 +9,7 @@
 #include <limits>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 #include "cells/draw.hpp"
 #include "geometry/error.hpp"
@@ -99,9 +100,12 @@ struct Terminal {
 struct Net {
     std::string name;
     std::vector<Terminal> terminals;
-    Coord left = 0;
+    Coord left = 0;  // Metal1 trunk
     Coord right = 0;
+    Coord left2 = 0;  // Metal2 trunk
+    Coord right2 = 0;
     int track = -1;
+    int layer = 1;
     const MatrixPin* pin = nullptr;
 
     int count(Kind kind) const
@@ -165,6 +169,7 @@ Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
     const Coord minimumStrap = std::max(via + 2 * viaCap, roundUp(metalArea / (2 * strapHalf), t.grid));
     const Coord minimumTrunk = roundUp(metalArea / t.wireWidth, t.grid);
     const Coord minimumJump = roundUp(metal2Area / metal2Width, t.grid);
+    const Coord metal2Margin = roundUp((metal2Space + 1) / 2, t.grid);
 
     // ------------------------------------------------------------------
     // Runs and device checks
@@ -378,6 +383,21 @@ Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
         }
         net.left = std::max(net.left, t.metal1Margin);
         net.right = std::min(net.right, width - t.metal1Margin);
+
+        // the same net as a Metal2 trunk, which ends beyond each via
+        net.left2 = std::numeric_limits<Coord>::max();
+        net.right2 = std::numeric_limits<Coord>::min();
+        for (const Terminal& terminal : net.terminals) {
+            net.left2 = std::min(net.left2, terminal.x - via / 2 - metal2Cap);
+            net.right2 = std::max(net.right2, terminal.x + via / 2 + metal2Cap);
+        }
+        if (net.right2 - net.left2 < minimumJump) {
+            Coord grow = roundUp((minimumJump - (net.right2 - net.left2) + 1) / 2, t.grid);
+            net.left2 -= grow;
+            net.right2 += grow;
+        }
+        net.left2 = std::max(net.left2, metal2Margin);
+        net.right2 = std::min(net.right2, width - metal2Margin);
     }
 
     // ------------------------------------------------------------------
@@ -409,70 +429,217 @@ Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
         return list[a]->right - list[a]->left > list[b]->right - list[b]->left;
     });
 
+    // shapes of a placed net
     std::vector<int> track(list.size(), -1);
-    long steps = 0;
-    const long stepLimit = 200000;
-    auto fits = [&](int i, int k) {
-        for (std::size_t j = 0; j < list.size(); ++j) {
-            if (track[j] != k || static_cast<int>(j) == i) continue;
-            if (list[i]->left < list[j]->right + metalSpace && list[j]->left < list[i]->right + metalSpace)
-                return false;
+    std::vector<int> layer(list.size(), 1);
+    std::vector<std::vector<Rect>> shapes1(list.size()), shapes2(list.size());
+    auto trunkOf = [&](int i) {
+        const Coord y = t.trackY(track[i]);
+        if (layer[i] == 1) return Rect{list[i]->left, y - wireHalf, list[i]->right, y + wireHalf};
+        return Rect{list[i]->left2, y - metal2Width / 2, list[i]->right2, y + metal2Width / 2};
+    };
+    auto gatePadOf = [&](const Terminal& terminal, Coord y) {
+        return Rect{terminal.x - padHalfX, y - padHalfY, terminal.x + padHalfX, y + padHalfY};
+    };
+    auto setNet = [&](int i, int k, int metal) {
+        track[i] = k;
+        layer[i] = metal;
+        shapes1[i].clear();
+        shapes2[i].clear();
+        if (k < 0) return;
+        if (metal == 1) {
+            shapes1[i].push_back(trunkOf(i));
+            return;
         }
-        for (const Order& order : orders) {
-            int below = order.below == i ? k : track[order.below];
-            int above = order.above == i ? k : track[order.above];
-            if (below < 0 || above < 0) continue;
-            if (above - below < order.gap) return false;
+        shapes2[i].push_back(trunkOf(i));
+        for (const Terminal& terminal : list[i]->terminals)
+            if (terminal.kind != Kind::DiffN && terminal.kind != Kind::DiffP)
+                shapes1[i].push_back(gatePadOf(terminal, t.trackY(k)));
+    };
+
+    // a diffusion contact's way to its trunk
+    struct Jump {
+        Rect strapVia;
+        Rect trunkVia;
+        Rect wire;
+        Rect pad;
+    };
+    auto straightOf = [&](const Terminal& terminal, Coord y) {
+        const Rect& strap = terminal.strap;
+        return terminal.kind == Kind::DiffN ? Rect{strap.x0, strap.y0, strap.x1, y + wireHalf}
+                                            : Rect{strap.x0, y - wireHalf, strap.x1, strap.y1};
+    };
+    auto jumpOf = [&](const Terminal& terminal, Coord y) {
+        const Coord x = terminal.x;
+        const Rect& strap = terminal.strap;
+        const bool nmos = terminal.kind == Kind::DiffN;
+        const Coord wire = metal2Width / 2;
+        Jump jump;
+        jump.strapVia = nmos ? Rect{x - via / 2, strap.y1 - viaCap - via, x + via / 2, strap.y1 - viaCap}
+                             : Rect{x - via / 2, strap.y0 + viaCap, x + via / 2, strap.y0 + viaCap + via};
+        jump.trunkVia = centredRect(x, y, via, via);
+        jump.wire = nmos ? Rect{x - wire, jump.strapVia.y0 - metal2Cap, x + wire, y + via / 2 + metal2Enclosure}
+                         : Rect{x - wire, y - via / 2 - metal2Enclosure, x + wire, jump.strapVia.y1 + metal2Cap};
+        if (jump.wire.height() < minimumJump) {
+            if (nmos) jump.wire.y0 = jump.wire.y1 - minimumJump;
+            else jump.wire.y1 = jump.wire.y0 + minimumJump;
+        }
+        jump.pad = {x - padHalfX, y - via / 2 - metal2Enclosure, x + padHalfX, y + via / 2 + metal2Enclosure};
+        return jump;
+    };
+    auto clearOf = [&](const Rect& shape, int owner, int metal) {
+        const Coord space = metal == 1 ? metalSpace : metal2Space;
+        for (std::size_t j = 0; j < list.size(); ++j) {
+            if (static_cast<int>(j) == owner || track[j] < 0) continue;
+            for (const Rect& other : metal == 1 ? shapes1[j] : shapes2[j])
+                if (distance(other, shape) < space) return false;
         }
         return true;
     };
+
+    // 1 straight in Metal1, 2 over Metal2, 0 blocked in both
+    auto reachOf = [&](const Terminal& terminal, int owner) {
+        const Coord y = t.trackY(track[owner]);
+        if (layer[owner] == 1 && clearOf(straightOf(terminal, y), owner, 1)) return 1;
+        Jump jump = jumpOf(terminal, y);
+        if (!clearOf(jump.wire, owner, 2)) return 0;
+        if (layer[owner] == 1 && !clearOf(jump.pad, owner, 2)) return 0;
+        return 2;
+    };
+
+    const Coord reachMargin = 2 * padHalfX + std::max(metalSpace, metal2Space);
+    auto fits = [&](int i) {
+        for (std::size_t j = 0; j < list.size(); ++j) {
+            if (static_cast<int>(j) == i || track[j] < 0) continue;
+            for (const Rect& a : shapes1[i])
+                for (const Rect& b : shapes1[j])
+                    if (distance(a, b) < metalSpace) return false;
+            for (const Rect& a : shapes2[i])
+                for (const Rect& b : shapes2[j])
+                    if (distance(a, b) < metal2Space) return false;
+        }
+        for (const Order& order : orders) {
+            int below = track[order.below], above = track[order.above];
+            if (below < 0 || above < 0) continue;
+            if (above - below < order.gap) return false;
+        }
+
+        // every placed contact near the new shapes still reaches its trunk
+        Coord from = std::numeric_limits<Coord>::max(), to = std::numeric_limits<Coord>::min();
+        for (const auto* shapes : {&shapes1[i], &shapes2[i]})
+            for (const Rect& shape : *shapes) {
+                from = std::min(from, shape.x0 - reachMargin);
+                to = std::max(to, shape.x1 + reachMargin);
+            }
+        for (std::size_t j = 0; j < list.size(); ++j) {
+            if (track[j] < 0) continue;
+            for (const Terminal& terminal : list[j]->terminals) {
+                if (terminal.kind != Kind::DiffN && terminal.kind != Kind::DiffP) continue;
+                if (static_cast<int>(j) != i && (terminal.x < from || terminal.x > to)) continue;
+                if (reachOf(terminal, static_cast<int>(j)) == 0) return false;
+            }
+        }
+        return true;
+    };
+
+    // Metal1 trunks first; a Metal2 trunk only for a net without a pin,
+    // and only where Metal1 alone cannot hold the cell
+    long steps = 0;
+    const long stepLimit = 200000;
+    int layers = 1;
+    auto choicesOf = [&](int i) {
+        std::vector<std::tuple<long, int, int>> choices;
+        bool gated = list[i]->count(Kind::GateShared) + list[i]->count(Kind::GateN) + list[i]->count(Kind::GateP) > 0;
+        for (int metal = 1; metal <= (list[i]->pin ? 1 : layers); ++metal)
+            for (int k = bottomTrack; k <= topTrack; ++k) {
+                long cost = static_cast<long>(list[i]->count(Kind::DiffN) + list[i]->count(Kind::GateN)) *
+                                (k - bottomTrack) +
+                            static_cast<long>(list[i]->count(Kind::DiffP) + list[i]->count(Kind::GateP)) *
+                                (topTrack - k);
+                // a net without gates takes Metal2 first, since it needs no contact pads
+                if (metal == 2) cost += gated ? 1 : -100;
+                choices.push_back({cost, k, metal});
+            }
+        std::stable_sort(choices.begin(), choices.end());
+        return choices;
+    };
+
+    // Metal1 alone: nets in order of trunk length
     std::function<bool(std::size_t)> place = [&](std::size_t position) {
         if (position == sequence.size()) return true;
         if (++steps > stepLimit) return false;
         int i = sequence[position];
-        std::vector<std::pair<long, int>> choices;
-        for (int k = bottomTrack; k <= topTrack; ++k) {
-            long cost = static_cast<long>(list[i]->count(Kind::DiffN) + list[i]->count(Kind::GateN)) *
-                            (k - bottomTrack) +
-                        static_cast<long>(list[i]->count(Kind::DiffP) + list[i]->count(Kind::GateP)) *
-                            (topTrack - k);
-            choices.push_back({cost, k});
-        }
-        std::stable_sort(choices.begin(), choices.end());
-        for (const auto& [cost, k] : choices) {
-            if (!fits(i, k)) continue;
-            track[i] = k;
-            if (place(position + 1)) return true;
-            track[i] = -1;
+        for (const auto& [cost, k, metal] : choicesOf(i)) {
+            setNet(i, k, metal);
+            if (fits(i) && place(position + 1)) return true;
+            setNet(i, -1, 1);
         }
         return false;
     };
-    if (!place(0))
+
+    // both metals: the net with the fewest choices left goes next
+    std::function<bool(std::size_t)> placeTight = [&](std::size_t count) {
+        if (count == sequence.size()) return true;
+        if (++steps > stepLimit) return false;
+        int tightest = -1;
+        std::vector<std::tuple<long, int, int>> tightestChoices;
+        for (int i : sequence) {
+            if (track[i] >= 0) continue;
+            std::vector<std::tuple<long, int, int>> open;
+            for (const auto& choice : choicesOf(i)) {
+                setNet(i, std::get<1>(choice), std::get<2>(choice));
+                if (fits(i)) open.push_back(choice);
+                setNet(i, -1, 1);
+            }
+            if (open.empty()) return false;
+            if (tightest < 0 || open.size() < tightestChoices.size()) {
+                tightest = i;
+                tightestChoices = open;
+            }
+        }
+        for (const auto& [cost, k, metal] : tightestChoices) {
+            setNet(tightest, k, metal);
+            if (placeTight(count + 1)) return true;
+            setNet(tightest, -1, 1);
+        }
+        return false;
+    };
+    bool placed = place(0);
+    if (!placed) {
+        layers = 2;
+        steps = 0;
+        for (std::size_t i = 0; i < list.size(); ++i) setNet(static_cast<int>(i), -1, 1);
+        placed = placeTight(0);
+    }
+    if (!placed)
         throw Error(spec.name + ": " + std::to_string(list.size()) + " nets do not fit on the " +
-                    std::to_string(topTrack - bottomTrack + 1) + " channel tracks left by the device widths" +
+                    std::to_string(topTrack - bottomTrack + 1) +
+                    " channel tracks left by the device widths, in Metal1 or Metal2" +
                     (steps > stepLimit ? " within the search limit" : ""));
-    for (std::size_t i = 0; i < list.size(); ++i) list[i]->track = track[i];
+    for (std::size_t i = 0; i < list.size(); ++i) {
+        list[i]->track = track[i];
+        list[i]->layer = layer[i];
+    }
 
     // ------------------------------------------------------------------
     // Trunks, gate contacts and diffusion connections
     // ------------------------------------------------------------------
 
-    auto trunkRect = [&](const Net& net) {
-        Coord y = t.trackY(net.track);
-        return Rect{net.left, y - wireHalf, net.right, y + wireHalf};
-    };
     std::vector<std::pair<std::string, Rect>> metal2;
-
-    for (const std::string& name : netOrder) {
-        const Net& net = nets[name];
+    for (std::size_t i = 0; i < list.size(); ++i) {
+        const Net& net = *list[i];
+        const std::string& name = net.name;
         const Coord y = t.trackY(net.track);
-        Rect trunk = trunkRect(net);
-        if (net.pin) {
-            cell.addMetal1(trunk, name);
-            cell.addPin(name, net.pin->direction, PinUse::Signal, {trunk});
-            cell.addLabel("Metal1.text", name, roundDown((net.left + net.right) / 2, t.grid), y);
+        Rect trunk = trunkOf(static_cast<int>(i));
+        if (net.layer == 2) {
+            cell.add("Metal2.drawing", trunk);
+            metal2.push_back({name, trunk});
         } else {
             cell.addMetal1(trunk, name);
+        }
+        if (net.pin) {
+            cell.addPin(name, net.pin->direction, PinUse::Signal, {trunk});
+            cell.addLabel("Metal1.text", name, roundDown((net.left + net.right) / 2, t.grid), y);
         }
 
         for (const Terminal& terminal : net.terminals) {
@@ -485,6 +652,10 @@ Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
                 const Coord padTop = y + contact / 2 + padEnclosure;
                 const Coord padBottom = y - contact / 2 - padEnclosure;
                 cell.add("Cont.drawing", centredRect(x, y, contact, contact));
+                if (net.layer == 2) {
+                    cell.addMetal1(gatePadOf(terminal, y), name);
+                    cell.add("Via1.drawing", centredRect(x, y, via, via));
+                }
                 bool withN = terminal.kind != Kind::GateP;
                 bool withP = terminal.kind != Kind::GateN;
                 if (withN) {
@@ -500,42 +671,23 @@ Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
                 continue;
             }
 
-            // diffusion: straight in Metal1 where the way is clear
-            const bool nmos = terminal.kind == Kind::DiffN;
-            const Rect& strap = terminal.strap;
-            Rect straight = nmos ? Rect{strap.x0, strap.y0, strap.x1, y + wireHalf}
-                                 : Rect{strap.x0, y - wireHalf, strap.x1, strap.y1};
-            bool clear = true;
-            for (const Net* other : list) {
-                if (other == &net) continue;
-                bool between = nmos ? other->track < net.track : other->track > net.track;
-                if (!between) continue;
-                if (distance(trunkRect(*other), straight) < metalSpace) clear = false;
-            }
-            if (clear) {
-                cell.addMetal1(straight, name);
+            // diffusion: straight in Metal1 where the way is clear, else over Metal2
+            int reach = reachOf(terminal, static_cast<int>(i));
+            if (reach == 0) throw Error(spec.name + ": a contact of " + name + " cannot reach its trunk");
+            if (reach == 1) {
+                cell.addMetal1(straightOf(terminal, y), name);
                 continue;
             }
-
-            // otherwise a Metal2 jump from the strap to the trunk
-            Rect strapVia = nmos ? Rect{x - via / 2, strap.y1 - viaCap - via, x + via / 2, strap.y1 - viaCap}
-                                 : Rect{x - via / 2, strap.y0 + viaCap, x + via / 2, strap.y0 + viaCap + via};
-            Rect trunkVia = centredRect(x, y, via, via);
-            cell.add("Via1.drawing", strapVia);
-            cell.add("Via1.drawing", trunkVia);
-            cell.addMetal1({x - padHalfX, y - padHalfY, x + padHalfX, y + padHalfY}, name);
-            const Coord wire = metal2Width / 2;
-            Rect jump = nmos ? Rect{x - wire, strapVia.y0 - metal2Cap, x + wire, y + via / 2 + metal2Enclosure}
-                             : Rect{x - wire, y - via / 2 - metal2Enclosure, x + wire, strapVia.y1 + metal2Cap};
-            if (jump.height() < minimumJump) {
-                if (nmos) jump.y0 = jump.y1 - minimumJump;
-                else jump.y1 = jump.y0 + minimumJump;
+            Jump jump = jumpOf(terminal, y);
+            cell.add("Via1.drawing", jump.strapVia);
+            cell.add("Metal2.drawing", jump.wire);
+            metal2.push_back({name, jump.wire});
+            if (net.layer == 1) {
+                cell.add("Via1.drawing", jump.trunkVia);
+                cell.addMetal1({x - padHalfX, y - padHalfY, x + padHalfX, y + padHalfY}, name);
+                cell.add("Metal2.drawing", jump.pad);
+                metal2.push_back({name, jump.pad});
             }
-            Rect pad{x - padHalfX, y - via / 2 - metal2Enclosure, x + padHalfX, y + via / 2 + metal2Enclosure};
-            cell.add("Metal2.drawing", jump);
-            cell.add("Metal2.drawing", pad);
-            metal2.push_back({name, jump});
-            metal2.push_back({name, pad});
         }
     }
 

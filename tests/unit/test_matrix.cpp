@@ -68,9 +68,12 @@ std::vector<Rect> layerShapes(const Cell& cell, const std::string& layer)
 
 TEST_CASE("the central cells draw at their default sizes")
 {
-    const std::map<std::string, Coord> widths = {{"C2", 6720}, {"XOR2", 6240}, {"LEDRLAT", 24000}};
-    const std::map<std::string, std::vector<std::string>> pins = {
-        {"C2", {"A", "B", "Y"}}, {"XOR2", {"A", "B", "Y"}}, {"LEDRLAT", {"D1", "D0", "S", "Q1", "Q0"}}};
+    const std::map<std::string, Coord> widths = {
+        {"C2", 6720}, {"XOR2", 6240}, {"LEDRLAT", 24000}, {"LEDRENC", 31680}};
+    const std::map<std::string, std::vector<std::string>> pins = {{"C2", {"A", "B", "Y"}},
+                                                                  {"XOR2", {"A", "B", "Y"}},
+                                                                  {"LEDRLAT", {"D1", "D0", "S", "Q1", "Q0"}},
+                                                                  {"LEDRENC", {"D", "P", "RN", "Z1", "Z0"}}};
     for (const auto& [name, width] : widths) {
         Cell cell = draw(name);
         CHECK(cell.width() == width);
@@ -128,11 +131,37 @@ TEST_CASE("a blocked contact reaches its trunk over Metal2, and the LEF blocks i
     CHECK_THAT(writeCellLef(inverter, "cilt_hv"), !ContainsSubstring("Metal2"));
 }
 
+TEST_CASE("a net takes a Metal2 trunk only where Metal1 cannot hold the cell")
+{
+    auto trunks = [](const Cell& cell) {
+        int count = 0;
+        for (const Rect& rect : layerShapes(cell, "Metal2.drawing"))
+            if (rect.width() > 2 * rect.height()) ++count;  // a jump's pad is about square
+        return count;
+    };
+
+    // XOR2 fits on Metal1 up to P Activ 1.64 um; at 1.645 one net moves up
+    CHECK(trunks(draw("XOR2")) == 0);
+    CHECK(trunks(draw("XOR2", "wp=1.64")) == 0);
+    Cell wide = draw("XOR2", "wp=1.645");
+    CHECK(trunks(wide) >= 1);
+    for (const std::string pin : {"A", "B", "Y"}) CHECK(trunkTrack(wide, pin) >= rows().firstSignalTrack);
+
+    // LEDRENC needs both layers; its pins stay on Metal1 and the LEF blocks Metal2
+    Cell encoder = draw("LEDRENC");
+    CHECK(trunks(encoder) >= 1);
+    for (const std::string pin : {"D", "P", "RN", "Z1", "Z0"}) CHECK(trunkTrack(encoder, pin) >= rows().firstSignalTrack);
+    CHECK_THAT(writeCellLef(encoder, "cilt_hv"), ContainsSubstring("LAYER Metal2 ;"));
+    CHECK(trunks(draw("LEDRLAT")) == 0);
+    CHECK(trunks(draw("C2")) == 0);
+}
+
 TEST_CASE("widths that leave too few channel tracks are refused")
 {
-    // P Activ at 1.64 um leaves track 8 its Cnt.e space; 1.645 does not
-    CHECK_NOTHROW(draw("XOR2", "wp=1.64"));
-    CHECK_THROWS_WITH(draw("XOR2", "wp=1.645"), ContainsSubstring("6 nets do not fit on the 5 channel tracks"));
+    // P Activ at 2.06 um leaves track 7 its Cnt.e space; 2.065 does not, and
+    // four tracks are too few even with Metal2 trunks
+    CHECK_NOTHROW(draw("XOR2", "wp=2.06"));
+    CHECK_THROWS_WITH(draw("XOR2", "wp=2.065"), ContainsSubstring("6 nets do not fit on the 4 channel tracks"));
     CHECK_THROWS_WITH(draw("LEDRLAT", "wn=1.2,wp=2.4"), ContainsSubstring("channel tracks"));
     CHECK_THROWS_WITH(draw("C2", "wn=1.205"), ContainsSubstring("NW.d1 missed by 0.005 um"));
     CHECK_THROWS_WITH(draw("C2", "kln=0.445"), ContainsSubstring("Gat.a3 missed by 0.005 um"));

@@ -1,17 +1,17 @@
 // ======================================================================
 // pipe4_tb.v
-// pipe4 token order and one-wire flips, eager and slow receivers
+// pipe4 bit order and one-wire flips, eager and slow receivers
 // ======================================================================
 `timescale 1ns / 1ps
 module pipe4_tb;
     parameter integer TOKENS = 400;
     parameter integer SEED   = 7;
 
-    reg  DIN1, DIN0, OACK, ACK;
+    reg  DIN, DPIN, RST_N, OACK, ACK;
     wire DACK, OBS1, OBS0, Z1, Z0;
 
-    pipe4 dut (.DIN1(DIN1), .DIN0(DIN0), .DACK(DACK), .OBS1(OBS1), .OBS0(OBS0), .OACK(OACK),
-               .Z1(Z1), .Z0(Z0), .ACK(ACK));
+    pipe4 dut (.DIN(DIN), .DPIN(DPIN), .RST_N(RST_N), .DACK(DACK), .OBS1(OBS1), .OBS0(OBS0),
+               .OACK(OACK), .Z1(Z1), .Z0(Z0), .ACK(ACK));
 
     // ------------------------------------------------------------------
     // Case timing, in ns: source, receiver and observer delay ranges
@@ -30,25 +30,28 @@ module pipe4_tb;
     endfunction
 
     // ------------------------------------------------------------------
-    // Source: offers the next token once stage 0 has taken the last one
+    // Source: offers the next bit once stage 0 has taken the last one
     // ------------------------------------------------------------------
 
+    // DIN settles a step before DPIN moves and holds until the next bit,
+    // well beyond LEDRENC's setup and hold
     task automatic source;
         reg value, phase;
         integer k;
         begin
-            phase = DIN1 ^ DIN0;
+            phase = DPIN;
             for (k = 0; k < TOKENS; k = k + 1) begin
                 wait (DACK === phase);
                 #(draw(source_min, source_max));
                 value = $random(seed);
-                phase = !phase;
                 sent[k] = value;
+                DIN = value;
+                #1;
+                phase = !phase;
                 sent_count = k + 1;
                 queued = sent_count - received_count;
                 if (queued > deepest) deepest = queued;
-                DIN1 = value;
-                DIN0 = value ^ phase;
+                DPIN = phase;
             end
         end
     endtask
@@ -123,18 +126,21 @@ module pipe4_tb;
             received_count = 0;
             observed_count = 0;
 
-            // Power-up state: every stage empty and EVEN, the join agreeing.
-            // The inputs come first, so no latch sees an unknown input while
-            // its state is set.
+            // Reset: the encoder shows 01 (ODD, state 0) and DPIN agrees with
+            // its phase, so no bit is offered. The stages have no reset, so
+            // they are set to the same token and the join to the agreeing
+            // phase, as an empty pipeline after the encoder's reset.
             running = 0;
-            DIN1 = 0; DIN0 = 0; ACK = 0; OACK = 0;
+            RST_N = 0; DIN = 0; DPIN = 1; ACK = 1; OACK = 1;
             #1;
-            dut.stage0.Q1 = 0; dut.stage0.Q0 = 0;
-            dut.stage1.Q1 = 0; dut.stage1.Q0 = 0;
-            dut.stage2.Q1 = 0; dut.stage2.Q0 = 0;
-            dut.stage3.Q1 = 0; dut.stage3.Q0 = 0;
-            dut.join1.Y = 0;
-            #10;
+            dut.stage0.Q1 = 0; dut.stage0.Q0 = 1;
+            dut.stage1.Q1 = 0; dut.stage1.Q0 = 1;
+            dut.stage2.Q1 = 0; dut.stage2.Q0 = 1;
+            dut.stage3.Q1 = 0; dut.stage3.Q0 = 1;
+            dut.join1.Y = 1;
+            #5;
+            RST_N = 1;
+            #5;
             running = 1;
 
             // all tokens through both receivers, or a stall after a bounded time
