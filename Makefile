@@ -95,7 +95,7 @@ verilog:
 	vvp -n $(BUILD)/verilog/encoding_tb.vvp
 
 # keeper flip and hold at 20 corner points, on the netlists that signoff extracts
-KEEPER_CELLS := C2 LEDRLAT
+KEEPER_CELLS := C2 LEDRLAT LEDRENC
 
 keeper: extract
 	for cell in $(KEEPER_CELLS); do \

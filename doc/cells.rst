@@ -40,6 +40,7 @@ TIEHL    HI = 1, LO = 0  4                2.40        14.11       -           - 
 XOR2     Y = A ^ B       12               6.24        36.69       0.461       2.18  sg13g2_xor2_1                14.52           3.10
 C2       C-element       8                6.72        39.51       0.335       1.58  -                            -               -
 LEDRLAT  LEDR latch      34               24.00       141.12      0.873       4.13  -                            -               -
+LEDRENC  LEDR encoder    54               35.52       208.86      1.265       5.98  -                            -               -
 TAP      well ties       none             1.92        11.29       -           -     -                            -               -
 FILL1    filler          none             0.48        2.82        -           -     sg13g2_fill_1                1.81            -
 FILL4    filler          none             1.92        11.29       -           -     sg13g2_fill_4                7.26            -
@@ -49,5 +50,8 @@ FO4 is 211.4 ps for INV_X1 at typ and 61.3 ps for sg13g2_inv_1 at the kit's typi
 
 .. end cell table
 
-C2 and LEDRLAT have no kit counterpart. TAP, FILL1 and FILL4 have no
-delay, and the kit's fill cells and tie cells have none either.
+C2, LEDRLAT and LEDRENC have no kit counterpart. TAP, FILL1 and FILL4
+have no delay, and the kit's fill cells and tie cells have none either.
+LEDRENC's slowest arcs are those of P, whose terms are stacks of four and
+five devices. D has no delay arc, since it moves nothing while P equals the
+output phase, and its setup and hold against P are in the Liberty.

@@ -25,6 +25,7 @@ CELLS = [
     ("XOR2", "Y = A ^ B", "12", ["sg13g2_xor2_1"]),
     ("C2", "C-element", "8", []),
     ("LEDRLAT", "LEDR latch", "34", []),
+    ("LEDRENC", "LEDR encoder", "54", []),
     ("TAP", "well ties", "none", []),
     ("FILL1", "filler", "none", ["sg13g2_fill_1"]),
     ("FILL4", "filler", "none", ["sg13g2_fill_4"]),

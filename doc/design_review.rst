@@ -234,13 +234,15 @@ The run that will cover each case is given in the following table.
      - Covered by
      - State
    * - S1
-     - Keeper sweep at the 20 corner points on C2, LEDRLAT, LEDRLATR and
-       LEDRXOR, and on the sized cells
-     - not built yet, pending
+     - Keeper sweep at the 20 corner points on C2, LEDRLAT, LEDRENC,
+       LEDRLATR and LEDRXOR, and on the sized cells
+     - runs in ``make test`` on C2, LEDRLAT and LEDRENC; LEDRLATR,
+       LEDRXOR and the sized cells are pending
    * - S2
      - Start-up bench with the specified source loop, and the RN-to-P
        recovery arc in characterisation
-     - not built yet, pending
+     - recovery and removal of RN against P rising are in LEDRENC's
+       Liberty; the start-up bench is pending
    * - S3
      - Extracted block at both corners with DOUT fully loaded and DPH
        unloaded
@@ -253,8 +255,8 @@ Three more readings of the plan, after the first issue, found the cases
 S4 to S15. Their fixes changed the encoder (Sections 4.3 and 5.2 of the
 plan), the PRBS ring and the cycle prediction (Sections 5.1 and 9.1).
 The cases, the fixes and what will cover them are listed in the
-following table. Of their parts, only LEDRENC's schematic, model and
-encoding bench exist yet.
+following table. Of their parts, LEDRENC, its Liberty and its encoding
+bench exist, and the ring, the block and the prediction do not yet.
 
 .. list-table::
    :header-rows: 1
@@ -267,18 +269,25 @@ encoding bench exist yet.
      - An encoder reset to 00 cannot produce the paper's stream with one
        flip a token. LEDRENC resets to 01 (ODD, state 0) and loads while P
        differs from its output phase.
-     - Encoding bench from reset (``benches/encoding.sp``, passing on the
-       schematic, not yet on a layout), ``tests/verilog/encoding_tb.v`` on
-       the model, start-up bench with the plain inverter loop
+     - Encoding bench from reset (``benches/encoding.sp``) on the
+       extracted cell at both corners, counting flips from the reset
+       state, rows ``encoding_code_errors`` and ``encoding_extra_flips``;
+       ``tests/verilog/encoding_tb.v`` on the model; the phase-cut fault.
+       The start-up bench with the plain inverter loop is pending
    * - S5
      - An encoder with an enable from P races its own D ^ P node. LEDRENC
        is built from full-decode terms in P, D, Z1 and Z0 with keepers
        (``cells/LEDRENC/LEDRENC.spice``, no D ^ P node).
-     - Encoding bench with D changing at the setup limit, both corners
+     - The encoding bench's second stream, with D crossing mid-supply at
+       the Liberty's setup before each P edge, both corners
    * - S6
      - A D window that ends when the output changes is too short. Setup and
        hold are characterised over the whole closing path.
-     - Encoding bench at the hold limit
+     - ``cilt char`` searches each boundary until the outputs have
+       settled and counts every flip; the encoding bench's third stream
+       moves D at the Liberty's hold after each P edge, both corners.
+       ``tests/scripts/test_encoding_bench.py`` checks that the bench's
+       values are the Liberty's and that a tenth of the hold is counted
    * - S7
      - The first stage was reset to a phase, not to a token. It is a
        LEDRLATR reset to the token that the PRBS LEDRXOR drives.
@@ -286,7 +295,9 @@ encoding bench exist yet.
    * - S8
      - The start-up event had no arc. RN to Z0 and Z1 are conditional
        delay arcs of LEDRENC.
-     - Those arcs in the Liberty and signoff's arcs check
+     - The RN arcs under ``!D & !P`` and ``D & !P`` in both libraries,
+       recovery and removal only against P rising, and signoff's arcs
+       check, which passes on them
    * - S9
      - A ring runs slower than an open pipeline. The prediction is checked
        on open 4- and 8-stage pipelines, rings against their own bound.
@@ -326,7 +337,13 @@ with a test of its own when its part is built.
   state.
 - The four-device stacks of LEDRXOR against their keepers (S1 adds a sweep of
   their flip and hold).
-- How OpenSTA and signoff read the Liberty of LEDRLAT and LEDRENC.
+- How OpenSTA and signoff read the Liberty of LEDRLAT and LEDRENC. Both
+  are statetables with ``state_function`` outputs, which OpenSTA reads
+  without a warning, and signoff's liberty and arcs checks pass on both.
+  LEDRENC's setups and its removal are negative; signoff simulated them
+  at 0.001 pF and found the first figures, searched at 0.012 pF, up to
+  25 ps late, so constraints are now searched at 0.001 pF
+  (``doc/characterisation.rst``).
 - The bad-input cases of ``cilt``. Those of ``cilt gen`` now have tests
   (an unknown cell, a malformed size, a size that breaks a rule, an unknown
   kit and missing kit files). The other commands are not built yet.

@@ -7,17 +7,18 @@
 pipe4 pipeline
 ==============
 
-pipe4 is a four-stage PTDR1 shift pipeline of LEDRLAT stages on
-``cilt_hv`` rows. Each stage passes a token while the phase of its input
-pair differs from its select S, and S is the phase of the next stage,
-taken from an XOR2 on that stage's outputs. A stage therefore takes a
-new token only after the next stage has copied the one it holds. Stage 1
-also drives an observation port, so its S is the C2 join of stage 2's
-phase and the observer's acknowledge. The source is acknowledged with
-the phase of stage 0 through a BUF_X2, the receiver's acknowledge enters
-through a BUF_X2, and each rail of the output pair leaves through an
-INV_X1 and an INV_X4. The block holds every row cell of the library drawn
-so far.
+pipe4 is an LEDRENC encoder followed by a four-stage PTDR1 shift
+pipeline of LEDRLAT stages on ``cilt_hv`` rows. The encoder turns the
+bit on DIN into a token each time the phase request DPIN moves. Each
+stage passes a token while the phase of its input pair differs from its
+select S, and S is the phase of the next stage, taken from an XOR2 on
+that stage's outputs. A stage therefore takes a new token only after the
+next stage has copied the one it holds. Stage 1 also drives an
+observation port, so its S is the C2 join of stage 2's phase and the
+observer's acknowledge. The source is acknowledged with the phase of
+stage 0 through a BUF_X2, the receiver's acknowledge enters through a
+BUF_X2, and each rail of the output pair leaves through an INV_X1 and an
+INV_X4. The block holds every row cell of the library drawn so far.
 
 1. Ports
 ========
@@ -27,8 +28,9 @@ The ports are listed in the following table.
 ======  =========  ===============================================
 Port    Direction  Function
 ======  =========  ===============================================
-DIN1    input      input LEDR pair, state rail
-DIN0    input      input LEDR pair, phase rail
+DIN     input      data bit
+DPIN    input      phase of the bit offered on DIN
+RST_N   input      active-low reset of the encoder to 01
 DACK    output     phase of the token taken by stage 0
 OBS1    output     stage 1's pair, state rail, for the observer
 OBS0    output     stage 1's pair, phase rail
@@ -38,8 +40,9 @@ Z0      output     output LEDR pair, phase rail
 ACK     input      phase of the last token taken by the receiver
 ======  =========  ===============================================
 
-A source offers a new token by moving one input wire once DACK equals
-the phase of the token it offered last. The receiver and the observer
+A source offers a new bit by setting DIN and then moving DPIN, once DACK
+equals the phase of the bit it offered last. DIN must be stable from
+LEDRENC's setup time before the DPIN edge to its hold time after it. The receiver and the observer
 copy the phase of the pair they have taken into ACK and OACK.
 
 2. Structure
@@ -51,6 +54,7 @@ table.
 =====================  =======  ======================================
 Instance               Cell     Role
 =====================  =======  ======================================
+encoder                LEDRENC  DIN and DPIN to stage 0's input pair
 stage0 to stage3       LEDRLAT  pipeline stages
 done0 to done3         XOR2     phase of each stage's pair
 join1                  C2       stage 1's select from stage 2 and OACK
@@ -60,8 +64,9 @@ z1_drive1, z0_drive1   INV_X4   Z1, Z0 drivers
 spare_tie              TIEHL    spare, outputs unconnected
 =====================  =======  ======================================
 
-With every stage empty and EVEN (all pairs 00, join1 at 0, ACK and
-OACK at 0) the pipeline is at rest. The block has no reset, and its
+RST_N resets the encoder to 01 (ODD, state 0). With DPIN at 1, every
+stage holding 01, join1 at 1 and ACK and OACK at 1, the pipeline is at
+rest. The stages have no reset (LEDRLATR is not drawn yet), so their
 power-up state is set by the testbench. pipe4 has no constant input, so
 its TIEHL is a spare whose outputs drive nothing. It is placed because
 signoff's routed check asks for every row cell in the block.
@@ -73,8 +78,10 @@ signoff's routed check asks for every row cell in the block.
 technology LEF and the cells' LEF, streams the GDS from the DEF and the
 cells' GDS with ``blocks/stream.py`` (layer map ``blocks/cilt.map``), and
 runs ``signoff run signoff/cilt.toml --only routed``. ``make route`` does
-the first two steps alone. The core is four rows of 216 sites (103.68
-um), so that every row holds more than two tap intervals, with tracks
+the first two steps alone. The core is five rows of 216 sites (103.68
+um), so that every row holds more than two tap intervals and the three
+inner rows, whose taps are a whole interval apart, have room for the
+five wide cells (LEDRENC is 35.52 um, LEDRLAT 24.00 um), with tracks
 at 0.48 um in x, on the cells' Metal2 track centres, and 0.42 um in y.
 TAP is the tap and the row-end cap. ``tapcell`` is given half the tap
 interval of ``doc/template.rst``, because it offsets alternate rows by
@@ -89,13 +96,13 @@ The results of one ``make block`` run are given in the following table.
 =============================  ==============================
 Figure                         Value
 =============================  ==============================
-Die                            113.28 um by 35.28 um
-Core                           103.68 um by 23.52 um, 4 rows
-Cell area and utilisation      1126 um2, 46%
-Taps and row-end caps          15 and 8
-Fill cells                     109 FILL4, 29 FILL1
-Signal wire length             830 um
-Vias                           99
+Die                            113.28 um by 41.16 um
+Core                           103.68 um by 29.40 um, 5 rows
+Cell area and utilisation      1380 um2, 45%
+Taps and row-end caps          17 and 10
+Fill cells                     143 FILL4, 19 FILL1
+Signal wire length             777 um
+Vias                           113
 Detailed-route violations      0
 Run time                       about 40 s, signoff included
 =============================  ==============================
@@ -117,21 +124,27 @@ stage2     S to Q1, S to Q0  stage2, stage3, done3
 =========  ================  ==================================================
 
 stage3's S is the port ACK and lies on no loop inside the block. The D to
-Q arcs stay enabled, so the forward path from DIN to Z is timed.
+Q arcs stay enabled, so the forward path from DPIN through the encoder
+to Z is timed. DIN reaches the outputs only through LEDRENC's setup and
+hold against DPIN, which OpenSTA does not check without a clock.
 
 ``make sta`` runs ``blocks/pipe4/sta.tcl`` in OpenSTA on the netlist, the
 SDC and each corner's Liberty (``LIB=lib/cilt_slow.lib sta -exit
 blocks/pipe4/sta.tcl`` for one corner). The ports have a 0.2 ns input
 transition and a 0.01 pF load. The longest forward path and the longest
-completion path, from the input pair through stage 0 and done0 to DACK,
-are given in the following table.
+completion path, from DPIN through the encoder, stage 0 and done0 to
+DACK, are given in the following table.
 
 ==========  ==================================================  ========  =========
 Path        Through                                             typ (ns)  slow (ns)
 ==========  ==================================================  ========  =========
-Forward     DIN0, D0 to Q0 of stage0 to stage3, z0 drivers, Z0  3.098     4.700
-Completion  DIN0, stage0 D0 to Q0, done0, dack_drive, DACK      1.075     1.618
+Forward     DPIN, encoder, stage0 to stage3, z1 drivers, Z1     3.919     5.952
+Completion  DPIN, encoder, stage0 D0 to Q0, done0, DACK         2.089     3.173
 ==========  ==================================================  ========  =========
+
+The encoder's P to Z delay is 0.83 to 0.97 ns at typ and 1.47 ns at
+slow, slower than a stage, because its terms are stacks of four and five
+devices. The path runs through its Z1 at typ and its Z0 at slow.
 
 Each stage's D0 to Q0 delay is 0.64 to 0.79 ns at typ, about 3 to 3.7
 FO4 of INV_X1 (``doc/cells.rst``). The cells are not sized yet.
@@ -144,7 +157,8 @@ database of ``make block``: the block uses every row cell as drawn and
 passes the kit's DRC and LVS.
 
 ``tests/verilog/pipe4_tb.v`` runs in ``make test`` (``make verilog``) on
-the cells' Verilog models. A source offers 400 random tokens (seed 7),
+the cells' Verilog models. After reset a source offers 400 random bits
+(seed 7), each set on DIN 1 ns before DPIN moves,
 and the receiver and the observer each acknowledge after a random delay.
 The testbench checks that both see the sent sequence in order, that each
 token moves exactly one wire, and that no output wire moves while its

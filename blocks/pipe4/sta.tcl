@@ -11,12 +11,12 @@ read_verilog blocks/pipe4/pipe4.v
 link_design pipe4
 read_sdc blocks/pipe4/pipe4.sdc
 
-# forward: a token from the input pair through all four stages
+# forward: a bit offered by DPIN, through the encoder and all four stages
 puts "forward path"
-report_checks -unconstrained -path_delay max -from [get_ports {DIN1 DIN0}] -to [get_ports {Z1 Z0}] \
+report_checks -unconstrained -path_delay max -from [get_ports DPIN] -to [get_ports {Z1 Z0}] \
     -fields {slew cap input_pins} -digits 3
 
-# completion: a token into stage 0, its phase back to the source
+# completion: the bit into stage 0, its phase back to the source
 puts "completion path"
-report_checks -unconstrained -path_delay max -from [get_ports {DIN1 DIN0}] -to [get_ports DACK] \
+report_checks -unconstrained -path_delay max -from [get_ports DPIN] -to [get_ports DACK] \
     -fields {slew cap input_pins} -digits 3

@@ -35,5 +35,21 @@ module LEDRENC (D, P, RN, Z1, Z0);
             end
         end
     end
+
+    // written by cilt specify from cilt_typ.lib: input transition 0.2 ns, load 0.012 pF
+    specify
+        if (D == 1'b0 && RN == 1'b1) (P +=> Z0) = (0.5846, 0.8140);
+        if (D == 1'b1 && RN == 1'b1) (P -=> Z0) = (0.6648, 0.9374);
+        if (D == 1'b0 && P == 1'b0) (RN -=> Z0) = (0.4860, 0.7968);
+        if (D == 1'b1 && P == 1'b0) (RN -=> Z0) = (0.4857);
+        if (D == 1'b0 && P == 1'b1) (RN -=> Z0) = (0.4846);
+        if (D == 1'b1 && P == 1'b1) (RN -=> Z0) = (0.4835);
+        if (D == 1'b0 && RN == 1'b1) (P => Z1) = (0.8107);
+        if (D == 1'b1 && RN == 1'b1) (P => Z1) = (0.7478);
+        if (D == 1'b0 && P == 1'b0) (RN +=> Z1) = (0.4124);
+        if (D == 1'b1 && P == 1'b0) (RN +=> Z1) = (0.6559, 0.4103);
+        if (D == 1'b0 && P == 1'b1) (RN +=> Z1) = (0.4159);
+        if (D == 1'b1 && P == 1'b1) (RN +=> Z1) = (0.4183);
+    endspecify
 endmodule
 `endcelldefine

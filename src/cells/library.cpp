@@ -37,8 +37,8 @@ const std::vector<CellGenerator>& cellGenerators()
           {"kln", 2000}, {"kwp", 300}, {"klp", 1000}},
          [](const CellContext& c, const Sizes& s) { return drawLedrLatch(c, "LEDRLAT", s); }},
         {"LEDRENC",
-         {{"wn", 600}, {"wp", 800}, {"wni", 600}, {"wpi", 800}, {"wno", 600}, {"wpo", 800}, {"kwn", 300},
-          {"kln", 2000}, {"kwp", 300}, {"klp", 1000}},
+         {{"wn", 600}, {"wp", 1200}, {"wni", 600}, {"wpi", 1200}, {"wno", 600}, {"wpo", 1200}, {"kwn", 300},
+          {"kln", 4000}, {"kwp", 300}, {"klp", 1000}},
          [](const CellContext& c, const Sizes& s) { return drawLedrEncoder(c, "LEDRENC", s); }},
     };
     return generators;

@@ -438,8 +438,11 @@ Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
         if (layer[i] == 1) return Rect{list[i]->left, y - wireHalf, list[i]->right, y + wireHalf};
         return Rect{list[i]->left2, y - metal2Width / 2, list[i]->right2, y + metal2Width / 2};
     };
+    // the Metal1 under a Metal2 trunk's gate via stands alone, so it is
+    // drawn tall enough for M1.d
+    const Coord gatePadHalfY = std::max(padHalfY, roundUp(metalArea / (4 * padHalfX) + 1, t.grid));
     auto gatePadOf = [&](const Terminal& terminal, Coord y) {
-        return Rect{terminal.x - padHalfX, y - padHalfY, terminal.x + padHalfX, y + padHalfY};
+        return Rect{terminal.x - padHalfX, y - gatePadHalfY, terminal.x + padHalfX, y + gatePadHalfY};
     };
     auto setNet = [&](int i, int k, int metal) {
         track[i] = k;

@@ -38,6 +38,23 @@ const Grid& grid();
 constexpr double slewLow = 0.2;
 constexpr double slewHigh = 0.8;
 
+// Constraint tables: related transitions down, constrained transitions
+// across, and the one load on every output while they are searched
+struct CheckGrid {
+    std::vector<double> related;      // ns
+    std::vector<double> constrained;  // ns
+    double load = 0;                  // pF
+};
+
+const CheckGrid& checkGrid();
+constexpr double checkResolution = 2e-12;  // s, the widest interval a search may leave
+
+// A constraint is its boundary moved out by 10 % of its size, at most
+// 20 ps. The boundary shifts by up to 10 ps with the cell's history (what
+// it did some ns before), and signoff's arcs check wants the cell
+// disturbed 30 % short of the figure, which the 10 % leaves room for.
+double guarded(double boundary);  // ns
+
 // ----------------------------------------------------------------------
 // Cell plans
 // ----------------------------------------------------------------------
@@ -76,6 +93,34 @@ struct PinRun {
     bool quiet = false;
 };
 
+// Two inputs moved in both orders from one state. With `constrained`
+// first the outputs end at `first` after `firstFlips` wire flips, with
+// `related` first at `second` after `secondFlips`.
+struct OrderEvent {
+    std::vector<Vector> setup;
+    unsigned outputs = 0;  // the state's outputs, a bit mask in the order of `outputs`
+    int constrainedTo = 0;
+    int relatedTo = 0;
+    unsigned first = 0;
+    unsigned second = 0;
+    int firstFlips = 0;
+    int secondFlips = 0;
+};
+
+// The Liberty constraints of one input against one edge of another:
+// setup and hold, or recovery and removal where the constrained input
+// forces the outputs at one level. Lists are by the constrained edge.
+struct CheckGroup {
+    std::string constrained;
+    std::string related;
+    bool relatedRises = true;
+    bool asynchronous = false;
+    std::string when;       // Liberty condition, "" for none
+    std::string condition;  // the same in Verilog
+    std::vector<OrderEvent> rise;
+    std::vector<OrderEvent> fall;
+};
+
 // The next output levels from the input levels and the present outputs,
 // both as bit masks in the order of `inputs` and `outputs`.
 using NextState = std::function<unsigned(unsigned inputs, unsigned outputs)>;
@@ -92,10 +137,23 @@ struct CellPlan {
     std::vector<TimingGroup> groups;
     std::vector<LeakageState> leakage;
     std::map<std::string, PinRun> pinRuns;
+    std::vector<Vector> starts;            // first vectors of every route, all that set a state where empty
+    std::vector<std::string> references;  // inputs that may be a constraint's related pin, first preferred
+    std::vector<CheckGroup> checks;
+    // Timing of the decks. A setup move that changes an output waits
+    // setupStep, one that changes none quietStep; the event's outputs get
+    // window to settle, and a constraint search reaches checkReach either way.
+    double setupStep = 2e-9;
+    double quietStep = 2e-9;
+    double window = 12e-9;
+    double checkReach = 1.2e-9;
+    double delayStep = 0;  // s, the delay decks' largest step; 0 for the default
 };
 
 // Fills groups, leakage states and pin runs from the next-state function:
 // every state reachable from a determined one, every single input move.
+// Where the plan names references, also the checks: every state and pair
+// of input moves whose two orders end apart.
 void deriveArcs(CellPlan& plan);
 
 const std::vector<CellPlan>& cellPlans();
@@ -119,6 +177,18 @@ struct GroupResult {
     EdgeTables fall;
 };
 
+// ns, [related][constrained]; setup also stands for recovery, hold for removal
+struct CheckTables {
+    Table setup;
+    Table hold;
+    bool present = false;
+};
+
+struct CheckResult {
+    CheckTables rise;
+    CheckTables fall;
+};
+
 struct CellResult {
     std::string cell;
     std::string corner;
@@ -129,11 +199,15 @@ struct CellResult {
     std::map<std::string, std::vector<double>> fallEnergy;
     std::vector<double> leakage;                   // nW, one per plan state
     std::vector<GroupResult> groups;               // one per plan group
+    std::vector<CheckResult> checks;               // one per plan check
 };
 
 // Per grid point, the slowest event's delay and slew, and the largest energy
 // of any event.
 EdgeTables slowest(const std::vector<EdgeTables>& candidates);
+
+// Per grid point, the largest setup and the largest hold of any state
+CheckTables strictest(const std::vector<CheckTables>& candidates);
 
 struct CharacteriseSetup {
     std::string netlist;     // extracted cell netlist
@@ -146,6 +220,11 @@ struct CharacteriseSetup {
 
 // Decks for every event, capacitance and leakage run of a cell at a corner
 std::vector<RunRequest> planRuns(const CellPlan& plan, const Corner& corner, const CharacteriseSetup& setup);
+
+// One search's setup and hold in ns. Refuses a search whose state was not
+// reached, whose far ends do not give the two orders' outcomes, or that
+// left an interval wider than the resolution.
+void readSearch(const RunResult& result, const std::string& folder, double& setup, double& hold);
 
 CellResult characterise(const CellPlan& plan, const Corner& corner, double area, const CharacteriseSetup& setup);
 

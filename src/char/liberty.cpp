@@ -7,6 +7,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <set>
 #include <sstream>
 
 #include "geometry/error.hpp"
@@ -95,6 +96,12 @@ std::string libraryHeader(const Corner& corner)
         out << "    index_2 (" << indexList(grid().loads) << ");\n";
         out << "  }\n";
     }
+    out << "  lu_table_template (constraint_2x2) {\n";
+    out << "    variable_1 : related_pin_transition;\n";
+    out << "    variable_2 : constrained_pin_transition;\n";
+    out << "    index_1 (" << indexList(checkGrid().related) << ");\n";
+    out << "    index_2 (" << indexList(checkGrid().constrained) << ");\n";
+    out << "  }\n";
     return out.str();
 }
 
@@ -139,6 +146,31 @@ std::string cellGroup(const CellPlan& plan, const CellResult& result)
             out << tableGroup("rise_power", "energy_5x5", spread(result.riseEnergy.at(pin)), "        ");
             out << tableGroup("fall_power", "energy_5x5", spread(result.fallEnergy.at(pin)), "        ");
             out << "      }\n";
+        }
+
+        // setup and hold, or recovery and removal, against each related edge
+        for (std::size_t c = 0; c < plan.checks.size(); ++c) {
+            const CheckGroup& check = plan.checks[c];
+            const CheckResult& tables = result.checks.at(c);
+            if (check.constrained != pin) continue;
+            const std::string edge = check.relatedRises ? "_rising" : "_falling";
+            for (int kind = 0; kind < 2; ++kind) {
+                std::string type = check.asynchronous ? (kind ? "removal" : "recovery") : (kind ? "hold" : "setup");
+                out << "      timing () {\n";
+                out << "        related_pin : \"" << check.related << "\";\n";
+                out << "        timing_type : " << type << edge << ";\n";
+                if (!check.when.empty()) {
+                    out << "        when : \"" << check.when << "\";\n";
+                    out << "        sdf_cond : \"" << check.condition << "\";\n";
+                }
+                if (tables.rise.present)
+                    out << tableGroup("rise_constraint", "constraint_2x2", kind ? tables.rise.hold : tables.rise.setup,
+                                      "        ");
+                if (tables.fall.present)
+                    out << tableGroup("fall_constraint", "constraint_2x2", kind ? tables.fall.hold : tables.fall.setup,
+                                      "        ");
+                out << "      }\n";
+            }
         }
         out << "    }\n";
     }
@@ -284,6 +316,7 @@ std::vector<TimingValues> readTimings(const std::string& cellGroup, std::size_t 
     TimingValues* current = nullptr;
     std::string table;
     std::vector<std::vector<double>> rows;
+    std::set<std::size_t> checks;  // constraint groups, which have no delay
 
     auto quoted = [](const std::string& text) {
         std::size_t first = text.find('"'), last = text.rfind('"');
@@ -305,6 +338,10 @@ std::vector<TimingValues> readTimings(const std::string& cellGroup, std::size_t 
             current = nullptr;
         } else if (current && text.rfind("related_pin", 0) == 0) {
             current->related = quoted(text);
+        } else if (current && text.rfind("timing_type", 0) == 0) {
+            std::string type = trimmed(text.substr(text.find(':') + 1));
+            for (const char* kind : {"setup", "hold", "recovery", "removal"})
+                if (type.rfind(kind, 0) == 0) checks.insert(timings.size() - 1);
         } else if (current && text.rfind("timing_sense", 0) == 0) {
             current->sense = trimmed(text.substr(text.find(':') + 1));
         } else if (current && text.rfind("sdf_cond", 0) == 0) {
@@ -331,10 +368,15 @@ std::vector<TimingValues> readTimings(const std::string& cellGroup, std::size_t 
             table.clear();
         }
     }
-    for (const TimingValues& timing : timings)
+    std::vector<TimingValues> delays;
+    for (std::size_t t = 0; t < timings.size(); ++t) {
+        if (checks.count(t)) continue;
+        const TimingValues& timing = timings[t];
         if (timing.related.empty() || (timing.rise < 0 && timing.fall < 0))
             throw Error(origin + ": a timing group of " + timing.output + " has no related pin or no delay");
-    return timings;
+        delays.push_back(timing);
+    }
+    return delays;
 }
 
 }  // namespace cilt

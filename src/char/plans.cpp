@@ -2,6 +2,7 @@
 // plans.cpp
 // Cell functions and the arcs, side states and states they give
 // ======================================================================
+#include <algorithm>
 #include <deque>
 #include <map>
 #include <set>
@@ -52,6 +53,138 @@ std::string verilogTerm(const std::vector<std::pair<std::string, bool>>& levels)
     return text.empty() ? "" : "(" + text + ")";
 }
 
+int flips(unsigned from, unsigned to)
+{
+    int count = 0;
+    for (unsigned changed = from ^ to; changed; changed &= changed - 1) ++count;
+    return count;
+}
+
+// the outputs once they hold at the inputs `in`, and the flips on the way
+unsigned settled(const CellPlan& plan, unsigned in, unsigned out, int& flipped)
+{
+    for (int step = 0; step < 8; ++step) {
+        unsigned next = plan.next(in, out);
+        if (next == out) return out;
+        flipped += flips(out, next);
+        out = next;
+    }
+    throw Error(plan.name + ": the outputs do not settle");
+}
+
+// the inputs alone give the next outputs
+bool forced(const CellPlan& plan, unsigned in)
+{
+    for (unsigned out = 1; out < (1u << plan.outputs.size()); ++out)
+        if (plan.next(in, out) != plan.next(in, 0)) return false;
+    return true;
+}
+
+// one level of the pin fixes the outputs whatever the other inputs, as a reset does
+bool forcing(const CellPlan& plan, std::size_t pin)
+{
+    for (unsigned level = 0; level < 2; ++level) {
+        std::set<unsigned> reached;
+        for (unsigned in = 0; in < (1u << plan.inputs.size()); ++in)
+            for (unsigned out = 0; out < (1u << plan.outputs.size()); ++out)
+                if (bit(in, pin) == level) reached.insert(plan.next(in, out));
+        if (reached.size() == 1) return true;
+    }
+    return false;
+}
+
+// A single product term that holds exactly at the given levels of the
+// other inputs. Refuses a set that no single term gives.
+std::vector<std::pair<std::string, bool>> productTerm(const CellPlan& plan, const std::set<unsigned>& levels,
+                                                      std::size_t left, std::size_t right, const std::string& what)
+{
+    std::vector<std::pair<std::string, bool>> term;
+    std::size_t free = 0;
+    for (std::size_t i = 0; i < plan.inputs.size(); ++i) {
+        if (i == left || i == right) continue;
+        std::set<bool> seen;
+        for (unsigned mask : levels) seen.insert(bit(mask, i));
+        if (seen.size() == 1) term.push_back({plan.inputs[i], *seen.begin()});
+        else ++free;
+    }
+    if (levels.size() != (std::size_t{1} << free))
+        throw Error(plan.name + ": " + what + " holds under a condition that is no single term");
+    return term;
+}
+
+// Each state and each ordered pair of input moves: where the two orders
+// end apart (or, where the last inputs leave the outputs open, with a
+// different count of flips), the pair has a constraint. Its related pin
+// is the one that comes first among the references.
+void deriveChecks(CellPlan& plan, const std::map<State, std::vector<unsigned>>& path)
+{
+    const std::size_t inputs = plan.inputs.size();
+    auto rank = [&](std::size_t pin) {
+        for (std::size_t r = 0; r < plan.references.size(); ++r)
+            if (plan.references[r] == plan.inputs[pin]) return r;
+        return plan.references.size();
+    };
+    for (const std::string& reference : plan.references)
+        if (std::find(plan.inputs.begin(), plan.inputs.end(), reference) == plan.inputs.end())
+            throw Error(plan.name + ": reference " + reference + " is no input");
+
+    struct Key {
+        std::size_t constrained, related;
+        bool rises;
+        bool operator<(const Key& k) const
+        {
+            return std::tie(constrained, related, rises) < std::tie(k.constrained, k.related, k.rises);
+        }
+    };
+    struct Collected {
+        std::set<unsigned> levels;
+        std::vector<OrderEvent> rise, fall;
+    };
+    std::map<Key, Collected> collected;
+
+    for (const auto& [state, route] : path) {
+        for (std::size_t c = 0; c < inputs; ++c) {
+            for (std::size_t r = 0; r < inputs; ++r) {
+                if (c == r) continue;
+                const unsigned moved = state.inputs ^ (1u << c) ^ (1u << r);
+                int firstFlips = 0, secondFlips = 0;
+                unsigned first = settled(plan, state.inputs ^ (1u << c), state.outputs, firstFlips);
+                first = settled(plan, moved, first, firstFlips);
+                unsigned second = settled(plan, state.inputs ^ (1u << r), state.outputs, secondFlips);
+                second = settled(plan, moved, second, secondFlips);
+                bool apart = first != second || (!forced(plan, moved) && firstFlips != secondFlips);
+                if (!apart) continue;
+                if (rank(c) == plan.references.size() && rank(r) == plan.references.size())
+                    throw Error(plan.name + ": the order of " + plan.inputs[c] + " and " + plan.inputs[r] +
+                                " matters, and neither is a reference");
+                if (rank(r) >= rank(c)) continue;
+
+                OrderEvent event;
+                for (unsigned mask : route) event.setup.push_back(vectorOf(plan, mask));
+                event.outputs = state.outputs;
+                event.constrainedTo = bit(moved, c);
+                event.relatedTo = bit(moved, r);
+                event.first = first;
+                event.second = second;
+                event.firstFlips = firstFlips;
+                event.secondFlips = secondFlips;
+                Collected& group = collected[{c, r, bit(moved, r)}];
+                group.levels.insert(state.inputs & ~(1u << c) & ~(1u << r));
+                (event.constrainedTo ? group.rise : group.fall).push_back(event);
+            }
+        }
+    }
+
+    plan.checks.clear();
+    for (const auto& [key, group] : collected) {
+        std::string what = plan.inputs[key.constrained] + " against " + plan.inputs[key.related];
+        auto term = productTerm(plan, group.levels, key.constrained, key.related, what);
+        plan.checks.push_back({plan.inputs[key.constrained], plan.inputs[key.related], key.rises,
+                               forcing(plan, key.constrained), libertyTerm(term), verilogTerm(term), group.rise,
+                               group.fall});
+    }
+}
+
 }  // namespace
 
 void deriveArcs(CellPlan& plan)
@@ -62,12 +195,22 @@ void deriveArcs(CellPlan& plan)
     // determined states: every present output leads to the same next one
     std::map<State, std::vector<unsigned>> path;  // state to the input masks that reach it
     std::deque<State> queue;
+    std::set<unsigned> allowed;
+    for (const Vector& start : plan.starts) {
+        unsigned mask = 0;
+        for (std::size_t i = 0; i < inputs; ++i) {
+            auto found = start.find(plan.inputs[i]);
+            if (found == start.end()) throw Error(plan.name + ": a start vector has no level for " + plan.inputs[i]);
+            mask |= static_cast<unsigned>(found->second != 0) << i;
+        }
+        allowed.insert(mask);
+    }
     for (unsigned in = 0; in < inputMasks; ++in) {
         std::set<unsigned> next;
         for (unsigned out = 0; out < outputMasks; ++out) next.insert(plan.next(in, out));
-        if (next.size() != 1) continue;
+        if (next.size() != 1 || (!allowed.empty() && !allowed.count(in))) continue;
         State start{in, *next.begin()};
-        path[start] = {in};
+        path[start] = std::vector<unsigned>(1, in);
         queue.push_back(start);
     }
     if (queue.empty()) throw Error(plan.name + ": no input vector sets a known state");
@@ -126,16 +269,19 @@ void deriveArcs(CellPlan& plan)
         }
     }
 
+    // Both edges of an input may move an output the same way (LEDRENC's P),
+    // which is non_unate; both ways under one condition is refused.
     plan.groups.clear();
     for (const auto& [key, group] : collected) {
-        if (group.senses.size() != 1)
+        std::string sense = *group.senses.begin() ? "positive_unate" : "negative_unate";
+        if (group.senses.size() != 1 && !group.rise.empty() && !group.fall.empty())
             throw Error(plan.name + ": " + plan.inputs[key.related] + " moves " + plan.outputs[key.output] +
                         " both ways under one condition");
+        if (group.senses.size() != 1) sense = "non_unate";
         std::vector<std::pair<std::string, bool>> levels;
         for (std::size_t i = 0; i < inputs; ++i)
             if (i != key.related) levels.push_back({plan.inputs[i], bit(key.others, i)});
-        plan.groups.push_back({plan.inputs[key.related], plan.outputs[key.output],
-                               *group.senses.begin() ? "positive_unate" : "negative_unate", libertyTerm(levels),
+        plan.groups.push_back({plan.inputs[key.related], plan.outputs[key.output], sense, libertyTerm(levels),
                                verilogTerm(levels), group.rise, group.fall});
     }
 
@@ -152,6 +298,9 @@ void deriveArcs(CellPlan& plan)
         for (unsigned mask : route) setup.push_back(vectorOf(plan, mask));
         plan.leakage.push_back({libertyTerm(levels), setup});
     }
+
+    plan.checks.clear();
+    if (!plan.references.empty()) deriveChecks(plan, path);
 }
 
 // ----------------------------------------------------------------------
@@ -266,9 +415,81 @@ CellPlan ledrLatch()
     return plan;
 }
 
+// A statetable from the next-state function. Rows where the inputs alone
+// set the outputs take any present state; holding rows read N.
+std::string stateTable(const CellPlan& plan, const std::vector<std::string>& states)
+{
+    auto level = [](bool high) { return std::string(high ? "H" : "L"); };
+    std::vector<std::string> rows;
+    for (unsigned in = 0; in < (1u << plan.inputs.size()); ++in) {
+        std::string inputs;
+        for (std::size_t i = 0; i < plan.inputs.size(); ++i) inputs += (i ? " " : "") + level(bit(in, i));
+        const bool fixed = forced(plan, in);
+        for (unsigned out = 0; out < (fixed ? 1u : 1u << plan.outputs.size()); ++out) {
+            unsigned next = plan.next(in, out);
+            std::string present, following;
+            for (std::size_t o = 0; o < plan.outputs.size(); ++o) {
+                present += (o ? " " : "") + (fixed ? std::string("-") : level(bit(out, o)));
+                following += (o ? " " : "") + (!fixed && next == out ? std::string("N") : level(bit(next, o)));
+            }
+            rows.push_back(inputs + " : " + present + " : " + following);
+        }
+    }
+
+    std::string names, table;
+    for (const std::string& input : plan.inputs) names += (names.empty() ? "" : " ") + input;
+    std::string internal;
+    for (const std::string& state : states) internal += (internal.empty() ? "" : " ") + state;
+    table = "    statetable (\"" + names + "\", \"" + internal + "\") {\n      table : ";
+    for (std::size_t k = 0; k < rows.size(); ++k)
+        table += (k ? "               " : "\"") + rows[k] + (k + 1 < rows.size() ? ", \\\n" : "\";\n");
+    return table + "    }\n";
+}
+
+// Z1 Z0 take D and D ^ P while P differs from the phase Z1 ^ Z0, and hold
+// otherwise; RN low forces 01
+CellPlan ledrEncoder()
+{
+    CellPlan plan;
+    plan.name = "LEDRENC";
+    plan.ports = {"D", "P", "RN", "Z1", "Z0", "VDD", "VSS"};
+    plan.inputs = {"D", "P", "RN"};
+    plan.outputs = {"Z1", "Z0"};
+    plan.next = [](unsigned in, unsigned out) {
+        unsigned d = in & 1u, p = (in >> 1) & 1u, rn = (in >> 2) & 1u;
+        unsigned phase = (out ^ (out >> 1)) & 1u;
+        if (!rn) return 2u;
+        return p != phase ? d | ((d ^ p) << 1) : out;
+    };
+    plan.stateful = true;
+    plan.functions = {{"Z1", "IQ1"}, {"Z0", "IQ0"}};
+    plan.extra = stateTable(plan, {"IQ1", "IQ0"});
+
+    // With D high at the start, ngspice finds the operating point only by
+    // source stepping, and the warning of the failed gmin steps stops the run.
+    plan.starts = {{{"D", 0}, {"P", 0}, {"RN", 0}}, {{"D", 0}, {"P", 1}, {"RN", 0}}};
+    plan.references = {"P", "RN"};
+
+    // At slow with the largest load Z0 falls 2.4 ns after P, and a D move
+    // 2 ns after P lands inside the hold window and loads another token.
+    // Moves that load no token need no such wait, and the event is over
+    // well within 6 ns. The hold of D reaches 1.2 ns at slow, so constraint
+    // searches reach 2 ns either way.
+    plan.setupStep = 4e-9;
+    plan.quietStep = 1e-9;
+    plan.window = 6e-9;
+    plan.checkReach = 2e-9;
+
+    // Its delays are 0.5 ns and more: at a 40 ps largest step they stay
+    // within 0.2 % of a 10 ps run, slews within 1 % and energies within 3 %.
+    plan.delayStep = 40e-12;
+    return plan;
+}
+
 std::vector<CellPlan> derived()
 {
-    std::vector<CellPlan> plans = {inverter(), inverterX4(), buffer(), tie(), exclusiveOr(), cElement(), ledrLatch()};
+    std::vector<CellPlan> plans = {inverter(), inverterX4(), buffer(),  tie(),
+                                   exclusiveOr(), cElement(), ledrLatch(), ledrEncoder()};
     for (CellPlan& plan : plans) deriveArcs(plan);
     return plans;
 }

@@ -37,16 +37,36 @@ RunResult readRunOutput(const std::string& text, const std::map<std::string, std
                         const std::string& folder)
 {
     RunResult result;
-    std::istringstream lines(text);
-    std::string line;
+    std::vector<std::string> all;
+    {
+        std::istringstream lines(text);
+        std::string line;
+        while (std::getline(lines, line)) all.push_back(line);
+    }
+
+    // A failed gmin stepping is followed by source stepping. Only where
+    // that completes, before the next attempt starts, is the warning passed.
+    auto recovered = [&](std::size_t index) {
+        if (all[index].find("gmin stepping failed") == std::string::npos) return false;
+        for (std::size_t k = index + 1; k < all.size(); ++k) {
+            const std::string& next = all[k];
+            if (next.find("Source stepping completed") != std::string::npos) return true;
+            bool gmin = next.find("gmin stepping failed") != std::string::npos;
+            bool starting = next.find("Note: Starting") != std::string::npos;
+            if (!gmin && !starting) return false;
+        }
+        return false;
+    };
+
     int number = 0;
-    while (std::getline(lines, line)) {
+    for (std::size_t index = 0; index < all.size(); ++index) {
+        const std::string& line = all[index];
         ++number;
         const std::string where = folder + ": output line " + std::to_string(number);
 
         // ngspice reports errors and failed measurements this way, yet exits 0
         if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos ||
-            line.find("failed") != std::string::npos)
+            (line.find("failed") != std::string::npos && !recovered(index)))
             throw Error(where + " reports a failure: " + line);
         if (line.rfind("cilt", 0) != 0) continue;
 

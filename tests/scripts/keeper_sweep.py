@@ -30,13 +30,16 @@ OSDI_FILES    = (("ihp-sg13g2", "libs.tech", "ngspice", "osdi", "psp103.osdi"),
 # Transient timing
 # ----------------------------------------------------------------------
 
-STEP        = 10e-12
-EDGE_START  = 1e-9
-EDGE        = 100e-12
-FLIP_STEPS  = 500
-TAIL_STEPS  = 50
-SWEEP_STEPS = 720
-RAIL_BAND   = 0.1
+STEP         = 10e-12
+EDGE_START   = 1e-9
+EDGE         = 100e-12
+FLIP_STEPS   = 500
+TAIL_STEPS   = 50
+SWEEP_STEPS  = 720
+RAIL_BAND    = 0.1
+NEWTON_STEPS = 500
+GMIN         = 1e-14
+SHUNT        = 1e14
 
 KINDS = ("flip to 0", "flip to 1", "hold of 1", "hold of 0")
 
@@ -46,6 +49,17 @@ KINDS = ("flip to 0", "flip to 1", "hold of 1", "hold of 0")
 # A vector is written "A=1 B=0". fall vectors turn on a stack that pulls
 # the storage node low, rise vectors one that pulls it high, and hold
 # vectors leave both off so that only the keeper holds the node.
+#
+# pull_down and pull_up list every conducting path of the stacks in the
+# same form, and each vector is checked against them before a run: a
+# flip turns on exactly one path, of its own direction, and a hold none
+# in either stored state. A path may read the node's own output, which
+# the sweep forces to the old or stored state. A path that reads another
+# rail's output needs that output in every vector of the node, where a
+# source holds it.
+#
+# A flip's transient starts from fall_start or rise_start, one vector a
+# flip, or else from the first vector of the other direction.
 
 
 @dataclasses.dataclass(frozen=True)
@@ -55,6 +69,10 @@ class StorageNode:
     fall: tuple
     rise: tuple
     hold: tuple
+    pull_down: tuple
+    pull_up: tuple
+    fall_start: tuple = ()
+    rise_start: tuple = ()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -70,17 +88,43 @@ CELLS = {
         StorageNode("n", "Y",
                     fall=("A=1 B=1",),
                     rise=("A=0 B=0",),
-                    hold=("A=1 B=0", "A=0 B=1")),
+                    hold=("A=1 B=0", "A=0 B=1"),
+                    pull_down=("A=1 B=1",),
+                    pull_up=("A=0 B=0",)),
     )),
     "LEDRLAT": Cell("LEDRLAT", "VDD", "VSS", (
         StorageNode("m0", "Q0",
                     fall=("D1=1 D0=1 S=1", "D1=0 D0=1 S=0"),
                     rise=("D1=1 D0=0 S=0", "D1=0 D0=0 S=1"),
-                    hold=("D1=0 D0=0 S=0", "D1=1 D0=1 S=0", "D1=1 D0=0 S=1", "D1=0 D0=1 S=1")),
+                    hold=("D1=0 D0=0 S=0", "D1=1 D0=1 S=0", "D1=1 D0=0 S=1", "D1=0 D0=1 S=1"),
+                    pull_down=("D1=1 S=1 D0=1", "S=0 D0=1 D1=0"),
+                    pull_up=("D1=1 D0=0 S=0", "D0=0 S=1 D1=0")),
         StorageNode("m1", "Q1",
                     fall=("D1=1 D0=1 S=1", "D1=1 D0=0 S=0"),
                     rise=("D1=0 D0=1 S=0", "D1=0 D0=0 S=1"),
-                    hold=("D1=0 D0=0 S=0", "D1=1 D0=1 S=0", "D1=1 D0=0 S=1", "D1=0 D0=1 S=1")),
+                    hold=("D1=0 D0=0 S=0", "D1=1 D0=1 S=0", "D1=1 D0=0 S=1", "D1=0 D0=1 S=1"),
+                    pull_down=("D0=1 S=1 D1=1", "S=0 D1=1 D0=0"),
+                    pull_up=("D0=1 D1=0 S=0", "D1=0 S=1 D0=0")),
+    )),
+    # Each flip of LEDRENC starts from the hold state that one edge of P
+    # or RN leaves, so the other rail stays where the cell keeps it.
+    "LEDRENC": Cell("LEDRENC", "VDD", "VSS", (
+        StorageNode("m1", "Z1",
+                    fall=("RN=1 D=1 P=1 Z0=0", "RN=1 D=1 P=0 Z0=1"),
+                    rise=("RN=1 D=0 P=1 Z0=1", "RN=1 D=0 P=0 Z0=0", "RN=0 D=1 P=0 Z0=1"),
+                    hold=("RN=1 D=1 P=0 Z0=0", "RN=1 D=1 P=1 Z0=1", "RN=1 D=0 P=1 Z0=0", "RN=1 D=0 P=0 Z0=1"),
+                    pull_down=("RN=1 D=1 Z1=0 P=1 Z0=0", "RN=1 D=1 Z1=0 P=0 Z0=1"),
+                    pull_up=("D=0 Z1=1 P=1 Z0=1", "D=0 Z1=1 P=0 Z0=0", "RN=0"),
+                    fall_start=("RN=1 D=1 P=0 Z0=0", "RN=1 D=1 P=1 Z0=1"),
+                    rise_start=("RN=1 D=0 P=0 Z0=1", "RN=1 D=0 P=1 Z0=0", "RN=1 D=1 P=0 Z0=1")),
+        StorageNode("m0", "Z0",
+                    fall=("RN=1 D=1 P=0 Z1=1", "RN=1 D=0 P=1 Z1=0", "RN=0 D=1 P=0 Z1=0"),
+                    rise=("RN=1 D=1 P=1 Z1=1", "RN=1 D=0 P=0 Z1=0"),
+                    hold=("RN=1 D=1 P=0 Z1=0", "RN=1 D=1 P=1 Z1=0", "RN=1 D=0 P=0 Z1=1", "RN=1 D=0 P=1 Z1=1"),
+                    pull_down=("Z0=0 D=1 Z1=1 P=0", "Z0=0 D=0 Z1=0 P=1", "RN=0"),
+                    pull_up=("RN=1 Z0=1 D=1 Z1=1 P=1", "RN=1 Z0=1 D=0 Z1=0 P=0"),
+                    fall_start=("RN=1 D=1 P=1 Z1=1", "RN=1 D=0 P=0 Z1=0", "RN=1 D=1 P=0 Z1=0"),
+                    rise_start=("RN=1 D=1 P=0 Z1=1", "RN=1 D=0 P=1 Z1=0")),
     )),
 }
 
@@ -95,17 +139,75 @@ def parse_vector(text):
         port, _, level = word.partition("=")
         if level not in ("0", "1"):
             raise SweepError(f"vector '{text}': level of {port} is not 0 or 1")
-        levels[port] = int(level)
+        if port.lower() in levels:
+            raise SweepError(f"vector '{text}': {port} given twice")
+        levels[port.lower()] = int(level)
+    if not levels:
+        raise SweepError("empty vector")
     return levels
 
 
 def cell_ports(cell):
-    ports = {cell.supply, cell.ground}
+    ports = {cell.supply.lower(), cell.ground.lower()}
     for node in cell.nodes:
-        ports.add(node.output)
-        for text in (*node.fall, *node.rise, *node.hold):
+        ports.add(node.output.lower())
+        for text in (*node.fall, *node.rise, *node.hold, *node.pull_down, *node.pull_up, *node.fall_start, *node.rise_start):
             ports.update(parse_vector(text))
     return ports
+
+
+def flip_starts(node):
+    """The vector that each fall and each rise transient starts from."""
+    falls = node.fall_start or (node.rise[0],) * len(node.fall)
+    rises = node.rise_start or (node.fall[0],) * len(node.rise)
+    return falls, rises
+
+
+def conducting(paths, levels):
+    return [path for path in paths if all(levels[port] == level for port, level in parse_vector(path).items())]
+
+
+def check_vectors(cell):
+    """Every vector against the node's paths, in the state the sweep forces."""
+    for node in cell.nodes:
+        output = node.output.lower()
+        if not node.fall or not node.rise or not node.hold:
+            raise SweepError(f"{cell.name} {node.name}: needs fall, rise and hold vectors")
+        if not node.pull_down or not node.pull_up:
+            raise SweepError(f"{cell.name} {node.name}: needs its pull-down and pull-up paths")
+        for name, starts, flips in (("fall_start", node.fall_start, node.fall), ("rise_start", node.rise_start, node.rise)):
+            if starts and len(starts) != len(flips):
+                raise SweepError(f"{cell.name} {node.name}: {len(starts)} vectors in {name} for {len(flips)} flips")
+        read = set().union(*(parse_vector(path) for path in (*node.pull_down, *node.pull_up))) - {output}
+
+        def state(vector, stored):
+            levels = parse_vector(vector)
+            where = f"{cell.name} {node.name} vector '{vector}'"
+            if output in levels:
+                raise SweepError(f"{where} sets {node.output}, which the sweep forces")
+            unset = sorted(read - set(levels))
+            if unset:
+                raise SweepError(f"{where} leaves {', '.join(unset)} unset, which the paths read")
+            levels[output] = 1 - stored
+            return levels, where
+
+        falls, rises = flip_starts(node)
+        for direction, vectors, starts, stored, own, other in (("fall", node.fall, falls, 1, node.pull_down, node.pull_up),
+                                                               ("rise", node.rise, rises, 0, node.pull_up, node.pull_down)):
+            for vector, start in zip(vectors, starts):
+                levels, where = state(vector, stored)
+                if len(conducting(own, levels)) != 1:
+                    raise SweepError(f"{where} turns on {len(conducting(own, levels))} {direction} paths, not exactly one")
+                if conducting(other, levels):
+                    raise SweepError(f"{where} also turns on the opposing path '{conducting(other, levels)[0]}'")
+                levels, where = state(start, stored)
+                if conducting(own, levels):
+                    raise SweepError(f"{where}, the start of a {direction}, already turns on '{conducting(own, levels)[0]}'")
+        for vector in node.hold:
+            for stored in (1, 0):
+                levels, where = state(vector, stored)
+                if conducting((*node.pull_down, *node.pull_up), levels):
+                    raise SweepError(f"{where} holds with '{conducting((*node.pull_down, *node.pull_up), levels)[0]}' on (node at {stored})")
 
 # ----------------------------------------------------------------------
 # Netlist reading
@@ -203,6 +305,7 @@ def read_netlist(path, cell_name):
 
 def probe_netlist(path, cell):
     """The cell's body in a subcircuit that also exposes the storage nodes."""
+    check_vectors(cell)
     target, others, cards = read_netlist(path, cell.name)
     lowered = [port.lower() for port in target.ports]
     missing = sorted(port for port in cell_ports(cell) if port.lower() not in lowered)
@@ -282,10 +385,16 @@ def flip_window():
 
 def deck(cell, corner, library, tag, title, body, control):
     """One instance a deck: several in one circuit can stall Newton at -40 C."""
+    # At -40 C the off stacks of LEDRENC leave nodes that almost nothing
+    # ties, and ngspice's direct Newton and default gmin stepping fail
+    # there or fall back to a transient op that settles the wrong state.
+    # gmin stepping from the start, with SHUNT from every node to ground,
+    # converges them; its 36 fA at 3.6 V is far below any keeper current.
     lines = [f"* {title} of {cell.name} at {corner.label}",
              f".lib '{library}' mos_{corner.process}",
              ".include 'probe.spice'",
              f".temp {corner.temperature}",
+             f".option itl1={NEWTON_STEPS} noopiter gmin={GMIN:g} rshunt={SHUNT:g}",
              "",
              "* supplies",
              f"vsupply vdd 0 {corner.supply:g}",
@@ -344,9 +453,10 @@ def write_decks(cell, ports, corner, library):
     start, end = flip_window()
     stop = end + TAIL_STEPS * STEP
     for node in cell.nodes:
-        for kind, vectors, before, edge in (("flip to 0", node.fall, node.rise[0], "rise"), ("flip to 1", node.rise, node.fall[0], "fall")):
+        falls, rises = flip_starts(node)
+        for kind, vectors, starts, edge in (("flip to 0", node.fall, falls, "rise"), ("flip to 1", node.rise, rises, "fall")):
             held = 1 if kind == "flip to 0" else 0
-            for index, vector in enumerate(vectors):
+            for index, (vector, before) in enumerate(zip(vectors, starts)):
                 tag = f"t{kind[-1]}_{node.name}_{index}"
                 nets = {cell.supply.lower(): "vdd", cell.ground.lower(): "0"}
                 old, new = parse_vector(before), parse_vector(vector)
@@ -387,6 +497,7 @@ class Point:
     margins: dict = dataclasses.field(default_factory=dict)
     worst: dict = dataclasses.field(default_factory=dict)
     delays: dict = dataclasses.field(default_factory=dict)
+    flips: dict = dataclasses.field(default_factory=dict)
     misses: list = dataclasses.field(default_factory=list)
     error: str = ""
 
@@ -494,6 +605,7 @@ def evaluate(point, cell, probes, values):
                 elif abs(after - new) > RAIL_BAND * supply:
                     point.misses.append(f"{where}: output {after:.3f} V after {FLIP_STEPS} steps, not the new state")
                 else:
+                    point.flips[probe.tag] = cross - start
                     point.delays[probe.kind] = max(point.delays.get(probe.kind, 0.0), cross - start)
             continue
 

@@ -2,12 +2,16 @@
 # test_keeper_sweep.py
 # Keeper sweep limits, worst picks, refusals and reference
 # ======================================================================
+import contextlib
+import dataclasses
+import io
 import os
 import re
 import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 import keeper_sweep
 from common import ROOT
@@ -29,8 +33,8 @@ def table_rows(stdout):
     return rows
 
 
-def run_points(netlist, out, labels):
-    cell = keeper_sweep.CELLS["C2"]
+def run_points(netlist, out, labels, name="C2"):
+    cell = keeper_sweep.CELLS[name]
     pdk_root = keeper_sweep.find_kit()
     probe_text, ports = keeper_sweep.probe_netlist(netlist, cell)
     chosen = [corner for corner in keeper_sweep.corners() if corner.label in labels]
@@ -77,6 +81,25 @@ class KeeperLimit(unittest.TestCase):
         self.assertIn("flip to 1", point.delays)
         self.assertTrue(any("flip to 0" in miss and "never crossed" in miss for miss in point.misses), point.misses)
 
+class LEDRENCBranch(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_each_branch_of_a_stack_is_flipped_on_its_own(self):
+        label = "tt 3.0 V 125 C"
+        point = run_points(os.path.join(CASES, "keeper_LEDRENC_branch_off.spice"), self.folder.name, {label}, "LEDRENC")[label]
+        self.assertEqual(point.error, "")
+        self.assertEqual(len(point.misses), 2, point.misses)
+        self.assertTrue(all(miss.startswith("m1 flip to 0 (RN=1 D=1 P=0 Z0=1)") for miss in point.misses), point.misses)
+        self.assertTrue(any("never crossed" in miss for miss in point.misses), point.misses)
+        self.assertLess(point.margins["f0_m1_1"], 0.0)
+        self.assertGreater(point.margins["f0_m1_0"], 0.5)
+        self.assertIn("t0_m1_0", point.flips)
+        self.assertNotIn("t0_m1_1", point.flips)
+
 # ----------------------------------------------------------------------
 # Worst pick
 # ----------------------------------------------------------------------
@@ -109,6 +132,110 @@ class WorstPick(unittest.TestCase):
         points = [failed, made_point("tt", 0.4)]
         self.assertEqual(keeper_sweep.worst_point(points, "flip to 0").corner.process, "tt")
         self.assertIsNone(keeper_sweep.worst_point([failed], "flip to 0"))
+
+def two_node_point(levels):
+    """evaluate() on LEDRENC probes of both nodes, in the order given."""
+    cell = keeper_sweep.CELLS["LEDRENC"]
+    probes, values = [], {"threshold_m1": 1.4, "threshold_m0": 1.6}
+    for tag, node, kind, level in levels:
+        probes.append(keeper_sweep.Probe(tag, node, kind, "RN=1"))
+        values[tag] = level
+    point = keeper_sweep.Point(keeper_sweep.Corner("tt", 3.0, 125), "")
+    keeper_sweep.evaluate(point, cell, probes, values)
+    return point
+
+
+class WorstProbe(unittest.TestCase):
+    # Against its own threshold m1 at 0.50 V has 0.90 V and m0 at 0.55 V
+    # has 1.05 V; against one shared threshold m0 would be the worse.
+    OTHERS = [("f1_m1_0", "m1", "flip to 1", 2.5), ("h1_m1_0", "m1", "hold of 1", 2.9), ("h0_m0_0", "m0", "hold of 0", 0.1)]
+
+    def test_own_threshold_in_both_orders(self):
+        levels = [("f0_m1_0", "m1", "flip to 0", 0.50), ("f0_m0_0", "m0", "flip to 0", 0.55)]
+        for order in (levels, levels[::-1]):
+            point = two_node_point(order + self.OTHERS)
+            margin, probe = point.worst["flip to 0"]
+            self.assertEqual(probe.node, "m1")
+            self.assertAlmostEqual(margin, 0.90)
+
+    def test_lower_margin_in_both_orders(self):
+        levels = [("f0_m1_0", "m1", "flip to 0", 0.50), ("f0_m0_0", "m0", "flip to 0", 0.80)]
+        for order in (levels, levels[::-1]):
+            margin, probe = two_node_point(order + self.OTHERS).worst["flip to 0"]
+            self.assertEqual(probe.node, "m0")
+            self.assertAlmostEqual(margin, 0.80)
+
+# ----------------------------------------------------------------------
+# Vectors against the paths
+# ----------------------------------------------------------------------
+
+
+def changed(cell_name, node_name, **fields):
+    cell = keeper_sweep.CELLS[cell_name]
+    nodes = tuple(dataclasses.replace(node, **fields) if node.name == node_name else node for node in cell.nodes)
+    return dataclasses.replace(cell, nodes=nodes)
+
+
+def ledrenc_node(name):
+    return next(node for node in keeper_sweep.CELLS["LEDRENC"].nodes if node.name == name)
+
+
+class VectorCheck(unittest.TestCase):
+    def refused(self, cell, words):
+        with self.assertRaisesRegex(keeper_sweep.SweepError, words):
+            keeper_sweep.check_vectors(cell)
+
+    def test_every_table_passes(self):
+        for cell in keeper_sweep.CELLS.values():
+            keeper_sweep.check_vectors(cell)
+
+    def test_fall_that_turns_on_no_path(self):
+        fall = ("RN=1 D=1 P=1 Z0=1", ledrenc_node("m1").fall[1])
+        self.refused(changed("LEDRENC", "m1", fall=fall), r"'RN=1 D=1 P=1 Z0=1' turns on 0 fall paths")
+
+    def test_rise_that_turns_on_two_paths(self):
+        rise = ledrenc_node("m1").rise[:2] + ("RN=0 D=0 P=1 Z0=1",)
+        self.refused(changed("LEDRENC", "m1", rise=rise), r"turns on 2 rise paths, not exactly one")
+
+    def test_flip_against_an_opposing_path(self):
+        self.refused(changed("C2", "n", pull_up=("A=0 B=0", "A=1")), r"also turns on the opposing path 'A=1'")
+
+    def test_hold_with_a_path_on_in_one_state(self):
+        hold = ("RN=1 D=1 P=1 Z0=0",) + ledrenc_node("m1").hold[1:]
+        self.refused(changed("LEDRENC", "m1", hold=hold), r"holds with 'RN=1 D=1 Z1=0 P=1 Z0=0' on \(node at 1\)")
+
+    def test_vector_that_sets_its_own_output(self):
+        fall = ("RN=1 D=1 P=1 Z0=0 Z1=0", ledrenc_node("m1").fall[1])
+        self.refused(changed("LEDRENC", "m1", fall=fall), r"sets Z1, which the sweep forces")
+
+    def test_vector_that_leaves_the_other_rail_free(self):
+        hold = ledrenc_node("m0").hold[:3] + ("RN=1 D=0 P=1",)
+        self.refused(changed("LEDRENC", "m0", hold=hold), r"'RN=1 D=0 P=1' leaves z1 unset")
+
+    def test_start_that_already_flips(self):
+        starts = ("RN=1 D=1 P=1 Z0=0", ledrenc_node("m1").fall_start[1])
+        self.refused(changed("LEDRENC", "m1", fall_start=starts), r"the start of a fall, already turns on")
+
+    def test_start_for_each_flip(self):
+        self.refused(changed("LEDRENC", "m0", rise_start=ledrenc_node("m0").rise_start[:1]), r"1 vectors in rise_start for 2 flips")
+
+    def test_garbled_words(self):
+        fall = ledrenc_node("m0").fall
+        self.refused(changed("LEDRENC", "m0", fall=("RN=1 D=x P=0 Z1=1",) + fall[1:]), r"level of D is not 0 or 1")
+        self.refused(changed("LEDRENC", "m0", fall=("RN=1 D=1 D=0 P=0 Z1=1",) + fall[1:]), r"D given twice")
+        self.refused(changed("LEDRENC", "m0", pull_up=()), r"needs its pull-down and pull-up paths")
+
+    def test_garbled_table_stops_the_sweep_before_any_run(self):
+        fall = ("RN=1 D=1 P=1 Z0=1", ledrenc_node("m1").fall[1])
+        cells = dict(keeper_sweep.CELLS, LEDRENC=changed("LEDRENC", "m1", fall=fall))
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(keeper_sweep, "CELLS", cells):
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(printed):
+                status = keeper_sweep.main([os.path.join(ROOT, "cells", "LEDRENC", "LEDRENC.spice"), "--cell", "LEDRENC", "--out", folder])
+            self.assertEqual(status, 2)
+            self.assertIn("turns on 0 fall paths", printed.getvalue())
+            self.assertIn("keeper sweep LEDRENC: FAIL, nothing simulated", printed.getvalue())
+            self.assertEqual(os.listdir(folder), [])
 
 # ----------------------------------------------------------------------
 # Refusals
@@ -263,6 +390,115 @@ class Reference(unittest.TestCase):
         # Figures closer than the tolerance would let a swapped edge pass.
         self.assertGreater(abs(point.margins["f0_n_0"] - point.margins["f1_n_0"]), 0.03)
         self.assertGreater(abs(point.delays["flip to 0"] - point.delays["flip to 1"]), 20e-12)
+
+
+# The second LEDRENC simulation holds the other rail through its storage
+# node, not its output, and times the flips in one run from reset with
+# every output free, at a corner where the Z0 reset flip margin is below
+# zero and the flip still completes.
+
+REFERENCE_LEDRENC = """* keeper reference of LEDRENC
+.lib '{library}' mos_fs
+.include '{netlist}'
+.temp 125
+
+* supplies
+vsupply vdd 0 3.0
+
+* levels, the other rail held through its storage node
+xfall  vdd 0   vdd 0     zfall vdd 0 LEDRENC
+vfall  xfall.m0 0 0
+xrise  vdd vdd vdd zrise vdd   vdd 0 LEDRENC
+vrise  xrise.m1 0 0
+
+* thresholds, D 1 and P 0 with the other rail's node held high
+xvtc1  vdd 0 vdd yvtc1 zvtc1 vdd 0 LEDRENC
+vother1 xvtc1.m0 0 3.0
+vforce1 xvtc1.m1 0 0
+xvtc0  vdd 0 vdd zvtc0 yvtc0 vdd 0 LEDRENC
+vother0 xvtc0.m1 0 3.0
+vforce0 xvtc0.m0 0 0
+
+* from reset: P falls to 11, RN falls to 01, RN rises to 11, P rises to 10
+vd    d  0 3.0
+vp    p  0 pwl(0 3.0 5n 3.0 5.1n 0 15n 0 15.1n 3.0)
+vrn   rn 0 pwl(0 0 2n 0 2.1n 3.0 9n 3.0 9.1n 0 12n 0 12.1n 3.0)
+xflip d p rn z1 z0 vdd 0 LEDRENC
+
+.control
+op
+print v(xfall.m1) v(xrise.m0)
+dc vforce1 0 3.0 2m
+wrdata transfer1.txt v(yvtc1)
+dc vforce0 0 3.0 2m
+wrdata transfer0.txt v(yvtc0)
+tran 5p 20n 0 5p
+wrdata flips.txt v(z1) v(z0)
+.endc
+.end
+"""
+
+
+class ReferenceLEDRENC(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def reference(self, netlist):
+        pdk_root = keeper_sweep.find_kit()
+        folder = os.path.join(self.folder.name, "reference")
+        os.makedirs(folder)
+        keeper_sweep.write_spiceinit(folder, pdk_root)
+        with open(os.path.join(folder, "reference.sp"), "w") as file:
+            file.write(REFERENCE_LEDRENC.format(library=os.path.join(pdk_root, *keeper_sweep.MODEL_LIBRARY), netlist=netlist))
+        result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        levels = {name: float(value) for name, value in re.findall(r"^v\(x(fall|rise)\.m[01]\)\s*=\s*(\S+)", result.stdout, re.M)}
+        self.assertEqual(sorted(levels), ["fall", "rise"], result.stdout)
+
+        def columns(name):
+            with open(os.path.join(folder, name)) as file:
+                return [list(map(float, line.split())) for line in file if line.strip()]
+
+        thresholds = {}
+        for node in ("1", "0"):
+            transfer = [(row[0], row[1] - row[0]) for row in columns(f"transfer{node}.txt")]
+            thresholds[node] = first_crossing(transfer, 0.0, False)
+            self.assertIsNotNone(thresholds[node], f"no threshold of m{node} in the reference")
+
+        rows = columns("flips.txt")
+        z1 = [(row[0], row[1]) for row in rows]
+        z0 = [(row[2], row[3]) for row in rows]
+        crossings = {"p falls": first_crossing(z1, 1.5, True),
+                     "rn falls": first_crossing([sample for sample in z1 if sample[0] > 9e-9], 1.5, False),
+                     "p rises": first_crossing([sample for sample in z0 if sample[0] > 15e-9], 1.5, False)}
+        for name, time in crossings.items():
+            self.assertIsNotNone(time, f"no output edge after {name} in the reference")
+        delays = {"t0_m1_1": crossings["p falls"] - 5.05e-9,
+                  "t1_m1_2": crossings["rn falls"] - 9.05e-9,
+                  "t1_m0_0": crossings["p rises"] - 15.05e-9}
+        return thresholds, levels, delays
+
+    def test_margins_and_flips_against_second_simulation(self):
+        netlist = os.path.join(CASES, "keeper_LEDRENC_flat.spice")
+        thresholds, levels, delays = self.reference(netlist)
+        label = "fs 3.0 V 125 C"
+        point = run_points(netlist, os.path.join(self.folder.name, "sweep"), {label}, "LEDRENC")[label]
+        self.assertEqual(point.error, "")
+
+        self.assertAlmostEqual(point.margins["f0_m1_1"], thresholds["1"] - levels["fall"], delta=0.003)
+        self.assertAlmostEqual(point.margins["f1_m0_0"], levels["rise"] - thresholds["0"], delta=0.003)
+        # The Z0 reset creeps up to its threshold for 2 ns before it flips,
+        # so its time is held to 25 ps rather than the 10 ps of the others.
+        for tag, delay in delays.items():
+            self.assertAlmostEqual(point.flips[tag], delay, delta=25e-12 if tag == "t1_m0_0" else 10e-12, msg=tag)
+
+        # Figures closer than the tolerance would let a swapped edge pass.
+        self.assertGreater(abs(point.margins["f0_m1_1"] - point.margins["f1_m0_0"]), 0.03)
+        self.assertGreater(abs(point.flips["t0_m1_1"] - point.flips["t1_m1_2"]), 20e-12)
+        self.assertGreater(abs(point.flips["t1_m1_2"] - point.flips["t1_m0_0"]), 20e-12)
 
 
 if __name__ == "__main__":

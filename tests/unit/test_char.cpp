@@ -82,6 +82,25 @@ TEST_CASE("a garbled or missing figure stops the run's reading")
                       ContainsSubstring("reports a failure"));
 }
 
+TEST_CASE("a failed gmin stepping passes only where source stepping completes")
+{
+    const std::string gmin = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                             "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                             "Note: Starting source stepping\n";
+    CHECK(readRunOutput(gmin + "Note: Source stepping completed\ncilt delay 1e-9\n", {{"delay", 1}}, "run")
+              .at("delay")
+              .size() == 1);
+    CHECK_THROWS_WITH(readRunOutput(gmin + "Warning: source stepping failed\ncilt delay 1e-9\n", {{"delay", 1}}, "run"),
+                      ContainsSubstring("reports a failure"));
+    CHECK_THROWS_WITH(readRunOutput(gmin + "cilt delay 1e-9\n", {{"delay", 1}}, "run"),
+                      ContainsSubstring("reports a failure"));
+    CHECK_THROWS_WITH(
+        readRunOutput("Warning: Dynamic gmin stepping failed\nDoing analysis\nNote: Source stepping completed\n"
+                      "cilt delay 1e-9\n",
+                      {{"delay", 1}}, "run"),
+        ContainsSubstring("reports a failure"));
+}
+
 TEST_CASE("a run that cannot start names its folder")
 {
     SimulatorSetup setup;
@@ -111,6 +130,68 @@ TEST_CASE("the slowest side state is kept at each point, in either order")
         CHECK(chosen.energy[4][4] == Approx(0.35));
     }
     CHECK_THROWS(slowest({}));
+}
+
+TEST_CASE("the largest setup and hold of any state are kept at each point, in either order")
+{
+    CheckTables early, late;
+    early.present = late.present = true;
+    early.setup = {{-0.20, 0.10}, {0.30, 0.40}};
+    early.hold = {{0.25, 0.35}, {0.10, 0.50}};
+    late.setup = {{-0.15, 0.05}, {0.35, 0.40}};
+    late.hold = {{0.20, 0.45}, {0.15, 0.45}};
+    for (const auto& order : {std::vector<CheckTables>{early, late}, std::vector<CheckTables>{late, early}}) {
+        CheckTables chosen = strictest(order);
+        CHECK(chosen.setup[0][0] == Approx(-0.15));
+        CHECK(chosen.setup[0][1] == Approx(0.10));
+        CHECK(chosen.setup[1][0] == Approx(0.35));
+        CHECK(chosen.hold[0][0] == Approx(0.25));
+        CHECK(chosen.hold[0][1] == Approx(0.45));
+        CHECK(chosen.hold[1][1] == Approx(0.50));
+    }
+    CHECK_THROWS(strictest({}));
+}
+
+// ----------------------------------------------------------------------
+// Constraint searches
+// ----------------------------------------------------------------------
+
+TEST_CASE("a search's bounds are read only when both ends held and it narrowed")
+{
+    const std::map<std::string, std::size_t> expect = {{"ready", 1}, {"early", 1}, {"late", 1},
+                                                       {"setup", 1}, {"hold", 1},  {"spread", 1}};
+    auto output = [](const std::string& ready, const std::string& early, const std::string& late,
+                     const std::string& spread) {
+        return "cilt ready " + ready + "\ncilt early " + early + "\ncilt late " + late +
+               "\ncilt setup -1.87988E-10\ncilt hold 2.59603E-10\ncilt spread " + spread + "\n";
+    };
+    double setup = 0, hold = 0;
+    readSearch(readRunOutput(output("1", "1", "1", "2E-12"), expect, "search"), "search", setup, hold);
+    CHECK(setup == Approx(-0.187988 + 0.0187988));
+    CHECK(hold == Approx(0.259603 + 0.02));
+
+    // the guard: a tenth of the boundary, at most 20 ps, always outwards
+    CHECK(guarded(0.5) == Approx(0.52));
+    CHECK(guarded(-0.5) == Approx(-0.48));
+    CHECK(guarded(0.1) == Approx(0.11));
+    CHECK(guarded(-0.1) == Approx(-0.09));
+    CHECK(guarded(0.0) == Approx(0.0));
+
+    // just past the resolution, and each failed end or state
+    CHECK_THROWS_WITH(readSearch(readRunOutput(output("1", "1", "1", "2.01E-12"), expect, "s"), "search7", setup, hold),
+                      ContainsSubstring("search7: the search did not narrow to 2 ps"));
+    CHECK_THROWS_WITH(readSearch(readRunOutput(output("0", "1", "1", "1E-12"), expect, "s"), "s", setup, hold),
+                      ContainsSubstring("not in the planned state"));
+    CHECK_THROWS_WITH(readSearch(readRunOutput(output("1", "0", "1", "1E-12"), expect, "s"), "s", setup, hold),
+                      ContainsSubstring("moved first"));
+    CHECK_THROWS_WITH(readSearch(readRunOutput(output("1", "1", "0", "1E-12"), expect, "s"), "s", setup, hold),
+                      ContainsSubstring("moved last"));
+
+    // a missing or garbled figure stops the reading
+    std::string missing = output("1", "1", "1", "1E-12");
+    missing.erase(missing.find("cilt hold"), missing.find("cilt spread") - missing.find("cilt hold"));
+    CHECK_THROWS_WITH(readRunOutput(missing, expect, "s"), ContainsSubstring("hold reported 0 times"));
+    CHECK_THROWS_WITH(readRunOutput(output("1", "1", "1", "2e-12ps"), expect, "s"), ContainsSubstring("not a finite"));
 }
 
 // ----------------------------------------------------------------------
@@ -160,6 +241,102 @@ TEST_CASE("arcs, side states and states follow from each cell's function")
         if (group.related == "S") CHECK(group.rise.size() + group.fall.size() == 1);
     }
     CHECK(latch.pinRuns.at("S").quiet);
+}
+
+TEST_CASE("LEDRENC's function gives P arcs on both edges, release arcs and its constraints")
+{
+    const CellPlan& encoder = findPlan("LEDRENC");
+    auto group = [&](const std::string& related, const std::string& output, const std::string& when) {
+        for (const TimingGroup& found : encoder.groups)
+            if (found.related == related && found.output == output && found.when == when) return found;
+        FAIL("no group " << related << " to " << output << " when " << when);
+        return TimingGroup{};
+    };
+
+    // P loads on either edge: Z1 follows D, Z0 flips where D equals Z1
+    TimingGroup dataHigh = group("P", "Z1", "D & RN");
+    CHECK(dataHigh.sense == "non_unate");
+    CHECK(dataHigh.rise.size() == 2);
+    CHECK(dataHigh.fall.empty());
+    CHECK(group("P", "Z1", "!D & RN").fall.size() == 2);
+    CHECK(group("P", "Z0", "!D & RN").sense == "positive_unate");
+    CHECK(group("P", "Z0", "D & RN").sense == "negative_unate");
+
+    // the release takes the bit offered during reset
+    TimingGroup releaseLow = group("RN", "Z0", "!D & !P");
+    CHECK(releaseLow.sense == "negative_unate");
+    REQUIRE(releaseLow.fall.size() == 1);
+    CHECK(releaseLow.fall[0].to == 1);
+    TimingGroup releaseHigh = group("RN", "Z1", "D & !P");
+    REQUIRE(releaseHigh.rise.size() == 1);
+    CHECK(releaseHigh.rise[0].to == 1);
+    CHECK(group("RN", "Z1", "D & P").rise.empty());
+    CHECK(encoder.groups.size() == 12);
+
+    // D against both edges of P, D against the release, the release against P rising
+    REQUIRE(encoder.checks.size() == 4);
+    int dataChecks = 0;
+    for (const CheckGroup& check : encoder.checks) {
+        if (check.constrained == "D" && check.related == "P") {
+            ++dataChecks;
+            CHECK(check.when == "RN");
+            CHECK_FALSE(check.asynchronous);
+            CHECK(check.rise.size() == 2);
+            CHECK(check.fall.size() == 2);
+            for (const OrderEvent& event : check.rise) {
+                CHECK(event.firstFlips == 1);
+                CHECK(event.secondFlips == 1);
+                CHECK(event.first != event.second);
+            }
+        } else if (check.constrained == "D") {
+            CHECK(check.related == "RN");
+            CHECK(check.relatedRises);
+            CHECK(check.when == "!P");
+            CHECK(check.rise.size() == 1);
+            CHECK(check.fall.size() == 1);
+        } else {
+            CHECK(check.constrained == "RN");
+            CHECK(check.related == "P");
+            CHECK(check.relatedRises);
+            CHECK(check.asynchronous);
+            CHECK(check.when.empty());
+            CHECK(check.fall.empty());
+            REQUIRE(check.rise.size() == 2);
+
+            // D low: the same end code in both orders, two tokens against none
+            const OrderEvent& low = check.rise[0].setup.back().at("D") ? check.rise[1] : check.rise[0];
+            CHECK(low.first == low.second);
+            CHECK(low.firstFlips == 2);
+            CHECK(low.secondFlips == 0);
+        }
+    }
+    CHECK(dataChecks == 2);
+    CHECK_THAT(encoder.extra, ContainsSubstring("L H H : H H : L H"));
+    CHECK_THAT(encoder.extra, ContainsSubstring("H H L : - - : L H"));
+}
+
+TEST_CASE("a constraint without a reference, or a start without a level, is refused")
+{
+    // Y loads A on B's edges, like LEDRENC without a reset
+    CellPlan loader;
+    loader.name = "LOAD";
+    loader.inputs = {"A", "B"};
+    loader.outputs = {"Y", "K"};
+    loader.next = [](unsigned in, unsigned out) {
+        unsigned a = in & 1u, b = (in >> 1) & 1u, phase = ((out >> 1) ^ out) & 1u;
+        return b != phase ? a | ((a ^ b) << 1) : out;
+    };
+    loader.starts = {{{"A", 0}, {"B", 0}}};
+    CHECK_THROWS_WITH(deriveArcs(loader), ContainsSubstring("no input vector sets a known state"));
+
+    CellPlan reset = findPlan("LEDRENC");
+    reset.references = {"RN"};
+    CHECK_THROWS_WITH(deriveArcs(reset), ContainsSubstring("the order of D and P matters, and neither is a reference"));
+    reset.references = {"Q", "P", "RN"};
+    CHECK_THROWS_WITH(deriveArcs(reset), ContainsSubstring("reference Q is no input"));
+    reset.references = {"P", "RN"};
+    reset.starts = {{{"D", 0}, {"RN", 0}}};
+    CHECK_THROWS_WITH(deriveArcs(reset), ContainsSubstring("no level for P"));
 }
 
 TEST_CASE("a function that no vector settles, or that moves an output both ways, is refused")
@@ -236,6 +413,49 @@ TEST_CASE("specify delays are the Liberty tables' values at the stated point, ri
     CHECK(again == written);
     CHECK_THROWS_WITH(withSpecify("module X; endmodule\nendmodule\n", group, "cilt_typ.lib", "X.v"),
                       ContainsSubstring("exactly one endmodule"));
+}
+
+TEST_CASE("LEDRENC's Liberty holds its constraints, and specify reads only its delays")
+{
+    const CellPlan& plan = findPlan("LEDRENC");
+    CellResult result;
+    result.cell = plan.name;
+    result.corner = "typ";
+    result.area = 40;
+    for (const std::string& pin : plan.inputs) result.riseCapacitance[pin] = result.fallCapacitance[pin] = 0.003;
+    result.leakage.assign(plan.leakage.size(), 0.001);
+    for (const TimingGroup& group : plan.groups) {
+        GroupResult tables;
+        if (!group.rise.empty()) tables.rise = flat(0.30, 0.20, 0.05);
+        if (!group.fall.empty()) tables.fall = flat(0.25, 0.15, 0.04);
+        result.groups.push_back(tables);
+    }
+    for (const CheckGroup& check : plan.checks) {
+        CheckTables tables;
+        tables.present = true;
+        tables.setup = tables.hold = Table(2, std::vector<double>(2, 0.1));
+        tables.setup[1][0] = -0.1875;
+        CheckResult found;
+        if (!check.rise.empty()) found.rise = tables;
+        if (!check.fall.empty()) found.fall = tables;
+        result.checks.push_back(found);
+    }
+    std::string group = cellGroup(plan, result);
+    CHECK_THAT(group, ContainsSubstring("timing_type : setup_rising;\n        when : \"RN\";"));
+    CHECK_THAT(group, ContainsSubstring("timing_type : hold_falling;"));
+    CHECK_THAT(group, ContainsSubstring("timing_type : recovery_rising;"));
+    CHECK_THAT(group, ContainsSubstring("timing_type : removal_rising;"));
+    CHECK_THAT(group, ContainsSubstring("related_pin : \"RN\";\n        timing_type : setup_rising;\n        when : \"!P\";"));
+    CHECK_THAT(group, ContainsSubstring("\"-0.1875, 0.1\""));
+    CHECK_THAT(group, ContainsSubstring("rise_constraint (constraint_2x2)"));
+    CHECK_THAT(group, ContainsSubstring("timing_sense : non_unate;"));
+    CHECK_THAT(libraryHeader(findCorner("typ")), ContainsSubstring("variable_1 : related_pin_transition;"));
+
+    std::string model = "module LEDRENC (D, P, RN, Z1, Z0);\nendmodule\n";
+    std::string written = withSpecify(model, group, "cilt_typ.lib", "LEDRENC.v");
+    CHECK_THAT(written, ContainsSubstring("if (D == 1'b1 && RN == 1'b1) (P => Z1) = (0.3000);"));
+    CHECK_THAT(written, ContainsSubstring("if (D == 1'b0 && P == 1'b0) (RN -=> Z0) = (0.3000, 0.2500);"));
+    CHECK(readTimings(group, 2, 2, "LEDRENC").size() == plan.groups.size());
 }
 
 TEST_CASE("a timing group that cannot be read back is refused")

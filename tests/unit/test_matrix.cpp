@@ -69,7 +69,7 @@ std::vector<Rect> layerShapes(const Cell& cell, const std::string& layer)
 TEST_CASE("the central cells draw at their default sizes")
 {
     const std::map<std::string, Coord> widths = {
-        {"C2", 6720}, {"XOR2", 6240}, {"LEDRLAT", 24000}, {"LEDRENC", 31680}};
+        {"C2", 6720}, {"XOR2", 6240}, {"LEDRLAT", 24000}, {"LEDRENC", 35520}};
     const std::map<std::string, std::vector<std::string>> pins = {{"C2", {"A", "B", "Y"}},
                                                                   {"XOR2", {"A", "B", "Y"}},
                                                                   {"LEDRLAT", {"D1", "D0", "S", "Q1", "Q0"}},

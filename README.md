@@ -27,7 +27,7 @@ tests and the keeper sweep:
 
     make test
 
-The keeper sweep (`make keeper`) extracts C2 and LEDRLAT with
+The keeper sweep (`make keeper`) extracts C2, LEDRLAT and LEDRENC with
 `signoff extract` and checks at 20 corner points (tt, ss, ff, sf, fs at
 3.0 and 3.6 V, -40 and 125 C) that each stack flips a storage node
 against its keeper and that the keeper holds it with the stacks off. It
@@ -79,6 +79,7 @@ cells, in units of each process's own FO4.
 | BUF_X2 | X = A | 6: INV_X1 stage, two-finger output stage | 3.36 um | 19.76 um2 |
 | TIEHL  | HI = 1, LO = 0, gates driven through diode-connected devices | 4 | 2.40 um | 14.11 um2 |
 | FILL4  | closes a four-site gap                | none              | 1.92 um | 11.29 um2   |
+| LEDRENC | LEDR encoder: loads Z1 Z0 = D, D ^ P while P differs from Z1 ^ Z0; RN low gives 01 | 54: terms of up to five devices wn 0.6, wp 1.2 um; keepers 0.3/4 and 0.3/1 um | 35.52 um | 208.86 um2 |
 
 CI signs off INV_X1 at its default size only. It was also drawn at seven
 other sizes (wn/wp of 0.3/0.3, 0.3/2.4, 0.45/0.9, 0.65/2.4, 0.85/1.75,
@@ -86,19 +87,23 @@ other sizes (wn/wp of 0.3/0.3, 0.3/2.4, 0.45/0.9, 0.65/2.4, 0.85/1.75,
 changed to match, and passed
 `signoff run signoff/cilt.toml --only drc,lvs,lef,abutment` at every one.
 
-C2, XOR2 and LEDRLAT are drawn from gate-matrix runs with a channel
-router (`doc/template.rst`, Section 4) and take `--size` for their
+C2, XOR2, LEDRLAT and LEDRENC are drawn from gate-matrix runs with a
+channel router (`doc/template.rst`, Section 4), which puts nets on Metal2
+trunks where Metal1 cannot hold them (LEDRENC), and take `--size` for their
 stacks, keepers and inverters (`cilt gen --cell LEDRLAT --size wn=0.6,wp=1.2`).
 
-The block pipe4 (`doc/pipe4.rst`) is a four-stage PTDR1 pipeline of
-LEDRLAT stages with XOR2 completion and a C2 join, with BUF_X2, INV_X1
+The block pipe4 (`doc/pipe4.rst`) is an LEDRENC encoder and a
+four-stage PTDR1 pipeline of LEDRLAT stages with XOR2 completion and a C2 join, with BUF_X2, INV_X1
 and INV_X4 port drivers and a spare TIEHL, placed and routed by OpenROAD
 on `cilt_hv` rows of 103.68 um. Its Icarus testbench
 `tests/verilog/pipe4_tb.v` runs in `make test`.
 
-INV_X1, INV_X4, BUF_X2, TIEHL, XOR2, C2 and LEDRLAT have Liberty at the typ (tt, 3.3 V, 25 C)
-and slow (ss, 3.0 V, 125 C) corners from `cilt char`, and their Verilog
-models carry specify blocks from it.
+INV_X1, INV_X4, BUF_X2, TIEHL, XOR2, C2, LEDRLAT and LEDRENC have Liberty
+at the typ (tt, 3.3 V, 25 C) and slow (ss, 3.0 V, 125 C) corners from
+`cilt char`, and their Verilog models carry specify blocks from it.
+LEDRENC's Liberty also holds the setup and hold of D against each edge
+of P and against RN rising, and the recovery and removal of RN against
+P rising.
 
 The other cells of the library, the pipeline builder (`cilt pipe`), the
 sizer (`cilt size`), the block ledr_ser8 and the studies are not built
