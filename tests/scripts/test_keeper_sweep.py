@@ -338,24 +338,32 @@ def first_crossing(samples, level, rising):
     return None
 
 
-class Reference(unittest.TestCase):
+class ReferenceCase(unittest.TestCase):
+    """A second simulation, written apart from the sweep, in a folder of its own."""
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
 
     def tearDown(self):
         self.folder.cleanup()
 
-    def reference(self, netlist):
+    def simulate(self, deck, netlist):
         pdk_root = keeper_sweep.find_kit()
         folder = os.path.join(self.folder.name, "reference")
         os.makedirs(folder)
         keeper_sweep.write_spiceinit(folder, pdk_root)
         with open(os.path.join(folder, "reference.sp"), "w") as file:
-            file.write(REFERENCE.format(library=os.path.join(pdk_root, *keeper_sweep.MODEL_LIBRARY), netlist=netlist))
+            file.write(deck.format(library=os.path.join(pdk_root, *keeper_sweep.MODEL_LIBRARY), netlist=netlist))
         result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
-        levels = {name: float(value) for name, value in re.findall(r"^v\(x(fall|rise|hold0|hold1)\.n\)\s*=\s*(\S+)", result.stdout, re.M)}
-        self.assertEqual(sorted(levels), ["fall", "hold0", "hold1", "rise"], result.stdout)
+        return folder, result.stdout
+
+
+class Reference(ReferenceCase):
+    def reference(self, netlist):
+        folder, output = self.simulate(REFERENCE, netlist)
+        levels = {name: float(value) for name, value in re.findall(r"^v\(x(fall|rise|hold0|hold1)\.n\)\s*=\s*(\S+)", output, re.M)}
+        self.assertEqual(sorted(levels), ["fall", "hold0", "hold1", "rise"], output)
 
         def columns(name):
             with open(os.path.join(folder, name)) as file:
@@ -439,24 +447,11 @@ wrdata flips.txt v(z1) v(z0)
 """
 
 
-class ReferenceLEDRENC(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-
-    def tearDown(self):
-        self.folder.cleanup()
-
+class ReferenceLEDRENC(ReferenceCase):
     def reference(self, netlist):
-        pdk_root = keeper_sweep.find_kit()
-        folder = os.path.join(self.folder.name, "reference")
-        os.makedirs(folder)
-        keeper_sweep.write_spiceinit(folder, pdk_root)
-        with open(os.path.join(folder, "reference.sp"), "w") as file:
-            file.write(REFERENCE_LEDRENC.format(library=os.path.join(pdk_root, *keeper_sweep.MODEL_LIBRARY), netlist=netlist))
-        result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        levels = {name: float(value) for name, value in re.findall(r"^v\(x(fall|rise)\.m[01]\)\s*=\s*(\S+)", result.stdout, re.M)}
-        self.assertEqual(sorted(levels), ["fall", "rise"], result.stdout)
+        folder, output = self.simulate(REFERENCE_LEDRENC, netlist)
+        levels = {name: float(value) for name, value in re.findall(r"^v\(x(fall|rise)\.m[01]\)\s*=\s*(\S+)", output, re.M)}
+        self.assertEqual(sorted(levels), ["fall", "rise"], output)
 
         def columns(name):
             with open(os.path.join(folder, name)) as file:
