@@ -39,7 +39,7 @@ BUF_X2   X = A           6                3.36        19.76       0.189       0.
 TIEHL    HI = 1, LO = 0  4                2.40        14.11       -           -     sg13g2_tiehi + sg13g2_tielo  14.52           -
 XOR2     Y = A ^ B       12               6.24        36.69       0.461       2.18  sg13g2_xor2_1                14.52           3.10
 C2       C-element       8                6.72        39.51       0.335       1.58  -                            -               -
-LEDRLAT  LEDR latch      34               24.00       141.12      0.873       4.13  -                            -               -
+LEDRLAT  LEDR latch      34               24.00       141.12      0.874       4.13  -                            -               -
 LEDRENC  LEDR encoder    54               35.52       208.86      1.265       5.98  -                            -               -
 TAP      well ties       none             1.92        11.29       -           -     -                            -               -
 FILL1    filler          none             0.48        2.82        -           -     sg13g2_fill_1                1.81            -

@@ -211,8 +211,10 @@ when a line does not parse, a figure is missing or repeated, a figure is
 no finite number, or ngspice reports an error or a failed measurement.
 Runs are bounded by their simulated time, with a largest step of 10 ps
 and ``reltol = 1e-4``. At that step the inverter's delays stayed within
-0.8 % of a run at 2 ps. LEDRENC's delay runs take 40 ps, since its
-delays are 0.5 ns and more. In one of its tables (P to Z0 rising, typ)
+0.8 % of a run at 2 ps. LEDRLAT's delay runs take 20 ps (its D1 to Q0
+table at typ stayed within 0.1 % in delay, 1.3 % in transition and
+0.5 % in energy of a 10 ps run, at 0.57 times the processor time), and
+LEDRENC's 40 ps, since its delays are 0.5 ns and more. In one of its tables (P to Z0 rising, typ)
 that step kept the delays within 0.14 %, the transitions within 0.8 %
 and the energies within 3.1 % of a 10 ps run, at 0.37 times the
 processor time. ngspice prints a warning where its gmin stepping fails
@@ -245,6 +247,10 @@ The figures are measured as follows.
 
 Every run has its own folder under ``build/char`` and one thread, and
 ``--jobs`` runs are simulated at once (default: the number of cores).
+The runs of every cell at every corner are planned first and share one
+pool, the cells with the most groups first, so that no corner waits for
+the last runs of another. Each library is written once all runs have
+finished.
 
 5. Run time
 ===========
@@ -259,12 +265,15 @@ runs.
 
 With LEDRENC, ``make lib`` on this machine (8 cores, ``--jobs 8``) took
 14 min 24 s of wall time and 100 min of processor time for the eight
-logic cells at both corners, against the budget of 15 minutes. LEDRENC
-alone (``cilt char --cell LEDRENC --corners typ,slow --jobs 8``) took
-5 min 13 s and 39 min of processor time for 162 runs. In the ``make
-lib`` run its 96 constraint runs took 1,396 s of simulator time and its
-36 delay runs 1,106 s, against 3,277 s for LEDRLAT and 400 s for the
-other five cells together.
-The first full run of LEDRENC, with 10 ps steps, 2 ns setup moves, a
-12 ns window and 3 ns searches, took 9 min 45 s. The budget leaves
-little room for LEDRXOR, so it is to be measured again with that cell.
+logic cells at both corners, against the budget of 15 minutes, and the
+CI run of commit e9ddcaf took 972 s in its ``char`` stage. LEDRLAT's
+delay runs then moved to a 20 ps step, and all runs to one pool, and
+``make lib`` took 12 min 1 s of wall time and 93 min of processor time
+for 348 runs, with the same LEDRENC figures. LEDRENC alone (``cilt char
+--cell LEDRENC --corners typ,slow --jobs 8``) took 5 min 13 s and 39 min
+of processor time for 162 runs. Its 96 constraint runs and 36 delay runs
+are about 60 % and 40 % of its time, and LEDRENC and LEDRLAT together
+about nine tenths of the library's. The first full run of LEDRENC, with
+10 ps steps, 2 ns setup moves, a 12 ns window and 3 ns searches, took
+9 min 45 s. The budget leaves little room for LEDRXOR, so it is to be
+measured again with that cell.

@@ -138,7 +138,7 @@ DACK, are given in the following table.
 ==========  ==================================================  ========  =========
 Path        Through                                             typ (ns)  slow (ns)
 ==========  ==================================================  ========  =========
-Forward     DPIN, encoder, stage0 to stage3, z1 drivers, Z1     3.919     5.952
+Forward     DPIN, encoder, stage0 to stage3, z1 drivers, Z1     3.920     5.953
 Completion  DPIN, encoder, stage0 D0 to Q0, done0, DACK         2.089     3.173
 ==========  ==================================================  ========  =========
 

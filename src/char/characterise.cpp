@@ -540,7 +540,14 @@ CellResult characterise(const CellPlan& plan, const Corner& corner, double area,
 {
     std::vector<RunRequest> runs = planRuns(plan, corner, setup);
     std::vector<RunResult> results = runAll(runs, setup.simulator, setup.workers, setup.progress);
+    return assemble(plan, corner, area, runs, results);
+}
 
+CellResult assemble(const CellPlan& plan, const Corner& corner, double area, const std::vector<RunRequest>& runs,
+                    const std::vector<RunResult>& results)
+{
+    if (runs.size() != results.size()) throw Error(plan.name + ": " + std::to_string(results.size()) +
+                                                   " results for " + std::to_string(runs.size()) + " runs");
     CellResult cell;
     cell.cell = plan.name;
     cell.corner = corner.name;

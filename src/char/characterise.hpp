@@ -228,4 +228,8 @@ void readSearch(const RunResult& result, const std::string& folder, double& setu
 
 CellResult characterise(const CellPlan& plan, const Corner& corner, double area, const CharacteriseSetup& setup);
 
+// The tables of one cell from the results of its planned runs, in order
+CellResult assemble(const CellPlan& plan, const Corner& corner, double area, const std::vector<RunRequest>& runs,
+                    const std::vector<RunResult>& results);
+
 }  // namespace cilt

@@ -412,6 +412,12 @@ CellPlan ledrLatch()
     }
     table << "    }\n";
     plan.extra = table.str();
+
+    // Its 32 delay runs are most of the library's time. At a 20 ps largest
+    // step its delays stay within 0.1 %, transitions within 1.3 % and
+    // energies within 0.5 % of a 10 ps run (D1 to Q0, typ), at 0.57 times
+    // the processor time.
+    plan.delayStep = 20e-12;
     return plan;
 }
 

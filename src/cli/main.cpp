@@ -2,6 +2,7 @@
 // main.cpp
 // The cilt command line
 // ======================================================================
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -133,25 +134,49 @@ void characteriseCells(const std::string& kitName, const std::string& pdkRoot, b
         existing[corner->name] = fs::exists(path) ? readLibrary(readText(path), path) : LibraryText{};
     }
 
-    OutputSet outputs;
-    for (const Corner* corner : chosen) {
-        std::map<std::string, std::string> groups;
-        for (const CellPlan* plan : plans) {
-            Cell drawn = drawCell(context, plan->name);
-            double area = toUm(drawn.width()) * toUm(drawn.height());
+    // Every cell at every corner shares one pool, the largest cells first,
+    // so no corner waits for the last runs of another.
+    struct Job {
+        const CellPlan* plan;
+        const Corner* corner;
+        double area;
+        std::size_t first;
+        std::size_t count;
+    };
+    std::vector<const CellPlan*> order = plans;
+    std::stable_sort(order.begin(), order.end(), [](const CellPlan* a, const CellPlan* b) {
+        return a->groups.size() + a->checks.size() > b->groups.size() + b->checks.size();
+    });
+    std::vector<Job> jobs;
+    std::vector<RunRequest> requests;
+    for (const CellPlan* plan : order) {
+        Cell drawn = drawCell(context, plan->name);
+        double area = toUm(drawn.width()) * toUm(drawn.height());
+        for (const Corner* corner : chosen) {
             CharacteriseSetup run;
             run.netlist = fs::absolute(netlists + "/" + plan->name + ".spice").string();
             run.runFolder = fs::absolute(runDirectory).string();
             run.deviceModels = setup.kit.files().deviceModels;
-            run.simulator.modelCode = setup.kit.files().modelCode;
-            run.workers = workers;
-            std::string label = plan->name + " at " + corner->name;
-            run.progress = [label](std::size_t done, std::size_t planned) {
-                if (done % 10 == 0 || done == planned)
-                    std::cerr << "cilt char: " << label << ": " << done << " of " << planned << " runs\n";
-            };
-            CellResult result = characterise(*plan, *corner, area, run);
-            groups[plan->name] = cellGroup(*plan, result);
+            std::vector<RunRequest> planned = planRuns(*plan, *corner, run);
+            jobs.push_back({plan, corner, area, requests.size(), planned.size()});
+            requests.insert(requests.end(), planned.begin(), planned.end());
+        }
+    }
+    SimulatorSetup simulator;
+    simulator.modelCode = setup.kit.files().modelCode;
+    std::vector<RunResult> results = runAll(requests, simulator, workers, [](std::size_t done, std::size_t planned) {
+        if (done % 20 == 0 || done == planned) std::cerr << "cilt char: " << done << " of " << planned << " runs\n";
+    });
+
+    OutputSet outputs;
+    for (const Corner* corner : chosen) {
+        std::map<std::string, std::string> groups;
+        for (const Job& job : jobs) {
+            if (job.corner != corner) continue;
+            auto begin = static_cast<std::ptrdiff_t>(job.first), end = static_cast<std::ptrdiff_t>(job.first + job.count);
+            std::vector<RunRequest> runs(requests.begin() + begin, requests.begin() + end);
+            std::vector<RunResult> found(results.begin() + begin, results.begin() + end);
+            groups[job.plan->name] = cellGroup(*job.plan, assemble(*job.plan, *corner, job.area, runs, found));
         }
         outputs.add(libDirectory + "/" + libraryName(*corner) + ".lib",
                     composeLibrary(*corner, groups, existing[corner->name]));
