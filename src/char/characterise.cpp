@@ -41,8 +41,8 @@ const Grid& grid()
     return table;
 }
 
-// The end transitions of the delay grid each way, and its middle load. The
-// closing path of a latch runs through its outputs, so the load moves hold.
+// The end transitions of the delay grid each way, and its smallest load,
+// at which signoff's arcs check simulates a constraint.
 const CheckGrid& checkGrid()
 {
     static const CheckGrid table = {{0.02, 1.0}, {0.02, 1.0}, 0.001};
@@ -111,33 +111,21 @@ std::string number(double value)
     return out.str();
 }
 
+std::string lowered(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), ::tolower);
+    return text;
+}
+
 // times of setup vectors 1 and on, then of the event
 std::vector<double> scheduleOf(const CellPlan& plan, const std::vector<Vector>& setup)
 {
-    auto mask = [&](const Vector& vector) {
-        unsigned inputs = 0;
-        for (std::size_t i = 0; i < plan.inputs.size(); ++i) {
-            auto found = vector.find(plan.inputs[i]);
-            if (found == vector.end()) throw Error(plan.name + ": input " + plan.inputs[i] + " has no level in a setup vector");
-            if (found->second) inputs |= 1u << i;
-        }
-        return inputs;
-    };
-    auto settled = [&](unsigned inputs, unsigned outputs) {
-        for (int k = 0; k < 8; ++k) {
-            unsigned next = plan.next(inputs, outputs);
-            if (next == outputs) return outputs;
-            outputs = next;
-        }
-        throw Error(plan.name + ": a setup vector gives no steady state");
-    };
-
     std::vector<double> times;
-    unsigned outputs = settled(mask(setup.front()), 0);
+    unsigned outputs = settledOutputs(plan, inputMask(plan, setup.front()), 0);
     double time = settle;
     for (std::size_t k = 1; k < setup.size(); ++k) {
         times.push_back(time);
-        unsigned next = settled(mask(setup[k]), outputs);
+        unsigned next = settledOutputs(plan, inputMask(plan, setup[k]), outputs);
         time += next == outputs ? plan.quietStep : plan.setupStep;
         outputs = next;
     }
@@ -165,7 +153,6 @@ std::string deckHead(const CellPlan& plan, const Corner& corner, const Character
     deck << "xdut";
     for (const std::string& port : plan.ports) deck << " " << port;
     deck << " " << plan.name << "\n";
-
     return deck.str();
 }
 
@@ -215,10 +202,8 @@ std::string eventDeck(const CellPlan& plan, const Corner& corner, const Characte
 
     const char* inputEdge = event.to ? "rise" : "fall";
     const char* outputEdge = outputRises ? "rise" : "fall";
-    std::string output = group.output;
-    std::transform(output.begin(), output.end(), output.begin(), ::tolower);
-    std::string input = event.pin;
-    std::transform(input.begin(), input.end(), input.begin(), ::tolower);
+    const std::string output = lowered(group.output);
+    const std::string input = lowered(event.pin);
 
     deck << ".control\n";
     deck << "foreach s";
@@ -319,12 +304,6 @@ std::string leakageDeck(const CellPlan& plan, const Corner& corner, const Charac
     return deck.str();
 }
 
-std::string lowered(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), ::tolower);
-    return text;
-}
-
 // The constrained input moves `lag` after the related one (50 % to 50 %),
 // and the search keeps four bounds: the latest lag known to end as with
 // the constrained input first, the earliest known not to, and the same two
@@ -348,10 +327,10 @@ std::string checkDeck(const CellPlan& plan, const Corner& corner, const Characte
     deck << ".param cramp = " << number(constrainedRamp) << "\n";
     deck << ".param tr = " << number(start + relatedRamp / 2) << "\n";
     deck << ".param tc = " << number(start + constrainedRamp / 2) << "\n";
+    std::vector<double> times;
+    for (std::size_t k = 1; k <= event.setup.size(); ++k)
+        times.push_back(checkSettle + checkStep * static_cast<double>(k - 1));
     for (const std::string& pin : plan.inputs) {
-        std::vector<double> times;
-        for (std::size_t k = 1; k <= event.setup.size(); ++k)
-            times.push_back(checkSettle + checkStep * static_cast<double>(k - 1));
         std::string source = inputSource(pin, event.setup, times, "", 0, vdd, "");
         bool isRelated = pin == check.related, isConstrained = pin == check.constrained;
         if (isRelated || isConstrained) {

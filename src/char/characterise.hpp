@@ -156,6 +156,11 @@ struct CellPlan {
 // of input moves whose two orders end apart.
 void deriveArcs(CellPlan& plan);
 
+// A vector as a mask in the order of the plan's inputs, and the outputs
+// once they hold at some inputs
+unsigned inputMask(const CellPlan& plan, const Vector& vector);
+unsigned settledOutputs(const CellPlan& plan, unsigned inputs, unsigned outputs);
+
 const std::vector<CellPlan>& cellPlans();
 const CellPlan& findPlan(const std::string& cell);
 

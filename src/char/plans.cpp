@@ -187,6 +187,23 @@ void deriveChecks(CellPlan& plan, const std::map<State, std::vector<unsigned>>& 
 
 }  // namespace
 
+unsigned inputMask(const CellPlan& plan, const Vector& vector)
+{
+    unsigned inputs = 0;
+    for (std::size_t i = 0; i < plan.inputs.size(); ++i) {
+        auto found = vector.find(plan.inputs[i]);
+        if (found == vector.end()) throw Error(plan.name + ": input " + plan.inputs[i] + " has no level in a vector");
+        if (found->second) inputs |= 1u << i;
+    }
+    return inputs;
+}
+
+unsigned settledOutputs(const CellPlan& plan, unsigned inputs, unsigned outputs)
+{
+    int flipped = 0;
+    return settled(plan, inputs, outputs, flipped);
+}
+
 void deriveArcs(CellPlan& plan)
 {
     const std::size_t inputs = plan.inputs.size(), outputs = plan.outputs.size();
