@@ -59,7 +59,7 @@ lef: library
 # Characterisation
 # ----------------------------------------------------------------------
 
-LOGIC_CELLS := INV_X1 INV_X4 BUF_X2 TIEHL XOR2 C2 LEDRLAT LEDRENC
+LOGIC_CELLS := INV_X1 INV_X4 BUF_X2 TIEHL XOR2 C2 LEDRLAT LEDRENC LEDRXOR LEDRLATR
 
 # the netlists that signoff simulates, and the Liberty of both corners from them
 extract: library
@@ -89,13 +89,14 @@ verilog:
 	mkdir -p $(BUILD)/verilog
 	iverilog -g2012 -o $(BUILD)/verilog/pipe4_tb.vvp tests/verilog/pipe4_tb.v blocks/pipe4/pipe4.v \
 	  cells/LEDRLAT/LEDRLAT.v cells/XOR2/XOR2.v cells/C2/C2.v cells/INV_X1/INV_X1.v cells/INV_X4/INV_X4.v \
-	  cells/BUF_X2/BUF_X2.v cells/TIEHL/TIEHL.v cells/LEDRENC/LEDRENC.v
+	  cells/BUF_X2/BUF_X2.v cells/TIEHL/TIEHL.v cells/LEDRENC/LEDRENC.v cells/LEDRXOR/LEDRXOR.v \
+	  cells/LEDRLATR/LEDRLATR.v
 	vvp -n $(BUILD)/verilog/pipe4_tb.vvp
 	iverilog -g2012 -o $(BUILD)/verilog/encoding_tb.vvp tests/verilog/encoding_tb.v cells/LEDRENC/LEDRENC.v
 	vvp -n $(BUILD)/verilog/encoding_tb.vvp
 
 # keeper flip and hold at 20 corner points, on the netlists that signoff extracts
-KEEPER_CELLS := C2 LEDRLAT LEDRENC
+KEEPER_CELLS := C2 LEDRLAT LEDRENC LEDRXOR LEDRLATR
 
 keeper: extract
 	for cell in $(KEEPER_CELLS); do \
@@ -109,7 +110,7 @@ keeper: extract
 
 BLOCK       := pipe4
 BLOCK_DIR   := $(BUILD)/block/$(BLOCK)
-BLOCK_CELLS := INV_X1 INV_X4 BUF_X2 TIEHL TAP FILL1 FILL4 C2 XOR2 LEDRLAT LEDRENC
+BLOCK_CELLS := INV_X1 INV_X4 BUF_X2 TIEHL TAP FILL1 FILL4 C2 XOR2 LEDRLAT LEDRENC LEDRXOR LEDRLATR
 
 # place, route and fill, then stream the GDS
 route: library flow

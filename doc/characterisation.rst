@@ -43,32 +43,46 @@ function, and ``deriveArcs`` walks every state that single input moves
 reach from a state that the inputs alone fix (for C2, A = B; for LEDRLAT,
 D1 ^ D0 ^ S = 1). Every move of one input that moves an output is an arc
 event. Events are grouped by output, moving input and the levels of the
-other inputs, which become the group's ``when`` and ``sdf_cond``. Each
+other inputs, which become the group's ``when`` and ``sdf_cond``.
+LEDRLATR's plan also leaves out of an arc's condition every input that
+changes none of that output's next levels before and after the move,
+and takes such inputs low: T1 and T0 in every arc while RN is high, D1,
+D0 and S while RN is low, and T0 in every arc of Q1 (T1 in those of
+Q0). Where the move itself forces the outputs, as RN falling does, only
+the levels after it count, so the reset arcs name the token pin alone.
+Its arcs from D1, D0 and S therefore carry LEDRLAT's conditions and RN,
+whatever token T1 and T0 tie. Each RN cut sits at the storage node, so
+RN falling cuts every stack off the node whatever D1, D0 and S are. Each
 group holds one sense. Where both edges of an input move an output the
 same way, as P does in LEDRENC, the group is ``non_unate`` and keeps the
 slower edge at each point. An input that moves an output both ways under
 one condition is refused. Where a group can be reached from several states
-(LEDRLAT's data arcs, where the other output either holds its token or
-lags), each state is simulated and the slowest delay at each grid point
-is kept, with that state's slew and energy.
+whose inputs differ (LEDRENC's P arcs on both edges), each state is
+simulated and the slowest delay at each grid point is kept, with that
+state's slew and energy. States that differ only in the other output's
+level (LEDRLAT's data arcs, where the other output either holds its
+token or lags) load the output alike, and the first of them is
+simulated for all.
 
-C2 and LEDRLAT are written as a ``statetable`` with ``state_function``
-outputs, because OpenSTA reads that form without a warning and times
+C2, LEDRLAT, LEDRENC, LEDRXOR and LEDRLATR are written as a
+``statetable`` with ``state_function`` outputs, because OpenSTA reads that form without a warning and times
 through it as a combinational cell. The groups that result are listed in
 the following table.
 
-=======  ======  ==============================================
-Cell     Groups  Form
-=======  ======  ==============================================
-INV_X1   1       ``function : "!A"``
-INV_X4   1       ``function : "!A"``
-BUF_X2   1       ``function : "A"``
-TIEHL    0       ``function : "1"`` and ``"0"``, leakage only
-XOR2     4       ``function : "(A ^ B)"``, each input's sense by the other's level
-C2       4       statetable, each group one edge
-LEDRLAT  24      statetable, 12 for each output, each group one edge
-LEDRENC  12      statetable, P to Z1 and Z0 on both edges, RN by D and P
-=======  ======  ==============================================
+========  ======  ==============================================
+Cell      Groups  Form
+========  ======  ==============================================
+INV_X1    1       ``function : "!A"``
+INV_X4    1       ``function : "!A"``
+BUF_X2    1       ``function : "A"``
+TIEHL     0       ``function : "1"`` and ``"0"``, leakage only
+XOR2      4       ``function : "(A ^ B)"``, each input's sense by the other's level
+C2        4       statetable, each group one edge
+LEDRLAT   24      statetable, 12 for each output, each group one edge
+LEDRENC   12      statetable, P to Z1 and Z0 on both edges, RN by D and P
+LEDRXOR   64      statetable, 32 for each output, by the other three inputs
+LEDRLATR  38      statetable, 12 data arcs, 6 RN arcs and one token arc an output
+========  ======  ==============================================
 
 LEDRENC's routes start from reset with D low. With D high at the start,
 ngspice finds the operating point of the schematic only by source
@@ -85,11 +99,19 @@ every reachable state and every pair of input moves, both orders are
 played through the function. Where the two orders end in different
 outputs, or, where the last inputs leave the outputs open, with a
 different number of wire flips, the pair has a constraint. The plan
-names the inputs that may be a related pin (LEDRENC: P, then RN). The
-constrained input gets recovery and removal where one of its levels fixes
-the outputs, and setup and hold otherwise. The levels of the remaining
-inputs under which a boundary exists become ``when`` and ``sdf_cond``.
-Only LEDRENC names related pins, so the other cells have no constraints.
+names the inputs that may be a related pin (LEDRENC: P, then RN;
+LEDRLATR: S, D1 and D0) and may restrict the constrained inputs
+(LEDRLATR: RN only). The constrained input gets recovery and removal
+where one of its levels lets the inputs alone fix the outputs, and setup
+and hold otherwise. The levels of the remaining inputs under which a
+boundary exists become ``when`` and ``sdf_cond``. Where they form no
+single product term, they are split into disjoint terms, the largest
+first, and each term is a check of its own with the states it holds.
+Only LEDRENC and LEDRLATR name related pins, so the other cells have no
+constraints. LEDRLAT, and LEDRLATR with RN high, have no setup or hold
+of the D rails against S: the PTDR1 protocol orders them, and neither
+the specification nor the block asks for them. Nor are T1 and T0
+constrained against RN, since a block ties them.
 
 The constraints that result for LEDRENC are listed in the following
 table.
@@ -105,7 +127,16 @@ RN           P        recovery and removal, rising    none       2
 
 RN rising against P falling ends in the same token in either order, and
 RN falling against any move ends in the reset state, so neither has a
-constraint. For RN against P rising with D = 0 both orders end at 01, but
+constraint.
+
+For LEDRLATR, RN rising against an edge of S, D1 or D0 matters where
+the latch passes the token on D1 D0 just before that edge and that
+token differs from the one on T1 T0. With RN first the latch takes D
+and then closes, with the edge first it keeps T. The states where D
+equals T end alike in both orders and have no boundary, so each related
+edge has four terms, for example ``D1 & !D0 & !T1`` and
+``D1 & !D0 & T1 & T0`` for S rising. That gives 24 checks, each
+recovery and removal, over 36 states. For RN against P rising with D = 0 both orders end at 01, but
 with RN first the pair passes two tokens and with P first none, so the
 flip count gives that case its boundary.
 
@@ -217,9 +248,32 @@ table at typ stayed within 0.1 % in delay, 1.3 % in transition and
 LEDRENC's 40 ps, since its delays are 0.5 ns and more. In one of its tables (P to Z0 rising, typ)
 that step kept the delays within 0.14 %, the transitions within 0.8 %
 and the energies within 3.1 % of a 10 ps run, at 0.37 times the
-processor time. ngspice prints a warning where its gmin stepping fails
-and it falls back to source stepping. The run is kept only where the
-source stepping then completes; any other failure stops it.
+processor time. LEDRXOR's and LEDRLATR's delay runs take 40 ps as
+well. Against a 10 ps run, LEDRXOR's A1 to Z1 falling table at typ
+stayed within 0.36 % in delay, 1.1 % in transition and 0.15 % in
+energy, at 0.32 times the processor time, and LEDRLATR's D1 to Q1
+falling table within 0.09 %, 0.39 % and 1.4 %, at 0.44 times. Their
+setup moves that change no output wait 1 ns, and their events get 6 ns
+to settle. LEDRLATR's moves that change an output wait 4 ns, its
+constraint searches reach 3.5 ns either way and give the outputs 5 ns
+after the later ramp, since at slow its Q falls up to 2.5 ns after the
+input at the smallest load and 3.7 ns at the largest. With the common
+1.2 ns, the release of RN against D1 rising at typ had not finished
+when D1 moved, and the search stopped at its far end. ngspice prints a warning where its dynamic gmin stepping
+fails and it falls back to true gmin stepping, and where that fails, to
+source stepping. The run is kept only where the next method then
+completes; any other failure stops it.
+
+Every deck but the leakage decks sets ``rshunt = 1e14``, a 1e14 ohm
+shunt from each node to ground. Without it ngspice found LEDRLATR's
+operating points only after gmin stepping, and a constraint search,
+which finds one for each of its transients, spent most of its time
+there: one search of RN against D1 took 13.8 s with 13 transients, of
+which the operating point was about 0.7 s each, and with the shunt an
+operating point took 0.25 s. The shunt draws at most 36 fA a node. In a
+LEDRLAT table at typ it moved delays by 0.005 %, transitions by 0.02 %
+and energies by 0.2 %, and in a LEDRLATR table by 0.4 %, 0.1 % and
+0.3 %.
 
 A move of the setup that loads a token into LEDRENC waits 4 ns, since at
 slow with 0.08 pF Z0 falls 2.4 ns after P and a D move inside that time
@@ -277,3 +331,28 @@ about nine tenths of the library's. The first full run of LEDRENC, with
 10 ps steps, 2 ns setup moves, a 12 ns window and 3 ns searches, took
 9 min 45 s. The budget leaves little room for LEDRXOR, so it is to be
 measured again with that cell.
+
+With LEDRXOR and LEDRLATR, ``make lib JOBS=8`` on this machine took
+29 min 10 s of wall time and 227 min of processor time for 974 runs,
+about twice the budget of 15 minutes, which is listed in
+``signoff/pending``. That run still searched LEDRLATR's constraints
+with 1.2 ns of reach and 2.5 ns after the later ramp. With the 3.5 ns
+and 5 ns it now uses, the same command took 39 min 20 s and 253 min,
+while the script tests ran beside it. The runs of that last command,
+each timed from its deck to its log and summed, are shared out as in
+the following table.
+
+==============================  =====  ==================
+Runs                            Count  Summed time (min)
+==============================  =====  ==================
+LEDRLATR constraint searches    288    80
+LEDRXOR delay tables            128    54
+LEDRENC constraint searches     96     50
+LEDRLATR delay tables           80     42
+LEDRENC delay tables            36     34
+LEDRLAT delay tables            48     32
+all other runs                  298    22
+==============================  =====  ==================
+
+A LEDRLATR search without the shunt took 18 s, against 9 to 12 s with
+it at the shorter reach.

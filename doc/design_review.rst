@@ -14,11 +14,13 @@ the specification only, and nothing was simulated. The plan has been
 changed for each finding, and each finding names the test or run that
 covers it or will cover it.
 
-The library holds INV_X1, TAP, FILL1, C2, XOR2 and LEDRLAT today. They
-are drawn by ``cilt gen`` and signed off for drc, lvs, pex, lef, original,
-abutment and logic, and the C2 hold and LEDRLAT strictness benches run on
-the extracted cells. LEDRENC, LEDRXOR, LEDRLATR, the characteriser, the
-pipelines, the blocks and the studies are not built yet. The test of a
+The library holds all 13 row cells today (INV_X1, INV_X4, BUF_X2,
+TIEHL, TAP, FILL1, FILL4, C2, XOR2, LEDRLAT, LEDRENC, LEDRXOR and
+LEDRLATR). They are drawn by ``cilt gen``, characterised by
+``cilt char`` and signed off by ``signoff run``, and the block pipe4
+holds every one of them. The C2 hold, encoding and strictness benches
+run on the extracted cells. The pipeline builder and its benches,
+ledr_ser8, the sizer and the studies are not built yet. The test of a
 finding is added with the part that it needs.
 
 1. Plan review
@@ -163,7 +165,11 @@ The test or run that covers each finding is given in the following table.
    * - R8
      - Template check unit test, in which a cell one site wider than the
        widest cell is refused, and LEDRXOR placed in the routed block
-     - unit test in place, LEDRXOR not built yet
+     - in place. LEDRXOR has no pre-decoder: each rail's four terms are
+       two series halves of two parallel branches, 16 gate columns a
+       rail at the uncontacted pitch, and the cell is 35.04 um wide.
+       Unit tests draw it with keepers up to 38.40 um and refuse one
+       site more. pipe4 places and routes it.
    * - R9
      - Template check unit test, in which an NMOS band 5 nm closer to the
        row edge than TGO.c fails and the band at the limit passes, and
@@ -236,8 +242,10 @@ The run that will cover each case is given in the following table.
    * - S1
      - Keeper sweep at the 20 corner points on C2, LEDRLAT, LEDRENC,
        LEDRLATR and LEDRXOR, and on the sized cells
-     - runs in ``make test`` on C2, LEDRLAT and LEDRENC; LEDRLATR,
-       LEDRXOR and the sized cells are pending
+     - runs in ``make test`` on C2, LEDRLAT, LEDRENC, LEDRXOR and
+       LEDRLATR, each through every single path of its stacks (LEDRLATR's
+       reset paths too) in both stored states; the sized cells are
+       pending
    * - S2
      - Start-up bench with the specified source loop, and the RN-to-P
        recovery arc in characterisation
@@ -335,8 +343,9 @@ with a test of its own when its part is built.
 
 - The token and bubble count of the PRBS7 ring beyond one workable reset
   state.
-- The four-device stacks of LEDRXOR against their keepers (S1 adds a sweep of
-  their flip and hold).
+- The four-device stacks of LEDRXOR against their keepers. Settled by the
+  sweep of S1: with 0.8 um PMOS paths against a 0.3/3 um keeper NMOS,
+  the flip to 1 is the tightest point of both LEDRXOR and LEDRLATR.
 - How OpenSTA and signoff read the Liberty of LEDRLAT and LEDRENC. Both
   are statetables with ``state_function`` outputs, which OpenSTA reads
   without a warning, and signoff's liberty and arcs checks pass on both.

@@ -198,8 +198,8 @@ for the cell width), which must fail with the rule and the amount.
 4. Cell layout
 ==============
 
-INV_X1, TAP and FILL1 are drawn shape by shape. C2, XOR2, LEDRLAT and
-LEDRENC are written as gate-matrix runs and drawn by one placer and channel router
+INV_X1, TAP and FILL1 are drawn shape by shape. C2, XOR2, LEDRLAT,
+LEDRENC, LEDRXOR and LEDRLATR are written as gate-matrix runs and drawn by one placer and channel router
 (``src/cells/matrix.cpp``). A run is one diffusion strip in each band,
 given left to right as alternating nodes and gates. Gate k of the NMOS
 strip shares its column, and its poly, with gate k of the PMOS strip.
@@ -216,7 +216,10 @@ its own poly, with the contact on the trunk. A diffusion contact reaches
 its trunk straight up or down in Metal1 where no other trunk lies
 between, and over a Metal2 jump with a via at each end where one does.
 Where two nets meet one column in the two bands, the NMOS net takes the
-lower track. A pin is its trunk, widened where needed to cover a Metal2
+lower track, two tracks below the PMOS net where they are gates. Such
+split columns must not order two nets both ways, so runs whose NMOS and
+PMOS terms differ (LEDRLATR's RN and rnn cuts, LEDRXOR's set and reset
+networks) sit one column apart, which contacts every node of the run. A pin is its trunk, widened where needed to cover a Metal2
 track with room for a via pad, and the LEF blocks every Metal2 jump.
 
 Where Metal1 alone cannot hold the nets, the router tries again with a
@@ -228,15 +231,19 @@ so no other Metal2 trunk may lie between. Branch nodes inside term stacks,
 which have no gates, take Metal2 first. In this pass the net with the
 fewest open places is placed next. A cell that fits on Metal1 is drawn as
 before, and the LEF blocks every Metal2 trunk as it blocks the jumps.
-LEDRENC is the only default cell that needs the second layer.
+LEDRENC and LEDRXOR need the second layer.
 
 The channel limits the device widths that a cell accepts. The defaults
 (0.6 um NMOS and 1.2 um PMOS in every stack) leave seven tracks, tracks
 3 to 9. XOR2 fits on Metal1 up to a PMOS width of 1.64 um, where track 8
 loses its Cnt.e space, moves one net to Metal2 up to 2.06 um, and
 refuses a wider PMOS, where four tracks are left. LEDRLAT needs six
-tracks. LEDRENC has 19 nets, with its PMOS at 0.8 um it gets eight
-tracks, and it uses both layers. A size that leaves too few tracks is
+tracks. LEDRENC has 19 nets on seven tracks and uses both layers.
+LEDRXOR (16 nets) and LEDRLATR (14 nets) keep every PMOS at 0.8 um,
+which leaves eight tracks, tracks 3 to 10. LEDRLATR then fits on Metal1
+and LEDRXOR uses both layers. With 1.2 um PMOS the router places
+neither of them on seven tracks. Their output inverters have two
+fingers each to make up the drive. A size that leaves too few tracks is
 refused with the count of nets and tracks. The channel is taken over the
 whole cell, so a wide output inverter also narrows it over the term
 stacks.

@@ -7,7 +7,7 @@
 
 set design   pipe4
 set out      [expr {[info exists ::env(BLOCK_DIR)] ? $::env(BLOCK_DIR) : "build/block/$design"}]
-set cells    {INV_X1 INV_X4 BUF_X2 TIEHL TAP FILL1 FILL4 C2 XOR2 LEDRLAT LEDRENC}
+set cells    {INV_X1 INV_X4 BUF_X2 TIEHL TAP FILL1 FILL4 C2 XOR2 LEDRLAT LEDRENC LEDRXOR LEDRLATR}
 file mkdir $out
 
 # ----------------------------------------------------------------------
@@ -24,7 +24,7 @@ link_design $design
 # Floorplan
 # ----------------------------------------------------------------------
 
-# Four rows of 216 sites (103.68 um), two tap intervals and more in every
+# Six rows of 216 sites (103.68 um), two tap intervals and more in every
 # row. The core corner sits on a whole number of sites
 # and of rows (so of Metal1 tracks too), so cell pins fall on the tracks below.
 set site      0.48
@@ -32,7 +32,7 @@ set row       5.88
 set margin_x  [expr {10 * $site}]
 set margin_y  $row
 set core_w    [expr {216 * $site}]
-set core_h    [expr {5 * $row}]
+set core_h    [expr {6 * $row}]
 initialize_floorplan -site cilt_hv \
     -die_area  [list 0 0 [expr {$core_w + 2 * $margin_x}] [expr {$core_h + 2 * $margin_y}]] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_w}] [expr {$margin_y + $core_h}]]

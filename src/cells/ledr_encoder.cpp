@@ -9,11 +9,7 @@ namespace cilt {
 
 Cell drawLedrEncoder(const CellContext& context, const std::string& name, const Sizes& sizes)
 {
-    const Coord wn = sizes.at("wn"), wp = sizes.at("wp");
-    const Coord wni = sizes.at("wni"), wpi = sizes.at("wpi");
-    const Coord wno = sizes.at("wno"), wpo = sizes.at("wpo");
-    const Coord kwn = sizes.at("kwn"), kwp = sizes.at("kwp");
-    const Coord kln = sizes.at("kln"), klp = sizes.at("klp");
+    const KeptSizes z = keptSizes(sizes);
 
     MatrixCell spec;
     spec.name = name;
@@ -25,25 +21,25 @@ Cell drawLedrEncoder(const CellContext& context, const std::string& name, const 
     // except in one column a rail.
     spec.runs = {
         // rail 1: keeper, output and its complement
-        {"m1 Z1 VSS", "m1 Z1 VDD", kwn, kwp, kln, klp},
-        {"Z1 m1 VSS Z1 z1n", "Z1 m1 VDD Z1 z1n", wno, wpo, 0, 0},
+        {"m1 Z1 VSS", "m1 Z1 VDD", z.kwn, z.kwp, z.kln, z.klp},
+        {"Z1 m1 VSS Z1 z1n", "Z1 m1 VDD Z1 z1n", z.wno, z.wpo, 0, 0},
 
         // rail 1 terms, then their own complements of Z0 and P
-        {"m1 D . RN . z1n x1 za . P VSS Z0 . pa x1 - |", "| - VDD RN m1 z1n . D y1 P . Z0 VDD pa . za y1", wn, wp,
+        {"m1 D . RN . z1n x1 za . P VSS Z0 . pa x1 - |", "| - VDD RN m1 z1n . D y1 P . Z0 VDD pa . za y1", z.wn, z.wp,
          0, 0},
-        {"za Z0 VSS P pa", "za Z0 VDD P pa", wni, wpi, 0, 0},
+        {"za Z0 VSS P pa", "za Z0 VDD P pa", z.wni, z.wpi, 0, 0},
 
         // reset and data complements
-        {"rnn RN VSS D dn", "rnn RN VDD D dn", wni, wpi, 0, 0},
+        {"rnn RN VSS D dn", "rnn RN VDD D dn", z.wni, z.wpi, 0, 0},
 
         // rail 0: its own complements of Z1 and P, then the terms
-        {"zb Z1 VSS P pb", "zb Z1 VDD P pb", wni, wpi, 0, 0},
+        {"zb Z1 VSS P pb", "zb Z1 VDD P pb", z.wni, z.wpi, 0, 0},
         {"| - VSS Z1 . D . pb c0 zb . dn . P VSS rnn m0 z0n c0", "e0 P . Z1 . D VDD pb . zb . dn e0 z0n . rnn m0 - |",
-         wn, wp, 0, 0},
+         z.wn, z.wp, 0, 0},
 
         // rail 0: output and its complement, keeper
-        {"z0n Z0 VSS m0 Z0", "z0n Z0 VDD m0 Z0", wno, wpo, 0, 0},
-        {"VSS Z0 m0", "VDD Z0 m0", kwn, kwp, kln, klp},
+        {"z0n Z0 VSS m0 Z0", "z0n Z0 VDD m0 Z0", z.wno, z.wpo, 0, 0},
+        {"VSS Z0 m0", "VDD Z0 m0", z.kwn, z.kwp, z.kln, z.klp},
     };
     spec.pins = {{"D", PinDirection::Input},
                  {"P", PinDirection::Input},

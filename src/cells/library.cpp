@@ -15,6 +15,10 @@ namespace cilt {
 
 const std::vector<CellGenerator>& cellGenerators()
 {
+    // four-device paths with every PMOS at 0.8 um, which keeps eight channel
+    // tracks, and two-finger outputs
+    static const Sizes fourStacks = {{"wn", 600},  {"wp", 800},   {"wni", 600}, {"wpi", 800},  {"wno", 300},
+                                     {"wpo", 800}, {"kwn", 300},  {"kln", 3000}, {"kwp", 300}, {"klp", 1000}};
     static const std::vector<CellGenerator> generators = {
         {"INV_X1", {{"wn", 600}, {"wp", 1200}},
          [](const CellContext& c, const Sizes& s) { return drawInverter(c, "INV_X1", s); }},
@@ -40,6 +44,9 @@ const std::vector<CellGenerator>& cellGenerators()
          {{"wn", 600}, {"wp", 1200}, {"wni", 600}, {"wpi", 1200}, {"wno", 600}, {"wpo", 1200}, {"kwn", 300},
           {"kln", 4000}, {"kwp", 300}, {"klp", 1000}},
          [](const CellContext& c, const Sizes& s) { return drawLedrEncoder(c, "LEDRENC", s); }},
+        {"LEDRXOR", fourStacks, [](const CellContext& c, const Sizes& s) { return drawLedrXor(c, "LEDRXOR", s); }},
+        {"LEDRLATR", fourStacks,
+         [](const CellContext& c, const Sizes& s) { return drawLedrLatchReset(c, "LEDRLATR", s); }},
     };
     return generators;
 }

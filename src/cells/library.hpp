@@ -44,6 +44,8 @@ Cell drawCElement(const CellContext& context, const std::string& name, const Siz
 Cell drawXor(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawLedrLatch(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawLedrEncoder(const CellContext& context, const std::string& name, const Sizes& sizes);
+Cell drawLedrLatchReset(const CellContext& context, const std::string& name, const Sizes& sizes);
+Cell drawLedrXor(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawInverterX4(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawBuffer(const CellContext& context, const std::string& name, const Sizes& sizes);
 Cell drawTie(const CellContext& context, const std::string& name);

@@ -132,6 +132,12 @@ Coord distance(const Rect& a, const Rect& b)
 
 }  // namespace
 
+KeptSizes keptSizes(const Sizes& sizes)
+{
+    return {sizes.at("wn"),  sizes.at("wp"),  sizes.at("wni"), sizes.at("wpi"), sizes.at("wno"),
+            sizes.at("wpo"), sizes.at("kwn"), sizes.at("kwp"), sizes.at("kln"), sizes.at("klp")};
+}
+
 // ----------------------------------------------------------------------
 // Drawing
 // ----------------------------------------------------------------------

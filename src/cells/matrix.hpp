@@ -37,6 +37,15 @@ struct MatrixCell {
     std::vector<MatrixPin> pins;
 };
 
+// Sizes of a kept-node cell: term stacks, input complements, outputs and
+// the keeper's widths and lengths, read from the cell's size list
+struct KeptSizes {
+    Coord wn, wp, wni, wpi, wno, wpo;
+    Coord kwn, kwp, kln, klp;
+};
+
+KeptSizes keptSizes(const Sizes& sizes);
+
 // Places the runs side by side, then wires every net on a Metal1 trunk in the
 // channel between the bands. A diffusion contact reaches its trunk straight up
 // or down in Metal1 where no other trunk is in the way, and over a Metal2 jump

@@ -96,7 +96,6 @@ const char* timeStep = "10p";
 // LEDRENC's Z0 falls about 1 ns after P at typ, so setup vectors stay 2 ns apart.
 constexpr double checkSettle = 1e-9;       // s before the first setup move
 constexpr double checkStep = 2e-9;         // s between setup vectors
-constexpr double checkWindow = 2.5e-9;     // s after the later ramp
 constexpr int checkEvaluations = 40;
 
 // Quiet stretches dominate a search, so its largest step is 50 ps. A D
@@ -135,16 +134,19 @@ std::vector<double> scheduleOf(const CellPlan& plan, const std::vector<Vector>& 
     return times;
 }
 
-// the deck's head: models, supplies, the cell and its load
+// The deck's head: models, supplies, the cell and its load. Where
+// `shunted`, a 1e14 ohm shunt on every node lets ngspice find each
+// operating point without gmin stepping, which is most of a constraint
+// search's time; it draws at most 36 fA, so leakage decks leave it out.
 std::string deckHead(const CellPlan& plan, const Corner& corner, const CharacteriseSetup& setup,
-                     const std::string& title, const std::string& loaded)
+                     const std::string& title, const std::string& loaded, bool shunted = true)
 {
     std::ostringstream deck;
     deck << "* " << title << "\n";
     deck << ".lib '" << setup.deviceModels << "' mos_" << corner.process << "\n";
     deck << ".include '" << setup.netlist << "'\n";
     deck << ".temp " << number(corner.temperature) << "\n";
-    deck << ".options reltol=1e-4\n";
+    deck << ".options reltol=1e-4" << (shunted ? " rshunt=1e14" : "") << "\n";
     deck << ".param vdd = " << number(corner.vdd) << "\n";
     deck << ".param slew = " << number(grid().slews.front()) << "n\n";
     deck << ".param load = " << number(grid().loads.front()) << "p\n";
@@ -288,7 +290,7 @@ std::string leakageDeck(const CellPlan& plan, const Corner& corner, const Charac
     const std::vector<double> times = scheduleOf(plan, state.setup);
     const double end = times.back() + 1e-3;
     std::ostringstream deck;
-    deck << deckHead(plan, corner, setup, plan.name + " leakage " + state.when, "");
+    deck << deckHead(plan, corner, setup, plan.name + " leakage " + state.when, "", false);
 
     // ngspice's default gmin of 1 pS, on every node of the PSP devices,
     // draws about 0.5 nA in some states of LEDRENC; at 1e-15 S it is gone
@@ -377,7 +379,7 @@ std::string checkDeck(const CellPlan& plan, const Corner& corner, const Characte
     deck << "  let constrainedmid = relatedmid + lag\n";
     deck << "  let stop = relatedmid + rhalf\n";
     deck << "  if constrainedmid + chalf gt stop\n    let stop = constrainedmid + chalf\n  end\n";
-    deck << "  let stop = stop + " << number(checkWindow) << "\n";
+    deck << "  let stop = stop + " << number(plan.checkWindow) << "\n";
     deck << "  alterparam tr = $&relatedmid\n  alterparam tc = $&constrainedmid\n  reset\n";
     deck << "  tran " << timeStep << " $&stop 0 " << checkLargestStep << "\n";
 

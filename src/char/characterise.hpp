@@ -139,14 +139,21 @@ struct CellPlan {
     std::map<std::string, PinRun> pinRuns;
     std::vector<Vector> starts;            // first vectors of every route, all that set a state where empty
     std::vector<std::string> references;  // inputs that may be a constraint's related pin, first preferred
+    std::vector<std::string> constrained;  // the only inputs that get constraints, all where empty
+    // Where set, arcs and leakage states are taken with every input that
+    // plays no part (before and after the move) held low, and conditions
+    // leave such inputs out.
+    bool idleLow = false;
     std::vector<CheckGroup> checks;
     // Timing of the decks. A setup move that changes an output waits
     // setupStep, one that changes none quietStep; the event's outputs get
-    // window to settle, and a constraint search reaches checkReach either way.
+    // window to settle, and a constraint search reaches checkReach either
+    // way and gives the outputs checkWindow after the later ramp.
     double setupStep = 2e-9;
     double quietStep = 2e-9;
     double window = 12e-9;
     double checkReach = 1.2e-9;
+    double checkWindow = 2.5e-9;
     double delayStep = 0;  // s, the delay decks' largest step; 0 for the default
 };
 

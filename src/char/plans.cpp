@@ -80,36 +80,80 @@ bool forced(const CellPlan& plan, unsigned in)
     return true;
 }
 
-// one level of the pin fixes the outputs whatever the other inputs, as a reset does
-bool forcing(const CellPlan& plan, std::size_t pin)
+// The level of the pin at which the inputs alone fix the outputs, whatever
+// the cell held, as a reset to 01 or to a token on other pins does; -1
+// where neither level does.
+int forcingLevel(const CellPlan& plan, std::size_t pin)
 {
     for (unsigned level = 0; level < 2; ++level) {
-        std::set<unsigned> reached;
-        for (unsigned in = 0; in < (1u << plan.inputs.size()); ++in)
-            for (unsigned out = 0; out < (1u << plan.outputs.size()); ++out)
-                if (bit(in, pin) == level) reached.insert(plan.next(in, out));
-        if (reached.size() == 1) return true;
+        bool fixes = true;
+        for (unsigned in = 0; in < (1u << plan.inputs.size()) && fixes; ++in)
+            if (bit(in, pin) == level) fixes = forced(plan, in);
+        if (fixes) return static_cast<int>(level);
     }
-    return false;
+    return -1;
 }
 
-// A single product term that holds exactly at the given levels of the
-// other inputs. Refuses a set that no single term gives.
-std::vector<std::pair<std::string, bool>> productTerm(const CellPlan& plan, const std::set<unsigned>& levels,
-                                                      std::size_t left, std::size_t right, const std::string& what)
+bool forcing(const CellPlan& plan, std::size_t pin) { return forcingLevel(plan, pin) >= 0; }
+
+// inputs whose level changes none of the next outputs in `watched` at
+// these inputs, as a mask
+unsigned idleInputs(const CellPlan& plan, unsigned in, unsigned watched)
 {
-    std::vector<std::pair<std::string, bool>> term;
-    std::size_t free = 0;
+    unsigned idle = 0;
     for (std::size_t i = 0; i < plan.inputs.size(); ++i) {
-        if (i == left || i == right) continue;
-        std::set<bool> seen;
-        for (unsigned mask : levels) seen.insert(bit(mask, i));
-        if (seen.size() == 1) term.push_back({plan.inputs[i], *seen.begin()});
-        else ++free;
+        bool plays = false;
+        for (unsigned out = 0; out < (1u << plan.outputs.size()) && !plays; ++out)
+            plays = ((plan.next(in, out) ^ plan.next(in ^ (1u << i), out)) & watched) != 0;
+        if (!plays) idle |= 1u << i;
     }
-    if (levels.size() != (std::size_t{1} << free))
-        throw Error(plan.name + ": " + what + " holds under a condition that is no single term");
-    return term;
+    return idle;
+}
+
+// Disjoint product terms that together hold exactly at the given levels of
+// the inputs outside `fixed`, the largest first
+std::vector<std::vector<std::pair<std::string, bool>>> termCover(const CellPlan& plan, std::set<unsigned> levels,
+                                                                 unsigned fixed)
+{
+    std::vector<std::size_t> free;
+    for (std::size_t i = 0; i < plan.inputs.size(); ++i)
+        if (!bit(fixed, i)) free.push_back(i);
+    std::vector<std::vector<std::pair<std::string, bool>>> cover;
+    while (!levels.empty()) {
+        // the largest cube inside the set that holds its first member
+        const unsigned seed = *levels.begin();
+        unsigned bestSpan = 0;
+        for (unsigned span = 1; span < (1u << free.size()); ++span) {
+            unsigned open = 0;
+            for (std::size_t f = 0; f < free.size(); ++f)
+                if (bit(span, f)) open |= 1u << free[f];
+            bool inside = true;
+            for (unsigned sub = open;; sub = (sub - 1) & open) {
+                if (!levels.count((seed & ~open) | sub)) inside = false;
+                if (!inside || sub == 0) break;
+            }
+            if (inside && __builtin_popcount(open) > __builtin_popcount(bestSpan)) bestSpan = open;
+        }
+        std::vector<std::pair<std::string, bool>> term;
+        for (std::size_t i : free)
+            if (!bit(bestSpan, i)) term.push_back({plan.inputs[i], bit(seed, i)});
+        for (unsigned sub = bestSpan;; sub = (sub - 1) & bestSpan) {
+            levels.erase((seed & ~bestSpan) | sub);
+            if (sub == 0) break;
+        }
+        cover.push_back(term);
+    }
+    return cover;
+}
+
+// whether the levels satisfy a product term
+bool satisfies(const CellPlan& plan, unsigned levels, const std::vector<std::pair<std::string, bool>>& term)
+{
+    for (const auto& [pin, high] : term) {
+        std::size_t i = std::find(plan.inputs.begin(), plan.inputs.end(), pin) - plan.inputs.begin();
+        if (bit(levels, i) != high) return false;
+    }
+    return true;
 }
 
 // Each state and each ordered pair of input moves: where the two orders
@@ -142,10 +186,15 @@ void deriveChecks(CellPlan& plan, const std::map<State, std::vector<unsigned>>& 
     };
     std::map<Key, Collected> collected;
 
+    auto constrainable = [&](std::size_t pin) {
+        return plan.constrained.empty() ||
+               std::find(plan.constrained.begin(), plan.constrained.end(), plan.inputs[pin]) != plan.constrained.end();
+    };
     for (const auto& [state, route] : path) {
         for (std::size_t c = 0; c < inputs; ++c) {
             for (std::size_t r = 0; r < inputs; ++r) {
-                if (c == r) continue;
+                if (c == r || !constrainable(c)) continue;
+                if (!plan.constrained.empty() && rank(r) == plan.references.size()) continue;
                 const unsigned moved = state.inputs ^ (1u << c) ^ (1u << r);
                 int firstFlips = 0, secondFlips = 0;
                 unsigned first = settled(plan, state.inputs ^ (1u << c), state.outputs, firstFlips);
@@ -175,13 +224,19 @@ void deriveChecks(CellPlan& plan, const std::map<State, std::vector<unsigned>>& 
         }
     }
 
+    // one check for each term of the condition, with the events it holds
     plan.checks.clear();
     for (const auto& [key, group] : collected) {
-        std::string what = plan.inputs[key.constrained] + " against " + plan.inputs[key.related];
-        auto term = productTerm(plan, group.levels, key.constrained, key.related, what);
-        plan.checks.push_back({plan.inputs[key.constrained], plan.inputs[key.related], key.rises,
-                               forcing(plan, key.constrained), libertyTerm(term), verilogTerm(term), group.rise,
-                               group.fall});
+        const unsigned pair = (1u << key.constrained) | (1u << key.related);
+        for (const auto& term : termCover(plan, group.levels, pair)) {
+            CheckGroup check{plan.inputs[key.constrained], plan.inputs[key.related], key.rises,
+                             forcing(plan, key.constrained), libertyTerm(term), verilogTerm(term), {}, {}};
+            for (const auto* events : {&group.rise, &group.fall})
+                for (const OrderEvent& event : *events)
+                    if (satisfies(plan, inputMask(plan, event.setup.back()), term))
+                        (events == &group.rise ? check.rise : check.fall).push_back(event);
+            plan.checks.push_back(check);
+        }
     }
 }
 
@@ -250,9 +305,10 @@ void deriveArcs(CellPlan& plan)
     struct Key {
         std::size_t output, related;
         unsigned others;
+        unsigned idle;
         bool operator<(const Key& k) const
         {
-            return std::tie(output, related, others) < std::tie(k.output, k.related, k.others);
+            return std::tie(output, related, others, idle) < std::tie(k.output, k.related, k.others, k.idle);
         }
     };
     struct Collected {
@@ -269,19 +325,40 @@ void deriveArcs(CellPlan& plan)
             for (unsigned mask : route) setup.push_back(vectorOf(plan, mask));
             Event event{setup, plan.inputs[p], static_cast<int>(bit(in, p))};
 
-            // a pin's own run: up from low without moving an output, and back
+            // A pin's own run: up from low without moving an output, and
+            // back, from the shortest route. Each earlier move of the route
+            // can leave the cell drawing current for some ns (LEDRLATR's
+            // storage node shares charge with its stacks when RN rises, and
+            // its keeper restores it over 3 ns), which would spoil the quiet
+            // current before the run.
             if (!bit(state.inputs, p)) {
                 bool quiet = out == state.outputs && plan.next(state.inputs, out) == state.outputs;
                 PinRun& run = plan.pinRuns[plan.inputs[p]];
-                if (run.setup.empty() || (quiet && !run.quiet)) run = {setup, quiet};
+                bool better = quiet && (!run.quiet || setup.size() < run.setup.size());
+                if (run.setup.empty() || better) run = {setup, quiet};
             }
 
             for (std::size_t o = 0; o < outputs; ++o) {
                 if (bit(out, o) == bit(state.outputs, o)) continue;
-                Collected& group = collected[{o, p, state.inputs & ~(1u << p)}];
+                // Where the moved pin forces the outputs, as RN falling
+                // does, only the inputs that fix them after the move count.
+                unsigned idle = 0;
+                if (plan.idleLow) {
+                    idle = idleInputs(plan, in, 1u << o) & ~(1u << p);
+                    if (forcingLevel(plan, p) != static_cast<int>(bit(in, p)))
+                        idle &= idleInputs(plan, state.inputs, 1u << o);
+                    if (state.inputs & idle) continue;
+                }
+                Collected& group = collected[{o, p, state.inputs & ~(1u << p), idle}];
                 bool rises = bit(out, o);
                 group.senses.insert(rises == bit(in, p));
-                (rises ? group.rise : group.fall).push_back(event);
+
+                // States that differ only in the other outputs load the
+                // output alike, so the first stands for them all.
+                std::vector<Event>& events = rises ? group.rise : group.fall;
+                bool seen = std::any_of(events.begin(), events.end(),
+                                        [&](const Event& other) { return other.setup.back() == setup.back(); });
+                if (!seen) events.push_back(event);
             }
         }
     }
@@ -297,7 +374,7 @@ void deriveArcs(CellPlan& plan)
         if (group.senses.size() != 1) sense = "non_unate";
         std::vector<std::pair<std::string, bool>> levels;
         for (std::size_t i = 0; i < inputs; ++i)
-            if (i != key.related) levels.push_back({plan.inputs[i], bit(key.others, i)});
+            if (i != key.related && !bit(key.idle, i)) levels.push_back({plan.inputs[i], bit(key.others, i)});
         plan.groups.push_back({plan.inputs[key.related], plan.outputs[key.output], sense, libertyTerm(levels),
                                verilogTerm(levels), group.rise, group.fall});
     }
@@ -307,8 +384,11 @@ void deriveArcs(CellPlan& plan)
     std::map<unsigned, int> statesOf;
     for (const auto& entry : path) ++statesOf[entry.first.inputs];
     for (const auto& [state, route] : path) {
+        const unsigned idle = plan.idleLow ? idleInputs(plan, state.inputs, (1u << outputs) - 1) : 0u;
+        if (state.inputs & idle) continue;
         std::vector<std::pair<std::string, bool>> levels;
-        for (std::size_t i = 0; i < inputs; ++i) levels.push_back({plan.inputs[i], bit(state.inputs, i)});
+        for (std::size_t i = 0; i < inputs; ++i)
+            if (!bit(idle, i)) levels.push_back({plan.inputs[i], bit(state.inputs, i)});
         if (statesOf[state.inputs] > 1)
             for (std::size_t o = 0; o < outputs; ++o) levels.push_back({plan.outputs[o], bit(state.outputs, o)});
         std::vector<Vector> setup;
@@ -509,10 +589,70 @@ CellPlan ledrEncoder()
     return plan;
 }
 
+// Z1 Z0 take A1 ^ B1 with the common phase while the phases of A and B
+// agree, and hold while they differ
+CellPlan ledrXor()
+{
+    CellPlan plan;
+    plan.name = "LEDRXOR";
+    plan.ports = {"A1", "A0", "B1", "B0", "Z1", "Z0", "VDD", "VSS"};
+    plan.inputs = {"A1", "A0", "B1", "B0"};
+    plan.outputs = {"Z1", "Z0"};
+    plan.next = [](unsigned in, unsigned out) {
+        unsigned a1 = in & 1u, a0 = (in >> 1) & 1u, b1 = (in >> 2) & 1u, b0 = (in >> 3) & 1u;
+        if (a1 ^ a0 ^ b1 ^ b0) return out;
+        return (a1 ^ b1) | ((a0 ^ b1) << 1);
+    };
+    plan.stateful = true;
+    plan.functions = {{"Z1", "IQ1"}, {"Z0", "IQ0"}};
+    plan.extra = stateTable(plan, {"IQ1", "IQ0"});
+
+    // At slow with the largest load Z falls up to 3 ns after its input.
+    plan.quietStep = 1e-9;
+    plan.window = 6e-9;
+    plan.delayStep = 40e-12;
+    return plan;
+}
+
+// LEDRLAT, and the token T1 T0 while RN is low. Nothing is constrained
+// but RN, against the edges of S, D1 and D0 that follow its release.
+CellPlan ledrLatchReset()
+{
+    CellPlan plan;
+    plan.name = "LEDRLATR";
+    plan.ports = {"D1", "D0", "S", "RN", "T1", "T0", "Q1", "Q0", "VDD", "VSS"};
+    plan.inputs = {"D1", "D0", "S", "RN", "T1", "T0"};
+    plan.outputs = {"Q1", "Q0"};
+    plan.next = [](unsigned in, unsigned out) {
+        unsigned d1 = in & 1u, d0 = (in >> 1) & 1u, s = (in >> 2) & 1u, rn = (in >> 3) & 1u;
+        if (!rn) return (in >> 4) & 3u;
+        return (d1 ^ d0 ^ s) ? (d1 | (d0 << 1)) : out;
+    };
+    plan.stateful = true;
+    plan.functions = {{"Q1", "IQ1"}, {"Q0", "IQ0"}};
+    plan.extra = stateTable(plan, {"IQ1", "IQ0"});
+    plan.references = {"S", "D1", "D0"};
+    plan.constrained = {"RN"};
+    plan.idleLow = true;
+
+    // With 0.8 um PMOS stacks against the keeper, a rail's node rises
+    // slowly: at slow, Q falls up to 2.5 ns after its input at the
+    // smallest load and 3.7 ns at the largest. A setup move that changes
+    // an output waits 4 ns. The release of RN against D1 at typ took more
+    // than 1.2 ns, so searches reach 3.5 ns and give the outputs 5 ns.
+    plan.setupStep = 4e-9;
+    plan.quietStep = 1e-9;
+    plan.window = 6e-9;
+    plan.checkReach = 3.5e-9;
+    plan.checkWindow = 5e-9;
+    plan.delayStep = 40e-12;
+    return plan;
+}
+
 std::vector<CellPlan> derived()
 {
-    std::vector<CellPlan> plans = {inverter(), inverterX4(), buffer(),  tie(),
-                                   exclusiveOr(), cElement(), ledrLatch(), ledrEncoder()};
+    std::vector<CellPlan> plans = {inverter(),    inverterX4(), buffer(),      tie(),     exclusiveOr(),
+                                   cElement(),    ledrLatch(),  ledrEncoder(), ledrXor(), ledrLatchReset()};
     for (CellPlan& plan : plans) deriveArcs(plan);
     return plans;
 }

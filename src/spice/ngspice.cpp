@@ -44,13 +44,17 @@ RunResult readRunOutput(const std::string& text, const std::map<std::string, std
         while (std::getline(lines, line)) all.push_back(line);
     }
 
-    // A failed gmin stepping is followed by source stepping. Only where
-    // that completes, before the next attempt starts, is the warning passed.
+    // A failed dynamic gmin stepping is followed by true gmin stepping, and
+    // a failed true one by source stepping. Only where a later one
+    // completes, before anything else is printed, is the warning passed.
     auto recovered = [&](std::size_t index) {
         if (all[index].find("gmin stepping failed") == std::string::npos) return false;
         for (std::size_t k = index + 1; k < all.size(); ++k) {
             const std::string& next = all[k];
             if (next.find("Source stepping completed") != std::string::npos) return true;
+            if (next.find("True gmin stepping completed") != std::string::npos &&
+                all[index].find("Dynamic gmin stepping failed") != std::string::npos)
+                return true;
             bool gmin = next.find("gmin stepping failed") != std::string::npos;
             bool starting = next.find("Note: Starting") != std::string::npos;
             if (!gmin && !starting) return false;

@@ -8,7 +8,7 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CILT = os.environ.get("CILT", os.path.join(ROOT, "build", "cmake", "bin", "cilt"))
-CELLS = ["INV_X1", "TAP", "FILL1", "C2", "XOR2", "LEDRLAT", "INV_X4", "BUF_X2", "TIEHL", "FILL4", "LEDRENC"]
+CELLS = ["INV_X1", "TAP", "FILL1", "C2", "XOR2", "LEDRLAT", "INV_X4", "BUF_X2", "TIEHL", "FILL4", "LEDRENC", "LEDRXOR", "LEDRLATR"]
 
 
 def run_cilt(*arguments):

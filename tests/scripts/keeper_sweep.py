@@ -126,6 +126,54 @@ CELLS = {
                     fall_start=("RN=1 D=1 P=1 Z1=1", "RN=1 D=0 P=0 Z1=0", "RN=1 D=1 P=0 Z1=0"),
                     rise_start=("RN=1 D=1 P=0 Z1=1", "RN=1 D=0 P=1 Z1=0")),
     )),
+    # A flip of LEDRXOR starts from the hold state one A wire away, where
+    # the half of its stack at the storage node already conducts. The last
+    # wire turns on the half at the rail, so the flip also discharges or
+    # charges the midpoint that the first half ties to the node.
+    "LEDRXOR": Cell("LEDRXOR", "VDD", "VSS", (
+        StorageNode("m1", "Z1",
+                    fall=("A1=1 A0=1 B1=0 B0=0", "A1=1 A0=0 B1=0 B0=1", "A1=0 A0=1 B1=1 B0=0", "A1=0 A0=0 B1=1 B0=1"),
+                    rise=("A1=0 A0=0 B1=0 B0=0", "A1=0 A0=1 B1=0 B0=1", "A1=1 A0=0 B1=1 B0=0", "A1=1 A0=1 B1=1 B0=1"),
+                    hold=("A1=1 A0=0 B1=0 B0=0", "A1=0 A0=1 B1=0 B0=0", "A1=0 A0=0 B1=1 B0=0", "A1=0 A0=0 B1=0 B0=1",
+                          "A1=0 A0=1 B1=1 B0=1", "A1=1 A0=0 B1=1 B0=1", "A1=1 A0=1 B1=0 B0=1", "A1=1 A0=1 B1=1 B0=0"),
+                    pull_down=("A1=1 B1=0 A0=1 B0=0", "A1=1 B1=0 A0=0 B0=1", "A1=0 B1=1 A0=1 B0=0", "A1=0 B1=1 A0=0 B0=1"),
+                    pull_up=("A1=0 B1=0 A0=0 B0=0", "A1=0 B1=0 A0=1 B0=1", "A1=1 B1=1 A0=0 B0=0", "A1=1 B1=1 A0=1 B0=1"),
+                    fall_start=("A1=1 A0=0 B1=0 B0=0", "A1=1 A0=1 B1=0 B0=1", "A1=0 A0=0 B1=1 B0=0", "A1=0 A0=1 B1=1 B0=1"),
+                    rise_start=("A1=0 A0=1 B1=0 B0=0", "A1=0 A0=0 B1=0 B0=1", "A1=1 A0=1 B1=1 B0=0", "A1=1 A0=0 B1=1 B0=1")),
+        StorageNode("m0", "Z0",
+                    fall=("A1=1 A0=1 B1=0 B0=0", "A1=0 A0=1 B1=0 B0=1", "A1=1 A0=0 B1=1 B0=0", "A1=0 A0=0 B1=1 B0=1"),
+                    rise=("A1=0 A0=0 B1=0 B0=0", "A1=1 A0=0 B1=0 B0=1", "A1=0 A0=1 B1=1 B0=0", "A1=1 A0=1 B1=1 B0=1"),
+                    hold=("A1=1 A0=0 B1=0 B0=0", "A1=0 A0=1 B1=0 B0=0", "A1=0 A0=0 B1=1 B0=0", "A1=0 A0=0 B1=0 B0=1",
+                          "A1=0 A0=1 B1=1 B0=1", "A1=1 A0=0 B1=1 B0=1", "A1=1 A0=1 B1=0 B0=1", "A1=1 A0=1 B1=1 B0=0"),
+                    pull_down=("A0=1 B1=0 A1=1 B0=0", "A0=1 B1=0 A1=0 B0=1", "A0=0 B1=1 A1=1 B0=0", "A0=0 B1=1 A1=0 B0=1"),
+                    pull_up=("A0=0 B1=0 A1=0 B0=0", "A0=0 B1=0 A1=1 B0=1", "A0=1 B1=1 A1=0 B0=0", "A0=1 B1=1 A1=1 B0=1"),
+                    fall_start=("A1=0 A0=1 B1=0 B0=0", "A1=1 A0=1 B1=0 B0=1", "A1=0 A0=0 B1=1 B0=0", "A1=1 A0=0 B1=1 B0=1"),
+                    rise_start=("A1=1 A0=0 B1=0 B0=0", "A1=0 A0=0 B1=0 B0=1", "A1=1 A0=1 B1=1 B0=0", "A1=0 A0=1 B1=1 B0=1")),
+    )),
+    # A term flip of LEDRLATR starts one S edge before it, and a reset flip
+    # from RN high with a term of the other direction on. T is set against
+    # each term flip and D1 D0 S against each reset flip, so that a leaking
+    # cut device lowers the margin.
+    "LEDRLATR": Cell("LEDRLATR", "VDD", "VSS", (
+        StorageNode("m0", "Q0",
+                    fall=("D1=1 D0=1 S=1 RN=1 T1=0 T0=0", "D1=0 D0=1 S=0 RN=1 T1=0 T0=0", "D1=1 D0=0 S=0 RN=0 T1=1 T0=1"),
+                    rise=("D1=1 D0=0 S=0 RN=1 T1=1 T0=1", "D1=0 D0=0 S=1 RN=1 T1=1 T0=1", "D1=1 D0=1 S=1 RN=0 T1=0 T0=0"),
+                    hold=("D1=0 D0=0 S=0 RN=1 T1=0 T0=0", "D1=1 D0=1 S=0 RN=1 T1=0 T0=0", "D1=1 D0=0 S=1 RN=1 T1=0 T0=0", "D1=0 D0=1 S=1 RN=1 T1=0 T0=0",
+                          "D1=0 D0=0 S=0 RN=1 T1=1 T0=1", "D1=1 D0=1 S=0 RN=1 T1=1 T0=1", "D1=1 D0=0 S=1 RN=1 T1=1 T0=1", "D1=0 D0=1 S=1 RN=1 T1=1 T0=1"),
+                    pull_down=("RN=1 D1=1 S=1 D0=1", "RN=1 S=0 D0=1 D1=0", "T0=1 RN=0"),
+                    pull_up=("RN=1 D1=1 D0=0 S=0", "RN=1 D0=0 S=1 D1=0", "T0=0 RN=0"),
+                    fall_start=("D1=1 D0=1 S=0 RN=1 T1=0 T0=0", "D1=0 D0=1 S=1 RN=1 T1=0 T0=0", "D1=1 D0=0 S=0 RN=1 T1=1 T0=1"),
+                    rise_start=("D1=1 D0=0 S=1 RN=1 T1=1 T0=1", "D1=0 D0=0 S=0 RN=1 T1=1 T0=1", "D1=1 D0=1 S=1 RN=1 T1=0 T0=0")),
+        StorageNode("m1", "Q1",
+                    fall=("D1=1 D0=1 S=1 RN=1 T1=0 T0=0", "D1=1 D0=0 S=0 RN=1 T1=0 T0=0", "D1=0 D0=1 S=0 RN=0 T1=1 T0=1"),
+                    rise=("D1=0 D0=1 S=0 RN=1 T1=1 T0=1", "D1=0 D0=0 S=1 RN=1 T1=1 T0=1", "D1=1 D0=1 S=1 RN=0 T1=0 T0=0"),
+                    hold=("D1=0 D0=0 S=0 RN=1 T1=0 T0=0", "D1=1 D0=1 S=0 RN=1 T1=0 T0=0", "D1=1 D0=0 S=1 RN=1 T1=0 T0=0", "D1=0 D0=1 S=1 RN=1 T1=0 T0=0",
+                          "D1=0 D0=0 S=0 RN=1 T1=1 T0=1", "D1=1 D0=1 S=0 RN=1 T1=1 T0=1", "D1=1 D0=0 S=1 RN=1 T1=1 T0=1", "D1=0 D0=1 S=1 RN=1 T1=1 T0=1"),
+                    pull_down=("RN=1 D0=1 S=1 D1=1", "RN=1 S=0 D1=1 D0=0", "T1=1 RN=0"),
+                    pull_up=("RN=1 D0=1 D1=0 S=0", "RN=1 D1=0 S=1 D0=0", "T1=0 RN=0"),
+                    fall_start=("D1=1 D0=1 S=0 RN=1 T1=0 T0=0", "D1=1 D0=0 S=1 RN=1 T1=0 T0=0", "D1=0 D0=1 S=0 RN=1 T1=1 T0=1"),
+                    rise_start=("D1=0 D0=1 S=1 RN=1 T1=1 T0=1", "D1=0 D0=0 S=0 RN=1 T1=1 T0=1", "D1=1 D0=1 S=1 RN=1 T1=0 T0=0")),
+    )),
 }
 
 
@@ -521,7 +569,10 @@ def read_measures(text, expected):
     return values
 
 
-def run_deck(folder, name, text, expected, temperature):
+OP_LOST = "operating point could not be simulated"
+
+
+def simulate_deck(folder, name, text):
     with open(os.path.join(folder, name), "w") as file:
         file.write(text)
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
@@ -530,6 +581,19 @@ def run_deck(folder, name, text, expected, temperature):
         file.write(result.stdout)
     with open(os.path.join(folder, f"{stem}.err"), "w") as file:
         file.write(result.stderr)
+    return result
+
+
+def run_deck(folder, name, text, expected, temperature):
+    result = simulate_deck(folder, name, text)
+
+    # On LEDRLATR's extracted netlist a few flip decks lose their operating
+    # point when gmin stepping comes first and all its fallbacks fail, at
+    # one corner or another, while ngspice's direct Newton finds it. Such a
+    # deck runs once more with direct Newton first, in a deck of its own.
+    if result.returncode != 0 and OP_LOST in result.stdout + result.stderr and " noopiter " in text:
+        name = os.path.splitext(name)[0] + "_newton.sp"
+        result = simulate_deck(folder, name, text.replace(" noopiter ", " ", 1))
 
     # A crossing that never comes is a miss that evaluate() explains
     # from the output level, so only its own error line is let through.

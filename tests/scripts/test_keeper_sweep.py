@@ -100,9 +100,94 @@ class LEDRENCBranch(unittest.TestCase):
         self.assertIn("t0_m1_0", point.flips)
         self.assertNotIn("t0_m1_1", point.flips)
 
+
+class LEDRXORBranch(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_each_path_of_a_stack_is_flipped_on_its_own(self):
+        label = "ss 3.0 V -40 C"
+        point = run_points(os.path.join(CASES, "keeper_LEDRXOR_branch_off.spice"), self.folder.name, {label}, "LEDRXOR")[label]
+        self.assertEqual(point.error, "")
+        cut = ("m1 flip to 0 (A1=1 A0=0 B1=0 B0=1)", "m1 flip to 0 (A1=0 A0=0 B1=1 B0=1)")
+        self.assertEqual(len(point.misses), 4, point.misses)
+        for vector in cut:
+            self.assertEqual(sum(miss.startswith(vector) for miss in point.misses), 2, point.misses)
+        self.assertEqual(sum("never crossed" in miss for miss in point.misses), 2, point.misses)
+        for tag in ("f0_m1_1", "f0_m1_3"):
+            self.assertLess(point.margins[tag], 0.0, tag)
+            self.assertNotIn(f"t0_{tag[3:]}", point.flips)
+        for tag in ("f0_m1_0", "f0_m1_2"):
+            self.assertGreater(point.margins[tag], 0.5, tag)
+            self.assertIn(f"t0_{tag[3:]}", point.flips)
+
+
+class LEDRLATRReset(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_reset_pull_down_is_flipped_apart_from_the_terms(self):
+        label = "ff 3.6 V 125 C"
+        point = run_points(os.path.join(CASES, "keeper_LEDRLATR_reset_off.spice"), self.folder.name, {label}, "LEDRLATR")[label]
+        self.assertEqual(point.error, "")
+        self.assertEqual(len(point.misses), 2, point.misses)
+        self.assertTrue(all(miss.startswith("m0 flip to 0 (D1=1 D0=0 S=0 RN=0 T1=1 T0=1)") for miss in point.misses), point.misses)
+        self.assertTrue(any("never crossed" in miss for miss in point.misses), point.misses)
+        self.assertLess(point.margins["f0_m0_2"], 0.0)
+        self.assertNotIn("t0_m0_2", point.flips)
+        for tag in ("t0_m0_0", "t0_m0_1", "t1_m0_2", "t0_m1_2"):
+            self.assertIn(tag, point.flips)
+
 # ----------------------------------------------------------------------
 # Worst pick
 # ----------------------------------------------------------------------
+
+
+class LostOperatingPoint(unittest.TestCase):
+    """A deck whose operating point is lost runs once more with direct Newton first."""
+
+    DECK = "* deck\n.option itl1=500 noopiter gmin=1e-14 rshunt=1e+14\n.end\n"
+    GOOD = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nf1_m1_1 = 2.02e+00\n"
+    LOST = "Error: Transient op failed, timestep too small\nError: The operating point could not be simulated successfully.\n"
+
+    def run_with(self, outcomes):
+        calls = []
+
+        def fake(arguments, cwd, **_):
+            with open(os.path.join(cwd, arguments[-1])) as deck:
+                calls.append((arguments[-1], deck.read()))
+            code, output = outcomes[len(calls) - 1]
+            return subprocess.CompletedProcess(arguments, code, output, "")
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(keeper_sweep.subprocess, "run", fake):
+            try:
+                return keeper_sweep.run_deck(folder, "f1_m1_1.sp", self.DECK, {"f1_m1_1"}, -40), calls
+            except keeper_sweep.SweepError as error:
+                return error, calls
+
+    def test_lost_point_is_found_by_direct_newton(self):
+        values, calls = self.run_with([(1, self.LOST), (0, self.GOOD)])
+        self.assertEqual(values, {"f1_m1_1": 2.02})
+        self.assertEqual([name for name, _ in calls], ["f1_m1_1.sp", "f1_m1_1_newton.sp"])
+        self.assertIn(" noopiter ", calls[0][1])
+        self.assertNotIn("noopiter", calls[1][1])
+
+    def test_lost_twice_fails(self):
+        error, calls = self.run_with([(1, self.LOST), (1, self.LOST)])
+        self.assertIsInstance(error, keeper_sweep.SweepError)
+        self.assertIn("f1_m1_1_newton.sp", str(error))
+        self.assertEqual(len(calls), 2)
+
+    def test_other_failures_are_not_run_again(self):
+        error, calls = self.run_with([(1, "Error: unknown subckt\n")])
+        self.assertIsInstance(error, keeper_sweep.SweepError)
+        self.assertEqual(len(calls), 1)
 
 
 def made_point(process, flip):
@@ -176,8 +261,12 @@ def changed(cell_name, node_name, **fields):
     return dataclasses.replace(cell, nodes=nodes)
 
 
+def table_node(cell_name, name):
+    return next(node for node in keeper_sweep.CELLS[cell_name].nodes if node.name == name)
+
+
 def ledrenc_node(name):
-    return next(node for node in keeper_sweep.CELLS["LEDRENC"].nodes if node.name == name)
+    return table_node("LEDRENC", name)
 
 
 class VectorCheck(unittest.TestCase):
@@ -224,6 +313,35 @@ class VectorCheck(unittest.TestCase):
         self.refused(changed("LEDRENC", "m0", fall=("RN=1 D=x P=0 Z1=1",) + fall[1:]), r"level of D is not 0 or 1")
         self.refused(changed("LEDRENC", "m0", fall=("RN=1 D=1 D=0 P=0 Z1=1",) + fall[1:]), r"D given twice")
         self.refused(changed("LEDRENC", "m0", pull_up=()), r"needs its pull-down and pull-up paths")
+
+    def test_ledrxor_fall_in_a_hold_state(self):
+        fall = ("A1=1 A0=0 B1=0 B0=0",) + table_node("LEDRXOR", "m1").fall[1:]
+        self.refused(changed("LEDRXOR", "m1", fall=fall), r"'A1=1 A0=0 B1=0 B0=0' turns on 0 fall paths")
+
+    def test_ledrxor_half_listed_as_a_path(self):
+        pull_down = table_node("LEDRXOR", "m0").pull_down + ("A0=1 B1=0",)
+        self.refused(changed("LEDRXOR", "m0", pull_down=pull_down), r"'A1=1 A0=1 B1=0 B0=0' turns on 2 fall paths, not exactly one")
+
+    def test_ledrxor_rise_that_starts_on(self):
+        node = table_node("LEDRXOR", "m1")
+        self.refused(changed("LEDRXOR", "m1", rise_start=node.rise[:1] + node.rise_start[1:]), r"the start of a rise, already turns on 'A1=0 B1=0 A0=0 B0=0'")
+
+    def test_ledrlatr_term_with_reset_low(self):
+        rise = ("D1=1 D0=0 S=0 RN=0 T1=1 T0=1",) + table_node("LEDRLATR", "m0").rise[1:]
+        self.refused(changed("LEDRLATR", "m0", rise=rise), r"'D1=1 D0=0 S=0 RN=0 T1=1 T0=1' turns on 0 rise paths")
+
+    def test_ledrlatr_terms_without_the_reset_cut(self):
+        node = table_node("LEDRLATR", "m1")
+        uncut = tuple(" ".join(word for word in path.split() if word != "RN=1") for path in node.pull_up)
+        self.refused(changed("LEDRLATR", "m1", pull_up=uncut), r"'D1=0 D0=1 S=0 RN=0 T1=1 T0=1' also turns on the opposing path 'D0=1 D1=0 S=0'")
+
+    def test_ledrlatr_hold_with_reset_low(self):
+        hold = ("D1=0 D0=0 S=0 RN=0 T1=0 T0=0",) + table_node("LEDRLATR", "m0").hold[1:]
+        self.refused(changed("LEDRLATR", "m0", hold=hold), r"holds with 'T0=0 RN=0' on \(node at 1\)")
+
+    def test_ledrlatr_vector_without_the_token(self):
+        hold = table_node("LEDRLATR", "m1").hold[:7] + ("D1=0 D0=1 S=1 RN=1",)
+        self.refused(changed("LEDRLATR", "m1", hold=hold), r"'D1=0 D0=1 S=1 RN=1' leaves t1 unset")
 
     def test_garbled_table_stops_the_sweep_before_any_run(self):
         fall = ("RN=1 D=1 P=1 Z0=1", ledrenc_node("m1").fall[1])

@@ -12,7 +12,7 @@ from common import ROOT
 BENCH = os.path.join(ROOT, "tests", "verilog", "pipe4_tb.v")
 NETLIST = os.path.join(ROOT, "blocks", "pipe4", "pipe4.v")
 MODELS = {name: os.path.join(ROOT, "cells", name, name + ".v")
-          for name in ("LEDRENC", "LEDRLAT", "XOR2", "C2", "INV_X1", "INV_X4", "BUF_X2", "TIEHL")}
+          for name in ("LEDRENC", "LEDRXOR", "LEDRLATR", "LEDRLAT", "XOR2", "C2", "INV_X1", "INV_X4", "BUF_X2", "TIEHL")}
 CASES = os.path.join(ROOT, "tests", "cases")
 
 

@@ -6,6 +6,10 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
+#include <map>
+#include <sstream>
+
 #include "char/characterise.hpp"
 #include "char/liberty.hpp"
 #include "char/specify.hpp"
@@ -79,6 +83,21 @@ TEST_CASE("a garbled or missing figure stops the run's reading")
                       ContainsSubstring("reported 2 times, expected 1"));
     CHECK_THROWS_WITH(readRunOutput("cilt other 1\n", {}, "run"), ContainsSubstring("not asked for"));
     CHECK_THROWS_WITH(readRunOutput("Error: measure tout failed\ncilt delay 1e-9\n", {{"delay", 1}}, "run"),
+                      ContainsSubstring("reports a failure"));
+}
+
+TEST_CASE("a failed dynamic gmin stepping passes where true gmin stepping completes")
+{
+    const std::string dynamic = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                                "Note: Starting true gmin stepping\n";
+    CHECK(readRunOutput(dynamic + "Note: True gmin stepping completed\ncilt delay 1e-9\n", {{"delay", 1}}, "run")
+              .at("delay")
+              .size() == 1);
+    CHECK_THROWS_WITH(readRunOutput(dynamic + "cilt delay 1e-9\n", {{"delay", 1}}, "run"),
+                      ContainsSubstring("reports a failure"));
+    CHECK_THROWS_WITH(readRunOutput("Warning: True gmin stepping failed\nNote: True gmin stepping completed\n"
+                                    "cilt delay 1e-9\n",
+                                    {{"delay", 1}}, "run"),
                       ContainsSubstring("reports a failure"));
 }
 
@@ -229,7 +248,9 @@ TEST_CASE("arcs, side states and states follow from each cell's function")
     CHECK(c2.leakage.size() == 6);
     CHECK(c2.pinRuns.at("A").quiet);
 
-    // LEDRLAT: twelve groups an output, each one edge; the data arcs have a lagging side state
+    // LEDRLAT: twelve groups an output, each one edge. The data arcs reach
+    // their inputs with either level of the other output, and one run
+    // stands for both.
     const CellPlan& latch = findPlan("LEDRLAT");
     CHECK(latch.groups.size() == 24);
     CHECK(count(latch, "D1", "Q1") == 4);
@@ -237,10 +258,107 @@ TEST_CASE("arcs, side states and states follow from each cell's function")
     CHECK(count(latch, "S", "Q0") == 4);
     for (const TimingGroup& group : latch.groups) {
         CHECK(group.rise.empty() != group.fall.empty());
-        if (group.related == "D1" && group.output == "Q1") CHECK(group.rise.size() + group.fall.size() == 2);
-        if (group.related == "S") CHECK(group.rise.size() + group.fall.size() == 1);
+        CHECK(group.rise.size() + group.fall.size() == 1);
     }
     CHECK(latch.pinRuns.at("S").quiet);
+}
+
+TEST_CASE("LEDRXOR moves one output when the second pair arrives, and never on the first")
+{
+    const CellPlan& strict = findPlan("LEDRXOR");
+    CHECK(strict.groups.size() == 64);
+    CHECK(strict.checks.empty());
+    CHECK(strict.leakage.size() == 40);
+    for (const TimingGroup& group : strict.groups) {
+        CHECK(group.rise.size() + group.fall.size() == 1);
+        CHECK(std::count(group.when.begin(), group.when.end(), '&') == 2);
+    }
+
+    // from every state of equal phases, one move of either pair holds Z
+    for (unsigned in = 0; in < 16; ++in) {
+        unsigned a1 = in & 1u, a0 = (in >> 1) & 1u, b1 = (in >> 2) & 1u, b0 = (in >> 3) & 1u;
+        if (a1 ^ a0 ^ b1 ^ b0) continue;
+        unsigned z = strict.next(in, 0);
+        CHECK(z == ((a1 ^ b1) | ((a0 ^ b1) << 1)));
+        for (unsigned wire = 0; wire < 4; ++wire) CHECK(strict.next(in ^ (1u << wire), z) == z);
+    }
+}
+
+TEST_CASE("LEDRLATR's arcs leave out the pins that play no part, and RN is constrained against S and D")
+{
+    const CellPlan& latch = findPlan("LEDRLATR");
+    auto has = [](const std::string& when, const std::string& pin) {
+        std::istringstream terms(when);
+        std::string word;
+        while (terms >> word)
+            if (word == pin || word == "!" + pin) return true;
+        return false;
+    };
+
+    // data arcs as LEDRLAT's with RN high, the token pins only while RN is low
+    int data = 0, token = 0, reset = 0;
+    for (const TimingGroup& group : latch.groups) {
+        CHECK(group.rise.size() + group.fall.size() >= 1);
+        if (group.related == "T1" || group.related == "T0") {
+            ++token;
+            CHECK(group.when == "!RN");
+            CHECK(group.sense == "positive_unate");
+        } else if (group.related == "RN") {
+            ++reset;
+            CHECK_FALSE(has(group.when, group.output == "Q1" ? "T0" : "T1"));
+            CHECK(has(group.when, group.output == "Q1" ? "T1" : "T0"));
+
+            // RN falling forces the token, so its arcs name the token pin alone
+            if (!group.fall.empty() && group.sense == "positive_unate") CHECK(group.when.find('&') == std::string::npos);
+        } else {
+            ++data;
+            CHECK(has(group.when, "RN"));
+            CHECK_FALSE(has(group.when, "T1"));
+            CHECK_FALSE(has(group.when, "T0"));
+        }
+    }
+    CHECK(data == 24);
+    CHECK(token == 2);
+    CHECK(reset == 12);
+
+    // every check is RN's, against an edge of S, D1 or D0 after its release
+    REQUIRE(latch.checks.size() == 24);
+    std::map<std::pair<std::string, bool>, std::vector<const CheckGroup*>> byEdge;
+    for (const CheckGroup& check : latch.checks) {
+        CHECK(check.constrained == "RN");
+        CHECK(check.asynchronous);
+        CHECK(check.fall.empty());
+        CHECK_FALSE(check.rise.empty());
+        byEdge[{check.related, check.relatedRises}].push_back(&check);
+    }
+    CHECK(byEdge.size() == 6);
+
+    // S rising: the terms hold exactly where the latch passes before the edge
+    // and D differs from the token, six states in all, each in one term
+    const std::vector<std::string> others = {"D1", "D0", "T1", "T0"};
+    int covered = 0;
+    for (unsigned levels = 0; levels < 16; ++levels) {
+        unsigned d1 = levels & 1u, d0 = (levels >> 1) & 1u, t1 = (levels >> 2) & 1u, t0 = (levels >> 3) & 1u;
+        bool apart = (d1 ^ d0) && (d1 != t1 || d0 != t0);
+        int terms = 0;
+        for (const CheckGroup* check : byEdge[{"S", true}]) {
+            bool holds = true;
+            std::istringstream words(check->when);
+            std::string word;
+            while (words >> word) {
+                if (word == "&") continue;
+                bool low = word[0] == '!';
+                std::string pin = low ? word.substr(1) : word;
+                auto at = std::find(others.begin(), others.end(), pin) - others.begin();
+                REQUIRE(at < 4);
+                holds = holds && (((levels >> at) & 1u) != static_cast<unsigned>(low));
+            }
+            terms += holds;
+        }
+        CHECK(terms == (apart ? 1 : 0));
+        covered += apart;
+    }
+    CHECK(covered == 6);
 }
 
 TEST_CASE("LEDRENC's function gives P arcs on both edges, release arcs and its constraints")
@@ -337,6 +455,20 @@ TEST_CASE("a constraint without a reference, or a start without a level, is refu
     reset.references = {"P", "RN"};
     reset.starts = {{{"D", 0}, {"RN", 0}}};
     CHECK_THROWS_WITH(deriveArcs(reset), ContainsSubstring("no level for P"));
+}
+
+TEST_CASE("inputs outside the constrained list get no check, and no reference is asked of them")
+{
+    CellPlan latch = findPlan("LEDRLATR");
+    latch.constrained.clear();
+    CHECK_THROWS_WITH(deriveArcs(latch), ContainsSubstring("neither is a reference"));
+    latch.constrained = {"S"};
+    deriveArcs(latch);
+    CHECK(latch.checks.empty());
+    latch.constrained = {"RN"};
+    latch.references = {"S"};
+    deriveArcs(latch);
+    CHECK(latch.checks.size() == 8);
 }
 
 TEST_CASE("a function that no vector settles, or that moves an output both ways, is refused")

@@ -154,6 +154,13 @@ TEST_CASE("a net takes a Metal2 trunk only where Metal1 cannot hold the cell")
     CHECK_THAT(writeCellLef(encoder, "cilt_hv"), ContainsSubstring("LAYER Metal2 ;"));
     CHECK(trunks(draw("LEDRLAT")) == 0);
     CHECK(trunks(draw("C2")) == 0);
+
+    // LEDRXOR needs both layers too; LEDRLATR fits on Metal1 with eight tracks
+    Cell strict = draw("LEDRXOR");
+    CHECK(trunks(strict) >= 1);
+    CHECK(trunks(draw("LEDRLATR")) == 0);
+    for (const Pin& pin : strict.pins())
+        if (pin.use == PinUse::Signal) CHECK(trunkTrack(strict, pin.name) >= rows().firstSignalTrack);
 }
 
 TEST_CASE("widths that leave too few channel tracks are refused")
@@ -163,8 +170,22 @@ TEST_CASE("widths that leave too few channel tracks are refused")
     CHECK_NOTHROW(draw("XOR2", "wp=2.06"));
     CHECK_THROWS_WITH(draw("XOR2", "wp=2.065"), ContainsSubstring("6 nets do not fit on the 4 channel tracks"));
     CHECK_THROWS_WITH(draw("LEDRLAT", "wn=1.2,wp=2.4"), ContainsSubstring("channel tracks"));
+
+    // PMOS at 0.8 um leaves LEDRXOR and LEDRLATR the eight tracks they need
+    CHECK_NOTHROW(draw("LEDRXOR", "wp=0.8"));
+    CHECK_THROWS_WITH(draw("LEDRXOR", "wp=0.805"), ContainsSubstring("16 nets do not fit on the 7 channel tracks"));
+    CHECK_NOTHROW(draw("LEDRLATR", "wpo=0.8"));
+    CHECK_THROWS_WITH(draw("LEDRLATR", "wpo=0.805"), ContainsSubstring("14 nets do not fit on the 7 channel tracks"));
     CHECK_THROWS_WITH(draw("C2", "wn=1.205"), ContainsSubstring("NW.d1 missed by 0.005 um"));
     CHECK_THROWS_WITH(draw("C2", "kln=0.445"), ContainsSubstring("Gat.a3 missed by 0.005 um"));
+}
+
+TEST_CASE("longer keepers widen LEDRXOR and LEDRLATR up to the widest cell and no further")
+{
+    CHECK(draw("LEDRXOR", "kln=4.75").width() == 38400);
+    CHECK_THROWS_WITH(draw("LEDRXOR", "kln=4.78"), ContainsSubstring("LU.a missed by 0.48 um"));
+    CHECK(draw("LEDRLATR", "kln=3.6").width() == 38400);
+    CHECK_THROWS_WITH(draw("LEDRLATR", "kln=3.62"), ContainsSubstring("LU.a missed by 0.48 um"));
 }
 
 TEST_CASE("a cell past the widest cell is refused")

@@ -7,10 +7,10 @@ module pipe4_tb;
     parameter integer TOKENS = 400;
     parameter integer SEED   = 7;
 
-    reg  DIN, DPIN, RST_N, OACK, ACK;
+    reg  DIN, KEY, DPIN, RST_N, OACK, ACK;
     wire DACK, OBS1, OBS0, Z1, Z0;
 
-    pipe4 dut (.DIN(DIN), .DPIN(DPIN), .RST_N(RST_N), .DACK(DACK), .OBS1(OBS1), .OBS0(OBS0),
+    pipe4 dut (.DIN(DIN), .KEY(KEY), .DPIN(DPIN), .RST_N(RST_N), .DACK(DACK), .OBS1(OBS1), .OBS0(OBS0),
                .OACK(OACK), .Z1(Z1), .Z0(Z0), .ACK(ACK));
 
     // ------------------------------------------------------------------
@@ -33,10 +33,10 @@ module pipe4_tb;
     // Source: offers the next bit once stage 0 has taken the last one
     // ------------------------------------------------------------------
 
-    // DIN settles a step before DPIN moves and holds until the next bit,
-    // well beyond LEDRENC's setup and hold
+    // DIN and KEY settle a step before DPIN moves and hold until the next
+    // bit, well beyond LEDRENC's setup and hold; Z carries DIN ^ KEY
     task automatic source;
-        reg value, phase;
+        reg value, key, phase;
         integer k;
         begin
             phase = DPIN;
@@ -44,8 +44,10 @@ module pipe4_tb;
                 wait (DACK === phase);
                 #(draw(source_min, source_max));
                 value = $random(seed);
-                sent[k] = value;
+                key = $random(seed);
+                sent[k] = value ^ key;
                 DIN = value;
+                KEY = key;
                 #1;
                 phase = !phase;
                 sent_count = k + 1;
@@ -126,14 +128,13 @@ module pipe4_tb;
             received_count = 0;
             observed_count = 0;
 
-            // Reset: the encoder shows 01 (ODD, state 0) and DPIN agrees with
-            // its phase, so no bit is offered. The stages have no reset, so
-            // they are set to the same token and the join to the agreeing
-            // phase, as an empty pipeline after the encoder's reset.
+            // Reset: both encoders, the scrambler and stage 0 show 01 (ODD,
+            // state 0) and DPIN agrees with that phase, so no bit is offered.
+            // Stages 1 to 3 have no reset, so they are set to the same token
+            // and the join to the agreeing phase, as an empty pipeline.
             running = 0;
-            RST_N = 0; DIN = 0; DPIN = 1; ACK = 1; OACK = 1;
+            RST_N = 0; DIN = 0; KEY = 0; DPIN = 1; ACK = 1; OACK = 1;
             #1;
-            dut.stage0.Q1 = 0; dut.stage0.Q0 = 1;
             dut.stage1.Q1 = 0; dut.stage1.Q0 = 1;
             dut.stage2.Q1 = 0; dut.stage2.Q0 = 1;
             dut.stage3.Q1 = 0; dut.stage3.Q0 = 1;

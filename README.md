@@ -27,7 +27,7 @@ tests and the keeper sweep:
 
     make test
 
-The keeper sweep (`make keeper`) extracts C2, LEDRLAT and LEDRENC with
+The keeper sweep (`make keeper`) extracts C2, LEDRLAT, LEDRENC, LEDRXOR and LEDRLATR with
 `signoff extract` and checks at 20 corner points (tt, ss, ff, sf, fs at
 3.0 and 3.6 V, -40 and 125 C) that each stack flips a storage node
 against its keeper and that the keeper holds it with the stacks off. It
@@ -62,7 +62,7 @@ sign-off and prints the pending list and each stage's time.
 
 ## 3. Cells
 
-The cells drawn so far are listed in the following table. Areas are the
+The 13 row cells of the library are listed in the following table. Areas are the
 `CELL.area_um2` figures of `signoff run signoff/cilt.toml`.
 `doc/cells.rst` compares their area and delay with the kit's nearest
 cells, in units of each process's own FO4.
@@ -74,12 +74,14 @@ cells, in units of each process's own FO4.
 | FILL1  | closes a one-site gap                 | none              | 0.48 um | 2.82 um2    |
 | C2     | Muller C-element, Y follows A when A = B | 8: stacks wn 0.6, wp 1.2 um; keeper 0.3/2 and 0.3/1 um | 6.72 um | 39.51 um2 |
 | XOR2   | Y = A ^ B, static CMOS                | 12: wn 0.6, wp 1.2 um | 6.24 um | 36.69 um2 |
-| LEDRLAT | LEDR identity-function latch, Q1 Q0 = D1 D0 while D1 ^ D0 ^ S = 1 | 34: three-device terms wn 0.6, wp 1.2 um; keepers as C2 | 24.00 um | 141.12 um2 |
+| LEDRLAT | LEDR identity-function latch, Q1 Q0 = D1 D0 while D1 ^ D0 ^ S = 1 | 38: three-device terms wn 0.6, wp 1.2 um; keepers as C2 | 24.00 um | 141.12 um2 |
 | INV_X4 | Y = !A, output and long-wire driver | 8: four fingers of wn 0.6, wp 1.2 um | 3.84 um | 22.58 um2 |
 | BUF_X2 | X = A | 6: INV_X1 stage, two-finger output stage | 3.36 um | 19.76 um2 |
 | TIEHL  | HI = 1, LO = 0, gates driven through diode-connected devices | 4 | 2.40 um | 14.11 um2 |
 | FILL4  | closes a four-site gap                | none              | 1.92 um | 11.29 um2   |
 | LEDRENC | LEDR encoder: loads Z1 Z0 = D, D ^ P while P differs from Z1 ^ Z0; RN low gives 01 | 54: terms of up to five devices wn 0.6, wp 1.2 um; keepers 0.3/4 and 0.3/1 um | 35.52 um | 208.86 um2 |
+| LEDRXOR | strict LEDR XOR: Z1 = A1 ^ B1 with the common phase once A and B agree in phase, held while they differ | 52: four-device terms wn 0.6, wp 0.8 um; keepers 0.3/3 and 0.3/1 um; two-finger outputs | 35.04 um | 206.04 um2 |
+| LEDRLATR | LEDRLAT with RN: shows the token T1 T0 while RN is low | 60: four-device terms (RN cut at the node) wn 0.6, wp 0.8 um; keepers 0.3/3 and 0.3/1 um; two-finger outputs | 37.44 um | 220.15 um2 |
 
 CI signs off INV_X1 at its default size only. It was also drawn at seven
 other sizes (wn/wp of 0.3/0.3, 0.3/2.4, 0.45/0.9, 0.65/2.4, 0.85/1.75,
@@ -87,25 +89,27 @@ other sizes (wn/wp of 0.3/0.3, 0.3/2.4, 0.45/0.9, 0.65/2.4, 0.85/1.75,
 changed to match, and passed
 `signoff run signoff/cilt.toml --only drc,lvs,lef,abutment` at every one.
 
-C2, XOR2, LEDRLAT and LEDRENC are drawn from gate-matrix runs with a
+C2, XOR2, LEDRLAT, LEDRENC, LEDRXOR and LEDRLATR are drawn from gate-matrix runs with a
 channel router (`doc/template.rst`, Section 4), which puts nets on Metal2
-trunks where Metal1 cannot hold them (LEDRENC), and take `--size` for their
+trunks where Metal1 cannot hold them (LEDRENC, LEDRXOR), and take `--size` for their
 stacks, keepers and inverters (`cilt gen --cell LEDRLAT --size wn=0.6,wp=1.2`).
 
-The block pipe4 (`doc/pipe4.rst`) is an LEDRENC encoder and a
-four-stage PTDR1 pipeline of LEDRLAT stages with XOR2 completion and a C2 join, with BUF_X2, INV_X1
-and INV_X4 port drivers and a spare TIEHL, placed and routed by OpenROAD
-on `cilt_hv` rows of 103.68 um. Its Icarus testbench
+The block pipe4 (`doc/pipe4.rst`) is two LEDRENC encoders (DIN and KEY), a
+LEDRXOR scrambler and a four-stage PTDR1 pipeline (a LEDRLATR reset to 01 by a
+TIEHL, then three LEDRLAT) with XOR2 completion and a C2 join, with BUF_X2, INV_X1
+and INV_X4 port drivers, placed and routed by OpenROAD
+on six `cilt_hv` rows of 103.68 um. Its Icarus testbench
 `tests/verilog/pipe4_tb.v` runs in `make test`.
 
-INV_X1, INV_X4, BUF_X2, TIEHL, XOR2, C2, LEDRLAT and LEDRENC have Liberty
+INV_X1, INV_X4, BUF_X2, TIEHL, XOR2, C2, LEDRLAT, LEDRENC, LEDRXOR and LEDRLATR have Liberty
 at the typ (tt, 3.3 V, 25 C) and slow (ss, 3.0 V, 125 C) corners from
 `cilt char`, and their Verilog models carry specify blocks from it.
 LEDRENC's Liberty also holds the setup and hold of D against each edge
 of P and against RN rising, and the recovery and removal of RN against
-P rising.
+P rising; LEDRLATR's holds the recovery and removal of RN against each
+edge of S, D1 and D0.
 
-The other cells of the library, the pipeline builder (`cilt pipe`), the
+The pipeline builder (`cilt pipe`), the
 sizer (`cilt size`), the block ledr_ser8 and the studies are not built
 yet. Each has a row in
 `signoff/pending`.
