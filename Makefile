@@ -9,6 +9,7 @@ CILT       := $(CMAKE_DIR)/bin/cilt
 PYTHON_EXE ?= python3
 JOBS       ?= $(shell nproc)
 CONFIG     := signoff/cilt.toml
+CILT_TESTS ?= ON
 
 PACKAGES := cmake g++ make rsync libcli11-dev nlohmann-json3-dev libfmt-dev libpugixml-dev catch2
 
@@ -44,8 +45,9 @@ flow:
 # Tool and library
 # ----------------------------------------------------------------------
 
+# CILT_TESTS=OFF builds the tool alone, as the planted-fault copies need it
 tool:
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -DCILT_TESTS=$(CILT_TESTS)
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
 library: tool kit
@@ -61,9 +63,23 @@ lef: library
 
 LOGIC_CELLS := INV_X1 INV_X4 BUF_X2 TIEHL XOR2 C2 LEDRLAT LEDRENC LEDRXOR LEDRLATR
 
+DRAWN     := $(LOGIC_CELLS:%=$(BUILD)/gds/%.gds)
+EXTRACTED := $(LOGIC_CELLS:%=$(BUILD)/extracted/%.spice)
+
 # the netlists that signoff simulates, and the Liberty of both corners from them
-extract: library
-	signoff extract $(CONFIG) $(LOGIC_CELLS)
+extract: $(EXTRACTED)
+
+# A netlist is extracted again only when its layout or the configuration
+# is newer, and the layout is drawn again only when cilt was relinked,
+# so the tests reuse what the build stage made. The empty recipe lets make
+# compare cilt's time after the tool target has run.
+$(CILT) $(CMAKE_DIR)/bin/cilt_tests: tool ;
+
+$(DRAWN) &: $(CILT)
+	$(MAKE) --no-print-directory library
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(CONFIG)
+	signoff extract $(CONFIG) $*
 
 char: extract
 	$(CILT) char --all --corners typ,slow --lib-dir $(BUILD)/lib --runs $(BUILD)/char --jobs $(JOBS)
@@ -77,11 +93,24 @@ lib: char
 # Tests
 # ----------------------------------------------------------------------
 
-test: extract
-	$(CMAKE_DIR)/bin/cilt_tests --rng-seed 1
-	cd tests/scripts && CILT=$(CURDIR)/$(CILT) $(PYTHON_EXE) -m unittest discover -p 'test_*.py' -v
-	$(MAKE) --no-print-directory verilog
-	$(MAKE) --no-print-directory keeper
+TEST_BINARY  := $(CMAKE_DIR)/bin/cilt_tests
+KEEPER_CELLS := C2 LEDRLAT LEDRENC LEDRXOR LEDRLATR
+TEST_PARTS   := unit-tests script-tests verilog keeper
+
+.PHONY: unit-tests script-tests
+
+# The four parts run side by side in a make of JOBS slots. -k runs every
+# part when one fails, and each Python part takes a token of the
+# jobserver for every run beyond its first, so the parts share JOBS cores.
+test:
+	$(MAKE) --no-print-directory -j $(JOBS) -k --output-sync=target $(TEST_PARTS)
+
+unit-tests: $(TEST_BINARY)
+	$(TEST_BINARY) --rng-seed 1
+
+script-tests: $(CILT) $(EXTRACTED)
+	cd tests/scripts && CILT=$(CURDIR)/$(CILT) $(PYTHON_EXE) run_tests.py --jobs $(JOBS) \
+	  --times $(CURDIR)/$(BUILD)/test_times.tsv
 
 # pipe4 on the Verilog models: token order, one-wire steps, queueing;
 # LEDRENC's model on the LEDR paper's stream and random bits
@@ -95,14 +124,11 @@ verilog:
 	iverilog -g2012 -o $(BUILD)/verilog/encoding_tb.vvp tests/verilog/encoding_tb.v cells/LEDRENC/LEDRENC.v
 	vvp -n $(BUILD)/verilog/encoding_tb.vvp
 
-# keeper flip and hold at 20 corner points, on the netlists that signoff extracts
-KEEPER_CELLS := C2 LEDRLAT LEDRENC LEDRXOR LEDRLATR
-
-keeper: extract
-	for cell in $(KEEPER_CELLS); do \
-	  $(PYTHON_EXE) tests/scripts/keeper_sweep.py $(BUILD)/extracted/$$cell.spice --cell $$cell \
-	    --workers $(JOBS) --out $(BUILD)/keeper_sweep/$$cell || exit 1; \
-	done
+# keeper flip and hold at 20 corner points, on the netlists that signoff
+# extracts, every cell's corners in one pool
+keeper: $(KEEPER_CELLS:%=$(BUILD)/extracted/%.spice)
+	$(PYTHON_EXE) tests/scripts/keeper_sweep.py $(foreach cell,$(KEEPER_CELLS),$(BUILD)/extracted/$(cell).spice --cell $(cell)) \
+	  --workers $(JOBS) --out $(BUILD)/keeper_sweep
 
 # ----------------------------------------------------------------------
 # Routed block

@@ -33,22 +33,22 @@ and ``make test`` checks that it is up to date.
 ========  =================  ===============  ==========  ==========  ==========  ====  ===========================  ==============  =======
 Cell      Function           Devices          Width (um)  Area (um2)  Delay (ns)  FO4   Kit cell                     Kit area (um2)  Kit FO4
 ========  =================  ===============  ==========  ==========  ==========  ====  ===========================  ==============  =======
-INV_X1    Y = !A             2                1.44        8.47        0.211       1.00  sg13g2_inv_1                 5.44            1.00
+INV_X1    Y = !A             2                1.44        8.47        0.212       1.00  sg13g2_inv_1                 5.44            1.00
 INV_X4    Y = !A             8, four fingers  3.84        22.58       0.154       0.73  sg13g2_inv_4                 10.89           0.96
 BUF_X2    X = A              6                3.36        19.76       0.189       0.89  sg13g2_buf_2                 9.07            1.45
 TIEHL     HI = 1, LO = 0     4                2.40        14.11       -           -     sg13g2_tiehi + sg13g2_tielo  14.52           -
 XOR2      Y = A ^ B          12               6.24        36.69       0.461       2.18  sg13g2_xor2_1                14.52           3.10
 C2        C-element          8                6.72        39.51       0.335       1.58  -                            -               -
-LEDRLAT   LEDR latch         38               24.00       141.12      0.896       4.24  -                            -               -
-LEDRENC   LEDR encoder       54               35.52       208.86      1.265       5.98  -                            -               -
-LEDRXOR   strict LEDR XOR    52               35.04       206.04      1.259       5.96  -                            -               -
-LEDRLATR  LEDR latch, reset  60               37.44       220.15      1.683       7.96  -                            -               -
+LEDRLAT   LEDR latch         38               24.00       141.12      0.896       4.23  -                            -               -
+LEDRENC   LEDR encoder       54               35.52       208.86      1.266       5.98  -                            -               -
+LEDRXOR   strict LEDR XOR    52               35.04       206.04      1.259       5.95  -                            -               -
+LEDRLATR  LEDR latch, reset  60               37.44       220.15      1.683       7.95  -                            -               -
 TAP       well ties          none             1.92        11.29       -           -     -                            -               -
 FILL1     filler             none             0.48        2.82        -           -     sg13g2_fill_1                1.81            -
 FILL4     filler             none             1.92        11.29       -           -     sg13g2_fill_4                7.26            -
 ========  =================  ===============  ==========  ==========  ==========  ====  ===========================  ==============  =======
 
-FO4 is 211.4 ps for INV_X1 at typ and 61.3 ps for sg13g2_inv_1 at the kit's typical corner (1.2 V, 25 C).
+FO4 is 211.7 ps for INV_X1 at typ and 61.3 ps for sg13g2_inv_1 at the kit's typical corner (1.2 V, 25 C).
 
 .. end cell table
 

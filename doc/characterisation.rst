@@ -142,14 +142,16 @@ flip count gives that case its boundary.
 
 Each state and constrained edge is searched at each point of a 2 by 2
 table (``constraint_2x2``, related and constrained transitions of 0.02
-and 1 ns), one ngspice run a point. The table is smaller than the delay
-tables to hold the run time. Both outputs carry 0.001 pF, the smallest
+and 1 ns), and one ngspice run searches the four points of a state one
+after the other. The table is smaller than the delay tables to hold the
+run time. Both outputs carry 0.001 pF, the smallest
 load of the delay grid and the load at which signoff's arcs check
 simulates a constraint. The closing path of the encoder runs through its
 outputs, so its hold grows with the load. With 0.012 pF the setups
 came out up to 25 ps too late for a 0.001 pF output, which signoff's
-check found. The state is set up with input vectors 2 ns apart, and the
-run checks that the outputs hold the planned state before the moves.
+check found. The state is set up with input vectors 2 ns apart in a
+run of its own and restored into the search (Section 4), and the search
+checks that the outputs hold the planned state before the moves.
 
 A run moves the constrained input a lag after the related one, 50 % to
 50 %, and judges each transient by the final code and by the number of
@@ -163,19 +165,25 @@ give its order's outcome (LEDRENC's searches reach 2 ns plus half of
 each ramp, since its hold reaches 1.2 ns at slow). It then halves the wider of two open intervals
 at each step, one for the latest lag that still gives the outcome of the
 constrained input moving first and one for the earliest lag that gives
-the other order's outcome. It ends when both are 2 ps or less, and a
-search that has not narrowed after 40 transients stops the command. The
-boundary of the setup (or recovery) is the latest passing lag negated,
-and that of the hold (or removal) the earliest passing lag, each within
-2 ps and on its passing side. The largest boundary over the states is
+the other order's outcome. It ends when each interval is at most 1 % of
+its boundary's lag, or 2 ps where that is wider, and a search that has
+not narrowed after 40 transients stops the command. The boundary of the
+setup (or recovery) is the latest passing lag negated, and that of the
+hold (or removal) the earliest passing lag, each within that width and
+on its passing side, so the figure can only grow by the width. The
+largest boundary over the states is
 kept at each point, and the Liberty figure is that boundary moved out
 by a tenth of its size, at most 20 ps. The guard covers the cell's
 history. In the encoding bench, whose P edges come every 10 ns, D falling
 after P falling at typ needed 8 ps more than the search's boundary,
 which comes from a state set 2 ns before. Signoff's arcs check wants the
 cell disturbed 30 % short of each figure, which a tenth leaves room
-for. A search step is at most 50 ps, and a search gave
-the same bounds within 2 ps at 20, 50 and 100 ps.
+for. A search's largest step is 100 ps. A D against P search of LEDRENC
+and RN against D1 searches of LEDRLATR at typ and slow gave the same
+bounds at 100, 50, 10 and 2 ps. At 200 ps they moved by one search
+width, and where the truncation error set the step up to 500 ps,
+LEDRLATR's recovery against D1 at typ came out 21 ps short while RN
+rose over 1.67 ns.
 
 Every LEDRENC setup at typ is negative, and so is the removal. P reaches
 each term directly, while the output that a load moves takes up to 1 ns
@@ -234,35 +242,50 @@ picoseconds of it otherwise.
 4. Measurements
 ===============
 
-Each table comes from one ngspice run. The run sets up its state with
-the event's input vectors 2 ns apart, then loops over the 25 points with
-``alterparam`` and ``reset``. A run prints each figure as
-``cilt NAME VALUE``, and ``cilt char`` stops with the run folder named
-when a line does not parse, a figure is missing or repeated, a figure is
-no finite number, or ngspice reports an error or a failed measurement.
-Runs are bounded by their simulated time, with a largest step of 10 ps
-and ``reltol = 1e-4``. At that step the inverter's delays stayed within
-0.8 % of a run at 2 ps. LEDRLAT's delay runs take 20 ps (its D1 to Q0
-table at typ stayed within 0.1 % in delay, 1.3 % in transition and
-0.5 % in energy of a 10 ps run, at 0.57 times the processor time), and
-LEDRENC's 40 ps, since its delays are 0.5 ns and more. In one of its tables (P to Z0 rising, typ)
-that step kept the delays within 0.14 %, the transitions within 0.8 %
-and the energies within 3.1 % of a 10 ps run, at 0.37 times the
-processor time. LEDRXOR's and LEDRLATR's delay runs take 40 ps as
-well. Against a 10 ps run, LEDRXOR's A1 to Z1 falling table at typ
-stayed within 0.36 % in delay, 1.1 % in transition and 0.15 % in
-energy, at 0.32 times the processor time, and LEDRLATR's D1 to Q1
-falling table within 0.09 %, 0.39 % and 1.4 %, at 0.44 times. Their
-setup moves that change no output wait 1 ns, and their events get 6 ns
-to settle. LEDRLATR's moves that change an output wait 4 ns, its
-constraint searches reach 3.5 ns either way and give the outputs 5 ns
-after the later ramp, since at slow its Q falls up to 2.5 ns after the
-input at the smallest load and 3.7 ns at the largest. With the common
-1.2 ns, the release of RN against D1 rising at typ had not finished
-when D1 moved, and the search stopped at its far end. ngspice prints a warning where its dynamic gmin stepping
-fails and it falls back to true gmin stepping, and where that fails, to
-source stepping. The run is kept only where the next method then
-completes; any other failure stops it.
+Every route of input vectors that leads to an event, a search, a pin
+run or a leakage state is simulated once, in a run of its own, up to
+1 ns before its event (0.1 ns before a search's moves). That run prints
+the voltage of every output and of every net inside the cell, and
+``cilt char`` refuses a saved state that lacks a node, holds a value
+more than a fifth of the supply outside the rails, or whose outputs are
+not on the side of mid-supply that the route plans. Every other deck
+starts from its route's state with ``.ic`` of each node, so it neither
+replays the route nor searches for a cold operating point, and its
+inputs hold the route's last levels until the event. Where the replay
+carried the grid point's load, a slow move of the route could still be
+running when the event began (LEDRENC's release of RN with D high, at
+slow and 0.08 pF, drew 7 uA 5 ns later). The route is now run without
+the load, so every event starts from a settled state.
+
+Each table comes from one ngspice run, which loops over the 25 points
+and sets each point's input ramp and load with ``alter``.
+``alterparam`` with ``reset``, used before, read the deck and the kit's
+models again at every point, about 0.2 s each. A run prints each figure
+as ``cilt NAME VALUE``, and ``cilt char`` stops with the run folder
+named when a line does not parse, a figure is missing or repeated, a
+figure is no finite number, or ngspice reports an error or a failed
+measurement. Runs are bounded by their simulated time with
+``reltol = 1e-4``. In delay and pin runs the truncation error sets the
+step (``trtol = 0.3`` against ngspice's default of 7) up to 500 ps, so
+the quiet stretches before and after an event take a few steps and the
+edges many. Charge is read off meter nodes that ngspice integrates with
+the circuit (a current-controlled source into 1 pF), because a sum of
+the sampled supply current misses the first-order steps that follow
+each corner of a ramp. ``cilt char --fixed-step 2e-12`` runs the delay
+and pin decks with a fixed 2 ps step instead, as a reference (Section 5).
+
+LEDRXOR's and LEDRLATR's setup moves that change no output wait 1 ns,
+and their events get 6 ns to settle. LEDRLATR's moves that change an
+output wait 4 ns, its constraint searches reach 3.5 ns either way and
+give the outputs 5 ns after the later ramp, since at slow its Q falls up
+to 2.5 ns after the input at the smallest load and 3.7 ns at the
+largest. With the common 1.2 ns, the release of RN against D1 rising at
+typ had not finished when D1 moved, and the search stopped at its far
+end. ngspice prints a warning where its dynamic gmin stepping fails and
+it falls back to true gmin stepping, and where that fails, to source
+stepping. The run is kept only where the next method then completes;
+any other failure stops it. Only the saved-state runs still find a cold
+operating point.
 
 Every deck but the leakage decks sets ``rshunt = 1e14``, a 1e14 ohm
 shunt from each node to ground. Without it ngspice found LEDRLATR's
@@ -283,11 +306,13 @@ would load another token. Its other moves wait 1 ns, and its events get
 The figures are measured as follows.
 
 - Delay and output transition from ``meas`` crossings after the event.
-- Internal energy of an output edge: the charge from VDD over the event
-  times the supply, less the quiet current before the event over the same
-  span, and less the load's C V^2 on a rising output.
+- Internal energy of an output edge: the charge from VDD over the event,
+  read off its meter, times the supply, less the quiet current of the
+  nanosecond before the event over the same span, and less the load's
+  C V^2 on a rising output.
 - Pin capacitance: the charge drawn from the input's source over one
-  rising and one falling ramp at 0.2 ns, over the swing. Where the cell
+  rising and one falling ramp at 0.2 ns, read off its meter, over the
+  swing. Where the cell
   has a state in which the move leaves every output as it was (C2,
   LEDRLAT), that state is used, and the supply energy of those moves is
   the pin's own ``internal_power``.
@@ -300,59 +325,171 @@ The figures are measured as follows.
   check also found.
 
 Every run has its own folder under ``build/char`` and one thread, and
-``--jobs`` runs are simulated at once (default: the number of cores).
-The runs of every cell at every corner are planned first and share one
-pool, the cells with the most groups first, so that no corner waits for
-the last runs of another. Each library is written once all runs have
-finished.
+``--jobs`` runs are simulated at once (default: the processors that the
+command may use). The saved-state runs of every cell at every corner
+come first in one pool, then every other run in a second, the cells with
+the most groups first, so that no corner waits for the last runs of
+another. Each library is written once all runs have finished, and
+``build/char/runs.tsv`` lists every run with its wall and processor
+seconds, the longest first.
 
 5. Run time
 ===========
 
-In the CI run of commit fa75150 (``HOME=$(mktemp -d) bash .ci/run`` on a
-fresh clone, 8 cores, ``--jobs 8``) the ``char`` stage took 499 s for the
-seven logic cells at both corners, against the budget of 15 minutes.
-LEDRLAT takes most of it: 51 runs a corner, 32 of them tables of 25
-transients on 34 devices. An earlier ``make lib`` of the first four cells
-alone took 7 min 32 s of wall time and 54.8 min of processor time for 164
-runs.
+5.1 Where the time went
+-----------------------
 
-With LEDRENC, ``make lib`` on this machine (8 cores, ``--jobs 8``) took
-14 min 24 s of wall time and 100 min of processor time for the eight
-logic cells at both corners, against the budget of 15 minutes, and the
-CI run of commit e9ddcaf took 972 s in its ``char`` stage. LEDRLAT's
-delay runs then moved to a 20 ps step, and all runs to one pool, and
-``make lib`` took 12 min 1 s of wall time and 93 min of processor time
-for 348 runs, with the same LEDRENC figures. LEDRENC alone (``cilt char
---cell LEDRENC --corners typ,slow --jobs 8``) took 5 min 13 s and 39 min
-of processor time for 162 runs. Its 96 constraint runs and 36 delay runs
-are about 60 % and 40 % of its time, and LEDRENC and LEDRLAT together
-about nine tenths of the library's. The first full run of LEDRENC, with
-10 ps steps, 2 ns setup moves, a 12 ns window and 3 ns searches, took
-9 min 45 s. The budget leaves little room for LEDRXOR, so it is to be
-measured again with that cell.
+Before the changes of this section, ``cilt char --all --corners
+typ,slow`` of commit edf65a7 ran 974 ngspice runs for 214 min of
+processor time, summed over the runs from ``build/char/runs.tsv`` (run
+with ``--jobs 6`` while other simulations shared the machine, so each
+figure here may be 15 % off). The runs are shared out as in the
+following table.
 
-With LEDRXOR and LEDRLATR, ``make lib JOBS=8`` on this machine took
-29 min 10 s of wall time and 227 min of processor time for 974 runs,
-about twice the budget of 15 minutes, which is listed in
-``signoff/pending``. That run still searched LEDRLATR's constraints
-with 1.2 ns of reach and 2.5 ns after the later ramp. With the 3.5 ns
-and 5 ns it now uses, the same command took 39 min 20 s and 253 min,
-while the script tests ran beside it. The runs of that last command,
-each timed from its deck to its log and summed, are shared out as in
-the following table.
+=============================  =====  ======================
+Runs                           Count  Processor time (min)
+=============================  =====  ======================
+LEDRLATR constraint searches   288    57.1
+LEDRXOR delay tables           128    44.3
+LEDRENC constraint searches    96     32.1
+LEDRLATR delay tables          80     25.7
+LEDRENC delay tables           36     19.9
+LEDRLAT delay tables           48     19.7
+all other runs                 298    15.1
+=============================  =====  ======================
 
-==============================  =====  ==================
-Runs                            Count  Summed time (min)
-==============================  =====  ==================
-LEDRLATR constraint searches    288    80
-LEDRXOR delay tables            128    54
-LEDRENC constraint searches     96     50
-LEDRLATR delay tables           80     42
-LEDRENC delay tables            36     34
-LEDRLAT delay tables            48     32
-all other runs                  298    22
-==============================  =====  ==================
+A delay transient of LEDRXOR took about 0.7 s, of which the operating
+point, found again at every grid point, was a fifth, and the replay of
+the route to the event a quarter. Of a LEDRENC search transient the
+operating point was half (about 1,350 Newton iterations through gmin
+and source stepping) and the route another half. ``alterparam`` with
+``reset`` read the deck and the kit's models again for each transient,
+about 0.2 s.
 
-A LEDRLATR search without the shunt took 18 s, against 9 to 12 s with
-it at the shorter reach.
+5.2 Levers
+----------
+
+Each lever was adopted after a whole ``cilt char --all --corners
+typ,slow`` run with it, and each run kept the levers before it. The runs
+are listed in the following table with their processor time, summed
+over ``build/char/runs.tsv``.
+
+====  ================================================================  ======  ======================
+Run   Levers                                                            Runs    Processor time (min)
+====  ================================================================  ======  ======================
+0     present settings (commit edf65a7)                                 974     214
+1     saved states (Section 4), a state's four searches in one run     964     146
+2     1, with steps set by the truncation error and charge meters in    1,252   105
+      delay and pin runs, and 500 ps search steps; each search point
+      in a run of its own again
+3     2, with ``alter`` in place of ``alterparam`` and ``reset``, and   964     63
+      a state's four searches in one run
+4     3, with each search narrowed to 1 % of its boundary or 2 ps       964     51
+5     4, with 100 ps search steps and search states loaded as the       964     @@
+      searches are (the settings of ``lib/``)
+====  ================================================================  ======  ======================
+
+Run 5 gives the committed ``lib/``. Run 2's 500 ps search steps moved
+LEDRLATR's recovery against D1 by 21 ps at typ, optimistically, where RN
+rises over 1.67 ns. Run 5 searches at 100 ps, which matched 50, 10 and
+2 ps on the searches that were checked (Section 3). Runs 1 to 4 reached
+a search's state with no load on the outputs, and LEDRENC's setup of D
+against P rising at slow moved by 6 ps, which loading both outputs with
+the search's 0.001 pF took back.
+
+Each run's library was compared with the present one point by point
+with ``python3 doc/lib_compare.py PRESENT NEW``. A point is past the
+rule where it moves by more than 1 % of its value and by more than its
+kind's floor (2 ps for times, 1 fJ for energy, 0.1 fF, 1 pW). The
+largest difference of each kind, and the points past the rule, are
+listed in the following table for typ and slow.
+
+===  ===========  ==============  =========  ==============  =========
+Run  Kind         Largest, typ    Past, typ  Largest, slow   Past, slow
+===  ===========  ==============  =========  ==============  =========
+1    delay           +0.00256 ns          0      +0.0119 ns          2
+     transition       +0.0045 ns         11      -0.0037 ns          1
+     energy          -0.01803 pJ        306      +0.1603 pJ        646
+     setup                     0          0     -0.00596 ns          1
+     hold                      0          0     +0.00198 ns          0
+     recovery                  0          0               0          0
+     removal          -0.0011 ns          0               0          0
+     capacitance       -1e-06 pF          0       -1e-06 pF          0
+     leakage        -0.001946 nW          4     +0.00024 nW          0
+2    delay            -0.0054 ns          0      +0.0121 ns          2
+     transition        +0.011 ns        713      +0.0068 ns        201
+     energy           -0.0207 pJ       1009      +0.1557 pJ       1101
+     setup           -0.00358 ns          0     -0.00716 ns          4
+     hold            -0.00696 ns          0      -0.0111 ns          1
+     recovery         -0.0207 ns         11      -0.0311 ns          7
+     removal          +0.0242 ns         14      +0.0259 ns          8
+     capacitance     -2.3e-05 pF          0     +1.4e-05 pF          0
+     leakage        -0.001946 nW          4     +0.00024 nW          0
+3    delay            -0.0054 ns          0      +0.0121 ns          2
+     transition        +0.011 ns        713      +0.0068 ns        201
+     energy           -0.0207 pJ       1009      +0.1557 pJ       1101
+     setup           -0.00358 ns          0     -0.00716 ns          4
+     hold            -0.00696 ns          0      -0.0111 ns          1
+     recovery         -0.0207 ns         11      -0.0311 ns          7
+     removal          +0.0242 ns         14      +0.0259 ns          8
+     capacitance     -2.3e-05 pF          0     +1.4e-05 pF          0
+     leakage        -0.001946 nW          4     +0.00024 nW          0
+4    delay            -0.0054 ns          0      +0.0121 ns          2
+     transition        +0.011 ns        713      +0.0068 ns        201
+     energy           -0.0207 pJ       1009      +0.1557 pJ       1101
+     setup           +0.00418 ns          1     -0.00716 ns          5
+     hold            -0.00557 ns          0      -0.0083 ns          0
+     recovery        +0.02119 ns          7      -0.0259 ns          8
+     removal          +0.0259 ns         16      +0.0362 ns         23
+     capacitance     -2.3e-05 pF          0     +1.4e-05 pF          0
+     leakage        -0.001946 nW          4     +0.00024 nW          0
+5    delay            -0.0054 ns          0      +0.0121 ns          2
+     transition        +0.011 ns        713      +0.0068 ns        201
+     energy           -0.0207 pJ       1009      +0.1557 pJ       1101
+     setup           +0.00418 ns          1     +0.00895 ns          1
+     hold            +0.00538 ns          0     +0.00596 ns          0
+     recovery         +0.0126 ns          0      +0.0202 ns          1
+     removal          +0.0121 ns          0      +0.0176 ns          1
+     capacitance     -2.3e-05 pF          0     +1.4e-05 pF          0
+     leakage        -0.001946 nW          4     +0.00024 nW          0
+===  ===========  ==============  =========  ==============  =========
+
+The points past the rule have three causes, each measured on the runs
+named.
+
+- The present runs take a fixed step of 10 to 40 ps and sum the sampled
+  supply current. At 40 ps LEDRXOR's transitions came out up to 3.8 %
+  off a 2 ps run of the same deck and its energies up to 7 %, while the
+  saved-state runs with truncation-error steps and charge meters stayed
+  within 0.3 % (B1 to Z1 rising with ``!A1 & A0 & !B0``, and B0 to Z1
+  rising, typ). Run 1 keeps the fixed steps and sums, so its energies
+  already move (306 points at typ), while its delays and transitions
+  do not.
+- The present runs replay each route with the grid point's load on the
+  output. LEDRENC's release of RN with D high was still charging 0.08 pF
+  at slow when RN fell 5 ns later, and its quiet current, 7 uA, was
+  subtracted from the reset's energy over the whole window: 0.29 pJ
+  against 0.45 pJ from the settled state of run 5, both confirmed by
+  2 ps runs of their decks.
+- A search now stops within 1 % of its boundary, and the reported
+  boundary lies on the passing side, so a constraint can grow by that
+  width and the present figure's 2 ps. Four constraints of run 5 moved
+  by 1.0 to 1.3 %, every one outwards.
+- Four leakage states of LEDRLATR draw 3 to 5 pW, set by the charge
+  that the route leaves on a stack node between off devices. From the
+  saved state, ``!D1 & !D0 & !S & RN & !Q1 & Q0`` draws 3.4 pW against
+  5.4 pW from the replay, and each stays within 0.1 pW of its figure
+  after 10 ms instead of 1 ms.
+
+Against the reference library of ``cilt char --all --corners typ
+--fixed-step 2e-12``, which runs every delay and pin run at a fixed
+2 ps step, the present and the new libraries compare as in the following
+table (typ only, since the reference takes about 20 times the processor
+time).
+
+@@REFTABLE@@
+
+5.3 Now
+-------
+
+@@NOW@@

@@ -155,13 +155,15 @@ The test or run that covers each finding is given in the following table.
        slow corner only
      - in place
    * - R6
-     - Stage times printed by ``.ci/run``
-     - not built yet, with the block benches
+     - Stage times printed by ``.ci/run``, wall and processor time, with
+       the longest single runs
+     - the printout is in place; the block benches are not built yet
    * - R7
-     - Characterisation stage time printed by ``.ci/run``: 451 s for
-       seven cells at two corners on 8 cores, against the 15-minute
-       budget (``doc/characterisation.rst``)
-     - in place
+     - Characterisation stage's processor time printed by ``.ci/run``,
+       against the ledger's 25 minutes (``doc/characterisation.rst``,
+       Section 5)
+     - in place; the budget is not met and stands in
+       ``signoff/pending`` with its measured figure
    * - R8
      - Template check unit test, in which a cell one site wider than the
        widest cell is refused, and LEDRXOR placed in the routed block
@@ -334,6 +336,45 @@ bench exist, and the ring, the block and the prediction do not yet.
      - A ring sized for the pipeline's rate doubles the block. The ring
        gets the fewest stages that keep it off the critical cycle.
      - Stage times printed by ``.ci/run``
+
+3.1 Budget review
+-----------------
+
+A review of the budgets after the first CI run with all 13 cells found
+the cases T1 to T4. The cases, their fixes and what covers them are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Item
+     - Failing case and fix
+     - Covered by
+   * - T1
+     - The processor-time rows did not add up to the total. Section 10 of
+       the plan is a ledger whose rows add up, and a change that adds
+       simulation names the row it spends.
+     - The stage table that ``.ci/run`` prints (wall and processor time
+       of every stage, and their totals), and the two-core run in
+       ``doc/characterisation.rst``, Section 5
+   * - T2
+     - A 20-minute 8-core target cannot hold a single-thread block run.
+       The 8-core target is 20 minutes before the block transients and
+       25 after.
+     - The longest single runs that ``.ci/run`` prints (characterisation,
+       keeper sweep, script tests)
+   * - T3
+     - Two start-up runs a corner did not fit, and one drafted row
+       compared no bit. One transient a corner, DOUT compared from the
+       first bit after the spurious ones.
+     - The extracted-block work order's rows and stage times; not built
+       yet
+   * - T4
+     - The characterisation breakdown did not match its total. It is
+       measured again in processor time.
+     - ``build/char/runs.tsv`` of every ``cilt char`` run and the
+       breakdown in ``doc/characterisation.rst``, Section 5
 
 4. Not examined
 ===============

@@ -3,10 +3,12 @@
 # pipe4 floorplan, power, placement, routing and fill
 # ======================================================================
 # Run from the project root: openroad -exit -no_init blocks/pipe4/flow.tcl
-# FLOW_HOME names the OpenROAD flow scripts, BLOCK_DIR the output folder.
+# FLOW_HOME names the OpenROAD flow scripts, BLOCK_DIR the output folder,
+# JOBS the router's threads.
 
 set design   pipe4
 set out      [expr {[info exists ::env(BLOCK_DIR)] ? $::env(BLOCK_DIR) : "build/block/$design"}]
+set threads  [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 1}]
 set cells    {INV_X1 INV_X4 BUF_X2 TIEHL TAP FILL1 FILL4 C2 XOR2 LEDRLAT LEDRENC LEDRXOR LEDRLATR}
 file mkdir $out
 
@@ -75,6 +77,8 @@ check_placement -verbose
 # Routing and fill
 # ----------------------------------------------------------------------
 
+# pin access, most of the router's time, is shared among the threads
+set_thread_count $threads
 global_route
 detailed_route -output_drc $out/route_drc.rpt \
     -droute_end_iter 64 -verbose 1

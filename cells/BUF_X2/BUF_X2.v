@@ -12,7 +12,7 @@ module BUF_X2 (A, X);
 
     // written by cilt specify from cilt_typ.lib: input transition 0.2 ns, load 0.012 pF
     specify
-        (A +=> X) = (0.1715, 0.1877);
+        (A +=> X) = (0.1714, 0.1876);
     endspecify
 endmodule
 `endcelldefine

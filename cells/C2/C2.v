@@ -19,9 +19,9 @@ module C2 (A, B, Y);
 
     // written by cilt specify from cilt_typ.lib: input transition 0.2 ns, load 0.012 pF
     specify
-        if (B == 1'b0) (A +=> Y) = (0.3585);
+        if (B == 1'b0) (A +=> Y) = (0.3586);
         if (B == 1'b1) (A +=> Y) = (0.2942);
-        if (A == 1'b0) (B +=> Y) = (0.3303);
+        if (A == 1'b0) (B +=> Y) = (0.3304);
         if (A == 1'b1) (B +=> Y) = (0.2643);
     endspecify
 endmodule

@@ -12,7 +12,7 @@ module INV_X1 (A, Y);
 
     // written by cilt specify from cilt_typ.lib: input transition 0.2 ns, load 0.012 pF
     specify
-        (A -=> Y) = (0.1627, 0.1419);
+        (A -=> Y) = (0.1628, 0.1419);
     endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ module INV_X4 (A, Y);
 
     // written by cilt specify from cilt_typ.lib: input transition 0.2 ns, load 0.012 pF
     specify
-        (A -=> Y) = (0.0815, 0.0608);
+        (A -=> Y) = (0.0816, 0.0609);
     endspecify
 endmodule
 `endcelldefine

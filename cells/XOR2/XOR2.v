@@ -13,10 +13,10 @@ module XOR2 (A, B, Y);
 
     // written by cilt specify from cilt_typ.lib: input transition 0.2 ns, load 0.012 pF
     specify
-        if (B == 1'b0) (A +=> Y) = (0.2874, 0.2590);
-        if (B == 1'b1) (A -=> Y) = (0.2266, 0.1953);
-        if (A == 1'b0) (B +=> Y) = (0.2982, 0.2656);
-        if (A == 1'b1) (B -=> Y) = (0.2435, 0.1835);
+        if (B == 1'b0) (A +=> Y) = (0.2875, 0.2589);
+        if (B == 1'b1) (A -=> Y) = (0.2267, 0.1953);
+        if (A == 1'b0) (B +=> Y) = (0.2982, 0.2655);
+        if (A == 1'b1) (B -=> Y) = (0.2435, 0.1834);
     endspecify
 endmodule
 `endcelldefine

@@ -5,6 +5,7 @@
 #include "cells/matrix.hpp"
 
 #include <algorithm>
+#include <cstdint>
 #include <functional>
 #include <limits>
 #include <map>
@@ -121,6 +122,30 @@ struct Order {  // track[below] < track[above] - gap
     int gap;
 };
 
+// what keeps a diffusion contact from its trunk
+struct Blockers {
+    IndexSet straight;  // Metal1 in the way of the straight strap
+    IndexSet wire;      // Metal2 in the way of the jump
+    IndexSet pad;       // Metal2 in the way of the jump's pad on a Metal1 trunk
+    IndexSet any;       // all three
+};
+
+// a track and layer open to a net, and what it rules out
+struct Option {
+    int net = -1;
+    int track = -1;
+    int metal = 1;
+    std::vector<Rect> shapes1;
+    std::vector<Rect> shapes2;
+    Rect bounds;                            // boxes round all shapes and round each layer's
+    Rect bounds1;
+    Rect bounds2;
+    IndexSet clashes;                       // options of other nets too close or out of order
+    IndexSet influences;                    // options whose placement can change whether this one fits
+    std::vector<Blockers> blockers;         // one for each terminal of the net
+    std::vector<std::pair<int, int>> near;  // diffusion terminals to recheck, as net and index
+};
+
 Coord distance(const Rect& a, const Rect& b)
 {
     Coord dx = std::max<Coord>({0, a.x0 - b.x1, b.x0 - a.x1});
@@ -131,6 +156,16 @@ Coord distance(const Rect& a, const Rect& b)
 }
 
 }  // namespace
+
+void IndexSet::refuseIndex(int index) const
+{
+    throw Error("index " + std::to_string(index) + " lies outside a set of " + std::to_string(size_));
+}
+
+void IndexSet::refuseSizes(const IndexSet& other) const
+{
+    throw Error("sets of " + std::to_string(size_) + " and " + std::to_string(other.size_) + " indices combined");
+}
 
 KeptSizes keptSizes(const Sizes& sizes)
 {
@@ -516,109 +551,369 @@ Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
         return 2;
     };
 
+    // ------------------------------------------------------------------
+    // Channel options
+    // ------------------------------------------------------------------
+
+    // Every track and layer open to a net is drawn once, in the order that
+    // the search tries them, with the options of other nets that it rules
+    // out. A placement is then tested on bits alone.
     const Coord reachMargin = 2 * padHalfX + std::max(metalSpace, metal2Space);
-    auto fits = [&](int i) {
-        for (std::size_t j = 0; j < list.size(); ++j) {
-            if (static_cast<int>(j) == i || track[j] < 0) continue;
-            for (const Rect& a : shapes1[i])
-                for (const Rect& b : shapes1[j])
-                    if (distance(a, b) < metalSpace) return false;
-            for (const Rect& a : shapes2[i])
-                for (const Rect& b : shapes2[j])
-                    if (distance(a, b) < metal2Space) return false;
-        }
-        for (const Order& order : orders) {
-            int below = track[order.below], above = track[order.above];
-            if (below < 0 || above < 0) continue;
-            if (above - below < order.gap) return false;
+    std::vector<Option> options;
+    std::vector<std::vector<int>> optionsOf;
+    std::vector<std::vector<IndexSet>> touching;  // options that can change a contact's reach
+
+    // distance() is the larger axis gap, so shapes whose box keeps the
+    // space are all clear
+    auto boundsOf = [](const std::vector<Rect>& shapes) {
+        Rect bounds = shapes.empty() ? Rect{} : shapes.front();
+        for (const Rect& shape : shapes) bounds = bounds.unite(shape);
+        return bounds;
+    };
+    auto tooClose = [](const std::vector<Rect>& shapes, const Rect& bounds, const Rect& shape, Coord space) {
+        if (shapes.empty() || distance(bounds, shape) >= space) return false;
+        for (const Rect& other : shapes)
+            if (distance(other, shape) < space) return true;
+        return false;
+    };
+    auto isDiffusion = [](const Terminal& terminal) {
+        return terminal.kind == Kind::DiffN || terminal.kind == Kind::DiffP;
+    };
+
+    // a net without gates takes Metal2 first, since it needs no contact pads
+    auto buildOptions = [&](int layers) {
+        options.clear();
+        optionsOf.assign(list.size(), {});
+        for (int i = 0; i < static_cast<int>(list.size()); ++i) {
+            const Net& net = *list[i];
+            bool gated = net.count(Kind::GateShared) + net.count(Kind::GateN) + net.count(Kind::GateP) > 0;
+            std::vector<std::tuple<long, int, int>> choices;
+            for (int metal = 1; metal <= (net.pin ? 1 : layers); ++metal)
+                for (int k = bottomTrack; k <= topTrack; ++k) {
+                    long cost = static_cast<long>(net.count(Kind::DiffN) + net.count(Kind::GateN)) * (k - bottomTrack) +
+                                static_cast<long>(net.count(Kind::DiffP) + net.count(Kind::GateP)) * (topTrack - k);
+                    if (metal == 2) cost += gated ? 1 : -100;
+                    choices.push_back({cost, k, metal});
+                }
+            std::stable_sort(choices.begin(), choices.end());
+
+            for (const auto& [cost, k, metal] : choices) {
+                setNet(i, k, metal);
+                Option option;
+                option.net = i;
+                option.track = k;
+                option.metal = metal;
+                option.shapes1 = shapes1[i];
+                option.shapes2 = shapes2[i];
+                option.bounds1 = boundsOf(option.shapes1);
+                option.bounds2 = boundsOf(option.shapes2);
+                option.bounds = option.shapes2.empty()   ? option.bounds1
+                                : option.shapes1.empty() ? option.bounds2
+                                                         : option.bounds1.unite(option.bounds2);
+                optionsOf[i].push_back(static_cast<int>(options.size()));
+                options.push_back(std::move(option));
+            }
+            setNet(i, -1, 1);
         }
 
-        // every placed contact near the new shapes still reaches its trunk
-        Coord from = std::numeric_limits<Coord>::max(), to = std::numeric_limits<Coord>::min();
-        for (const auto* shapes : {&shapes1[i], &shapes2[i]})
-            for (const Rect& shape : *shapes) {
-                from = std::min(from, shape.x0 - reachMargin);
-                to = std::max(to, shape.x1 + reachMargin);
+        // nets far apart in every option, and without an order, never clash
+        const Coord widestSpace = std::max(metalSpace, metal2Space);
+        std::vector<Rect> netBounds(list.size());
+        for (int i = 0; i < static_cast<int>(list.size()); ++i) {
+            netBounds[i] = options[optionsOf[i].front()].bounds;
+            for (int index : optionsOf[i]) netBounds[i] = netBounds[i].unite(options[index].bounds);
+        }
+        std::vector<std::vector<bool>> related(list.size(), std::vector<bool>(list.size(), false));
+        for (std::size_t i = 0; i < list.size(); ++i)
+            for (std::size_t j = 0; j < list.size(); ++j)
+                related[i][j] = i != j && distance(netBounds[i], netBounds[j]) < widestSpace;
+        for (const Order& order : orders) {
+            related[order.below][order.above] = true;
+            related[order.above][order.below] = true;
+        }
+
+        // clashes between two trunks
+        const std::size_t count = options.size();
+        for (Option& option : options) option.clashes = IndexSet(count);
+        for (std::size_t a = 0; a < count; ++a)
+            for (std::size_t b = a + 1; b < count; ++b) {
+                Option& first = options[a];
+                Option& second = options[b];
+                if (first.net == second.net || !related[first.net][second.net]) continue;
+                bool clash = false;
+                if (distance(first.bounds, second.bounds) < widestSpace) {
+                    for (const Rect& shape : first.shapes1)
+                        clash = clash || tooClose(second.shapes1, second.bounds1, shape, metalSpace);
+                    for (const Rect& shape : first.shapes2)
+                        clash = clash || tooClose(second.shapes2, second.bounds2, shape, metal2Space);
+                }
+                for (const Order& order : orders) {
+                    if (order.below == first.net && order.above == second.net)
+                        clash = clash || second.track - first.track < order.gap;
+                    if (order.below == second.net && order.above == first.net)
+                        clash = clash || first.track - second.track < order.gap;
+                }
+                if (!clash) continue;
+                first.clashes.insert(static_cast<int>(b));
+                second.clashes.insert(static_cast<int>(a));
             }
-        for (std::size_t j = 0; j < list.size(); ++j) {
-            if (track[j] < 0) continue;
-            for (const Terminal& terminal : list[j]->terminals) {
-                if (terminal.kind != Kind::DiffN && terminal.kind != Kind::DiffP) continue;
-                if (static_cast<int>(j) != i && (terminal.x < from || terminal.x > to)) continue;
-                if (reachOf(terminal, static_cast<int>(j)) == 0) return false;
+
+        // contacts that a trunk blocks, and contacts near it to recheck
+        touching.assign(list.size(), {});
+        for (int i = 0; i < static_cast<int>(list.size()); ++i)
+            touching[i].assign(list[i]->terminals.size(), IndexSet(count));
+        for (std::size_t index = 0; index < count; ++index) {
+            Option& option = options[index];
+            const std::vector<Terminal>& own = list[option.net]->terminals;
+            const Coord y = t.trackY(option.track);
+            option.blockers.assign(own.size(), {});
+            for (std::size_t m = 0; m < own.size(); ++m) {
+                if (!isDiffusion(own[m])) continue;
+                const Rect straight = straightOf(own[m], y);
+                const Jump jump = jumpOf(own[m], y);
+                const Rect way = straight.unite(jump.wire).unite(jump.pad);
+                Blockers& blockers = option.blockers[m];
+                blockers = {IndexSet(count), IndexSet(count), IndexSet(count), IndexSet(count)};
+                for (int j = 0; j < static_cast<int>(list.size()); ++j) {
+                    if (j == option.net || distance(netBounds[j], way) >= widestSpace) continue;
+                    for (int other : optionsOf[j]) {
+                        const Option& obstacle = options[other];
+                        if (distance(obstacle.bounds, way) >= widestSpace) continue;
+                        if (option.metal == 1 && tooClose(obstacle.shapes1, obstacle.bounds1, straight, metalSpace))
+                            blockers.straight.insert(other);
+                        if (tooClose(obstacle.shapes2, obstacle.bounds2, jump.wire, metal2Space))
+                            blockers.wire.insert(other);
+                        if (option.metal == 1 && tooClose(obstacle.shapes2, obstacle.bounds2, jump.pad, metal2Space))
+                            blockers.pad.insert(other);
+                    }
+                }
+                blockers.any.unite(blockers.straight);
+                blockers.any.unite(blockers.wire);
+                blockers.any.unite(blockers.pad);
+                option.near.push_back({option.net, static_cast<int>(m)});
+
+                IndexSet& touch = touching[option.net][m];
+                touch.insert(static_cast<int>(index));
+                touch.unite(blockers.any);
+            }
+
+            Coord from = std::numeric_limits<Coord>::max(), to = std::numeric_limits<Coord>::min();
+            for (const auto* shapes : {&option.shapes1, &option.shapes2})
+                for (const Rect& shape : *shapes) {
+                    from = std::min(from, shape.x0 - reachMargin);
+                    to = std::max(to, shape.x1 + reachMargin);
+                }
+            for (int j = 0; j < static_cast<int>(list.size()); ++j) {
+                if (j == option.net) continue;
+                const std::vector<Terminal>& terminals = list[j]->terminals;
+                for (std::size_t m = 0; m < terminals.size(); ++m)
+                    if (isDiffusion(terminals[m]) && terminals[m].x >= from && terminals[m].x <= to)
+                        option.near.push_back({j, static_cast<int>(m)});
             }
         }
-        return true;
+
+        // everything that the fit of an option reads
+        for (Option& option : options) {
+            option.influences = option.clashes;
+            for (const auto& [net, terminal] : option.near) option.influences.unite(touching[net][terminal]);
+        }
     };
+
+    // ------------------------------------------------------------------
+    // Search
+    // ------------------------------------------------------------------
+
+    std::vector<int> chosen(list.size(), -1);
+    IndexSet taken;
+    auto choose = [&](int i, int option) {
+        chosen[i] = option;
+        taken.insert(option);
+    };
+    auto release = [&](int i) {
+        taken.erase(chosen[i]);
+        chosen[i] = -1;
+    };
+
+    // whether a contact reaches its trunk in Metal1 or over Metal2, as reachOf
+    auto reaches = [&](int index, int terminal) {
+        const Option& option = options[index];
+        const Blockers& blockers = option.blockers[terminal];
+        if (option.metal == 1 && !taken.meets(blockers.straight)) return true;
+        if (taken.meets(blockers.wire)) return false;
+        return option.metal != 1 || !taken.meets(blockers.pad);
+    };
+
+    // Each placed net passed this test when it was placed, so only the new
+    // net's clashes are looked up; the orders among the others still hold.
+    auto admits = [&](int index) {
+        const Option& option = options[index];
+        if (taken.meets(option.clashes)) return false;
+        choose(option.net, index);
+        bool clear = true;
+        for (const auto& [net, terminal] : option.near)
+            if (chosen[net] >= 0 && !reaches(chosen[net], terminal)) {
+                clear = false;
+                break;
+            }
+        release(option.net);
+        return clear;
+    };
+
+    // An option that fitted before option last was placed can fail only on
+    // a clash with it or on a contact test that it takes part in.
+    auto stillAdmits = [&](int index, int last) {
+        const Option& option = options[index];
+        if (option.clashes.contains(last)) return false;
+        const int lastNet = options[last].net;
+        choose(option.net, index);
+        bool clear = true;
+        for (const auto& [net, terminal] : option.near) {
+            const int held = chosen[net];
+            if (held < 0) continue;
+            bool touched = net == lastNet || options[held].blockers[terminal].any.contains(last);
+            if (touched && !reaches(held, terminal)) {
+                clear = false;
+                break;
+            }
+        }
+        release(option.net);
+        return clear;
+    };
+
+    // the options of a net still open once option last is placed (-1 for none)
+    using Openings = std::vector<std::vector<int>>;
+    auto narrow = [&](int net, const Openings& open, Openings& next, int last) {
+        std::vector<int>& kept = next[net];
+        kept.clear();
+        for (int index : open[net]) {
+            bool fits = last < 0 ? admits(index)
+                                  : !options[index].influences.contains(last) || stillAdmits(index, last);
+            if (fits) kept.push_back(index);
+        }
+        return !kept.empty();
+    };
+
+    // one set of openings a depth, reused down the search
+    std::vector<Openings> depths(sequence.size() + 1, Openings(list.size()));
 
     // Metal1 trunks first; a Metal2 trunk only for a net without a pin,
     // and only where Metal1 alone cannot hold the cell
     long steps = 0;
     const long stepLimit = 200000;
-    int layers = 1;
-    auto choicesOf = [&](int i) {
-        std::vector<std::tuple<long, int, int>> choices;
-        bool gated = list[i]->count(Kind::GateShared) + list[i]->count(Kind::GateN) + list[i]->count(Kind::GateP) > 0;
-        for (int metal = 1; metal <= (list[i]->pin ? 1 : layers); ++metal)
-            for (int k = bottomTrack; k <= topTrack; ++k) {
-                long cost = static_cast<long>(list[i]->count(Kind::DiffN) + list[i]->count(Kind::GateN)) *
-                                (k - bottomTrack) +
-                            static_cast<long>(list[i]->count(Kind::DiffP) + list[i]->count(Kind::GateP)) *
-                                (topTrack - k);
-                // a net without gates takes Metal2 first, since it needs no contact pads
-                if (metal == 2) cost += gated ? 1 : -100;
-                choices.push_back({cost, k, metal});
-            }
-        std::stable_sort(choices.begin(), choices.end());
-        return choices;
-    };
 
     // Metal1 alone: nets in order of trunk length
     std::function<bool(std::size_t)> place = [&](std::size_t position) {
         if (position == sequence.size()) return true;
         if (++steps > stepLimit) return false;
         int i = sequence[position];
-        for (const auto& [cost, k, metal] : choicesOf(i)) {
-            setNet(i, k, metal);
-            if (fits(i) && place(position + 1)) return true;
-            setNet(i, -1, 1);
+        for (int index : optionsOf[i]) {
+            if (!admits(index)) continue;
+            choose(i, index);
+            if (place(position + 1)) return true;
+            release(i);
         }
         return false;
     };
 
-    // both metals: the net with the fewest choices left goes next
-    std::function<bool(std::size_t)> placeTight = [&](std::size_t count) {
-        if (count == sequence.size()) return true;
-        if (++steps > stepLimit) return false;
-        int tightest = -1;
-        std::vector<std::tuple<long, int, int>> tightestChoices;
-        for (int i : sequence) {
-            if (track[i] >= 0) continue;
-            std::vector<std::tuple<long, int, int>> open;
-            for (const auto& choice : choicesOf(i)) {
-                setNet(i, std::get<1>(choice), std::get<2>(choice));
-                if (fits(i)) open.push_back(choice);
-                setNet(i, -1, 1);
-            }
-            if (open.empty()) return false;
-            if (tightest < 0 || open.size() < tightestChoices.size()) {
-                tightest = i;
-                tightestChoices = open;
-            }
+    // Nets that clash wherever they share a track and layer need a slot
+    // each, so a group with fewer open slots than unplaced nets is dead.
+    const int slots = 2 * (topTrack - bottomTrack + 1);
+    auto slotOf = [&](int index) { return 2 * (options[index].track - bottomTrack) + options[index].metal - 1; };
+    auto exclusive = [&](int a, int b) {
+        for (int first : optionsOf[a])
+            for (int second : optionsOf[b])
+                if (slotOf(first) == slotOf(second) && !options[first].clashes.contains(second)) return false;
+        return true;
+    };
+    std::vector<std::vector<int>> groups;
+    auto formGroups = [&]() {
+        groups.clear();
+        if (slots > 64) return;
+        for (int seed : sequence) {
+            std::vector<int> group{seed};
+            for (int other : sequence)
+                if (other != seed &&
+                    std::all_of(group.begin(), group.end(), [&](int member) { return exclusive(member, other); }))
+                    group.push_back(other);
+            std::sort(group.begin(), group.end());
+            if (group.size() > 1 && std::find(groups.begin(), groups.end(), group) == groups.end())
+                groups.push_back(group);
         }
-        for (const auto& [cost, k, metal] : tightestChoices) {
-            setNet(tightest, k, metal);
-            if (placeTight(count + 1)) return true;
-            setNet(tightest, -1, 1);
+    };
+    auto crowded = [&](const Openings& open) {
+        for (const std::vector<int>& group : groups) {
+            int unplaced = 0;
+            std::uint64_t free = 0;
+            for (int member : group) {
+                if (chosen[member] >= 0) continue;
+                ++unplaced;
+                for (int index : open[member]) free |= std::uint64_t{1} << slotOf(index);
+            }
+            int count = 0;
+            for (; free; free &= free - 1) ++count;
+            if (count < unplaced) return true;
         }
         return false;
     };
-    bool placed = place(0);
+
+    // A placed net only ever closes options of the others, so a branch that
+    // leaves some net without one, or a group short of slots, holds no
+    // layout. This proves most cells that Metal1 cannot hold long before
+    // the plain search meets its step limit; where it finds a layout
+    // instead, the plain search runs to keep its choice and its limit.
+    enum class Proof { Found, None, Undecided };
+    long proofSteps = 0;
+    std::function<Proof(std::size_t)> prove = [&](std::size_t position) {
+        if (position == sequence.size()) return Proof::Found;
+        if (++proofSteps > stepLimit) return Proof::Undecided;
+        int i = sequence[position];
+        const Openings& open = depths[position];
+        Openings& next = depths[position + 1];
+        for (int index : open[i]) {
+            choose(i, index);
+            bool alive = true;
+            for (std::size_t later = position + 1; alive && later < sequence.size(); ++later)
+                alive = narrow(sequence[later], open, next, index);
+            Proof proof = alive && !crowded(next) ? prove(position + 1) : Proof::None;
+            release(i);
+            if (proof != Proof::None) return proof;
+        }
+        return Proof::None;
+    };
+
+    // both metals: the net with the fewest options left goes next, its
+    // options carried down since placing a net never reopens one
+    std::function<bool(std::size_t, int)> placeTight = [&](std::size_t count, int last) {
+        if (count == sequence.size()) return true;
+        if (++steps > stepLimit) return false;
+        int tightest = -1;
+        const Openings& open = depths[count];
+        Openings& next = depths[count + 1];
+        for (int i : sequence) {
+            if (chosen[i] >= 0) continue;
+            if (!narrow(i, open, next, last)) return false;
+            if (tightest < 0 || next[i].size() < next[tightest].size()) tightest = i;
+        }
+        for (int index : next[tightest]) {
+            choose(tightest, index);
+            if (placeTight(count + 1, index)) return true;
+            release(tightest);
+        }
+        return false;
+    };
+
+    buildOptions(1);
+    formGroups();
+    taken = IndexSet(options.size());
+    bool possible = true;
+    for (int i : sequence) possible = possible && narrow(i, optionsOf, depths[0], -1);
+    bool placed = possible && !crowded(depths[0]) && prove(0) != Proof::None && place(0);
     if (!placed) {
-        layers = 2;
+        buildOptions(2);
+        taken = IndexSet(options.size());
         steps = 0;
-        for (std::size_t i = 0; i < list.size(); ++i) setNet(static_cast<int>(i), -1, 1);
-        placed = placeTight(0);
+        depths[0] = optionsOf;
+        placed = placeTight(0, -1);
     }
     if (!placed)
         throw Error(spec.name + ": " + std::to_string(list.size()) + " nets do not fit on the " +
@@ -626,6 +921,8 @@ Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
                     " channel tracks left by the device widths, in Metal1 or Metal2" +
                     (steps > stepLimit ? " within the search limit" : ""));
     for (std::size_t i = 0; i < list.size(); ++i) {
+        const Option& option = options[chosen[i]];
+        setNet(static_cast<int>(i), option.track, option.metal);
         list[i]->track = track[i];
         list[i]->layer = layer[i];
     }
@@ -710,10 +1007,12 @@ Cell drawMatrix(const CellContext& context, const MatrixCell& spec)
                 throw Error(spec.name + ": Metal2 jumps of " + metal2[i].first + " and " + metal2[j].first +
                             " come closer than Mn.b");
     std::vector<std::string> wired = cell.metal1Nets();
+    std::vector<std::vector<Rect>> wiring;
+    for (const std::string& net : wired) wiring.push_back(cell.metal1Of(net));
     for (std::size_t i = 0; i < wired.size(); ++i)
         for (std::size_t j = i + 1; j < wired.size(); ++j)
-            for (const Rect& a : cell.metal1Of(wired[i]))
-                for (const Rect& b : cell.metal1Of(wired[j]))
+            for (const Rect& a : wiring[i])
+                for (const Rect& b : wiring[j])
                     if (distance(a, b) < metalSpace && !(isRail(wired[i]) && isRail(wired[j])))
                         throw Error(spec.name + ": Metal1 of " + wired[i] + " and " + wired[j] +
                                     " come closer than M1.b");

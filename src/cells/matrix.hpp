@@ -4,6 +4,7 @@
 // ======================================================================
 #pragma once
 
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -45,6 +46,48 @@ struct KeptSizes {
 };
 
 KeptSizes keptSizes(const Sizes& sizes);
+
+// A set of indices below a fixed size, one bit each, as the channel search
+// keeps its options. An index outside the set is refused, and so is a pair
+// of sets of different sizes.
+class IndexSet {
+public:
+    IndexSet() = default;
+    explicit IndexSet(std::size_t size) : size_(size), words_((size + 63) / 64, 0) {}
+
+    void insert(int index)
+    {
+        if (outside(index)) refuseIndex(index);
+        words_[index / 64] |= bit(index);
+    }
+    void erase(int index)
+    {
+        if (outside(index)) refuseIndex(index);
+        words_[index / 64] &= ~bit(index);
+    }
+    bool contains(int index) const { return !outside(index) && (words_[index / 64] & bit(index)) != 0; }
+    void unite(const IndexSet& other)
+    {
+        if (other.size_ != size_) refuseSizes(other);
+        for (std::size_t w = 0; w < words_.size(); ++w) words_[w] |= other.words_[w];
+    }
+    bool meets(const IndexSet& other) const
+    {
+        if (other.size_ != size_) refuseSizes(other);
+        for (std::size_t w = 0; w < words_.size(); ++w)
+            if (words_[w] & other.words_[w]) return true;
+        return false;
+    }
+
+private:
+    bool outside(int index) const { return index < 0 || static_cast<std::size_t>(index) >= size_; }
+    static std::uint64_t bit(int index) { return std::uint64_t{1} << (index % 64); }
+    [[noreturn]] void refuseIndex(int index) const;
+    [[noreturn]] void refuseSizes(const IndexSet& other) const;
+
+    std::size_t size_ = 0;
+    std::vector<std::uint64_t> words_;
+};
 
 // Places the runs side by side, then wires every net on a Metal1 trunk in the
 // channel between the bands. A diffusion contact reaches its trunk straight up

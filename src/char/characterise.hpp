@@ -6,6 +6,7 @@
 
 #include <functional>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -47,7 +48,13 @@ struct CheckGrid {
 };
 
 const CheckGrid& checkGrid();
-constexpr double checkResolution = 2e-12;  // s, the widest interval a search may leave
+// A search narrows each boundary to 1 % of its lag, or to 2 ps where that
+// is wider, and reports the bound on the passing side.
+constexpr double checkResolution = 2e-12;  // s
+constexpr double checkShare = 0.01;
+
+// the widest interval that a search may leave around a boundary at `lag` (s)
+double checkWidth(double lag);
 
 // A constraint is its boundary moved out by 10 % of its size, at most
 // 20 ps. The boundary shifts by up to 10 ps with the cell's history (what
@@ -154,7 +161,6 @@ struct CellPlan {
     double window = 12e-9;
     double checkReach = 1.2e-9;
     double checkWindow = 2.5e-9;
-    double delayStep = 0;  // s, the delay decks' largest step; 0 for the default
 };
 
 // Fills groups, leakage states and pin runs from the next-state function:
@@ -225,20 +231,54 @@ struct CharacteriseSetup {
     std::string netlist;     // extracted cell netlist
     std::string runFolder;   // one subfolder a run
     std::string deviceModels;
-    SimulatorSetup simulator;
-    int workers = 1;
-    std::function<void(std::size_t, std::size_t)> progress;
+    // Where above 0, delay and pin runs take this fixed largest step (s)
+    // instead of letting the truncation error set it: a reference to
+    // check the usual runs against.
+    double fixedStep = 0;
 };
 
-// Decks for every event, capacitance and leakage run of a cell at a corner
-std::vector<RunRequest> planRuns(const CellPlan& plan, const Corner& corner, const CharacteriseSetup& setup);
+// A route's state, saved once at the end of its setup and restored with
+// .ic of every node into each deck that starts from it, so no deck replays
+// its setup or finds a cold operating point. Searches keep their own
+// schedule (setup vectors 2 ns apart), so their states are kept apart.
+struct StateKey {
+    std::vector<Vector> route;
+    bool search = false;
+    bool operator<(const StateKey& other) const;
+};
 
-// One search's setup and hold in ns. Refuses a search whose state was not
-// reached, whose far ends do not give the two orders' outcomes, or that
-// left an interval wider than the resolution.
-void readSearch(const RunResult& result, const std::string& folder, double& setup, double& hold);
+// each saved state as the .ic lines of every node
+using StateBank = std::map<StateKey, std::string>;
 
-CellResult characterise(const CellPlan& plan, const Corner& corner, double area, const CharacteriseSetup& setup);
+struct StateRequest {
+    StateKey key;
+    std::vector<std::string> nodes;  // as ngspice names them: outputs, then xdut.NET
+    RunRequest run;
+};
+
+// The nodes whose voltages make up a state: the cell's outputs and every
+// net inside it. Refuses a netlist without the cell's subcircuit or ports.
+std::vector<std::string> cellNodes(const std::string& netlist, const CellPlan& plan, const std::string& origin);
+
+// one run for each distinct route of a cell at a corner
+std::vector<StateRequest> planStates(const CellPlan& plan, const Corner& corner, const CharacteriseSetup& setup,
+                                     const std::vector<std::string>& nodes);
+
+// A saved state as .ic lines. Refuses a node without its one value, a
+// value outside the supply, and outputs that do not hold the route's levels.
+std::string restoreLines(const CellPlan& plan, const Corner& corner, const StateRequest& request,
+                         const RunResult& result);
+
+// Decks for every event, capacitance and leakage run of a cell at a corner,
+// each from its route's saved state
+std::vector<RunRequest> planRuns(const CellPlan& plan, const Corner& corner, const CharacteriseSetup& setup,
+                                 const StateBank& states);
+
+// The setup and hold in ns of one point of a run's searches, in the
+// grid's order. Refuses a search whose state was not reached, whose far
+// ends do not give the two orders' outcomes, or that left an interval
+// wider than checkWidth.
+void readSearch(const RunResult& result, std::size_t point, const std::string& folder, double& setup, double& hold);
 
 // The tables of one cell from the results of its planned runs, in order
 CellResult assemble(const CellPlan& plan, const Corner& corner, double area, const std::vector<RunRequest>& runs,

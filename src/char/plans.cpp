@@ -509,12 +509,6 @@ CellPlan ledrLatch()
     }
     table << "    }\n";
     plan.extra = table.str();
-
-    // Its 32 delay runs are most of the library's time. At a 20 ps largest
-    // step its delays stay within 0.1 %, transitions within 1.3 % and
-    // energies within 0.5 % of a 10 ps run (D1 to Q0, typ), at 0.57 times
-    // the processor time.
-    plan.delayStep = 20e-12;
     return plan;
 }
 
@@ -582,10 +576,6 @@ CellPlan ledrEncoder()
     plan.quietStep = 1e-9;
     plan.window = 6e-9;
     plan.checkReach = 2e-9;
-
-    // Its delays are 0.5 ns and more: at a 40 ps largest step they stay
-    // within 0.2 % of a 10 ps run, slews within 1 % and energies within 3 %.
-    plan.delayStep = 40e-12;
     return plan;
 }
 
@@ -610,7 +600,6 @@ CellPlan ledrXor()
     // At slow with the largest load Z falls up to 3 ns after its input.
     plan.quietStep = 1e-9;
     plan.window = 6e-9;
-    plan.delayStep = 40e-12;
     return plan;
 }
 
@@ -645,7 +634,6 @@ CellPlan ledrLatchReset()
     plan.window = 6e-9;
     plan.checkReach = 3.5e-9;
     plan.checkWindow = 5e-9;
-    plan.delayStep = 40e-12;
     return plan;
 }
 

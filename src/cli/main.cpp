@@ -2,6 +2,8 @@
 // main.cpp
 // The cilt command line
 // ======================================================================
+#include <sched.h>
+
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
@@ -101,10 +103,20 @@ std::string readText(const std::string& path)
     return text.str();
 }
 
+// the processors this process may run on, as taskset or a container sets them
+int processorsAvailable()
+{
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof(set), &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
+    return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+}
+
 // every corner's library, with the given cells characterised again
 void characteriseCells(const std::string& kitName, const std::string& pdkRoot, bool all,
                        std::vector<std::string> cells, const std::string& cornerText, const std::string& netlists,
-                       const std::string& libDirectory, const std::string& runDirectory, int workers)
+                       const std::string& libDirectory, const std::string& runDirectory, int workers,
+                       double fixedStep)
 {
     if (all == !cells.empty()) throw Error("char needs exactly one of --cell and --all");
     if (workers < 1) throw Error("--jobs must be at least 1");
@@ -135,11 +147,15 @@ void characteriseCells(const std::string& kitName, const std::string& pdkRoot, b
     }
 
     // Every cell at every corner shares one pool, the largest cells first,
-    // so no corner waits for the last runs of another.
+    // so no corner waits for the last runs of another. The routes' states
+    // are saved first, and every other run starts from one of them.
     struct Job {
         const CellPlan* plan;
         const Corner* corner;
         double area;
+        CharacteriseSetup setup;
+        std::size_t firstState;
+        std::size_t stateCount;
         std::size_t first;
         std::size_t count;
     };
@@ -148,25 +164,57 @@ void characteriseCells(const std::string& kitName, const std::string& pdkRoot, b
         return a->groups.size() + a->checks.size() > b->groups.size() + b->checks.size();
     });
     std::vector<Job> jobs;
-    std::vector<RunRequest> requests;
+    std::vector<StateRequest> states;
     for (const CellPlan* plan : order) {
         Cell drawn = drawCell(context, plan->name);
         double area = toUm(drawn.width()) * toUm(drawn.height());
+        const std::string netlist = netlists + "/" + plan->name + ".spice";
+        const std::vector<std::string> nodes = cellNodes(readText(netlist), *plan, netlist);
         for (const Corner* corner : chosen) {
             CharacteriseSetup run;
-            run.netlist = fs::absolute(netlists + "/" + plan->name + ".spice").string();
+            run.netlist = fs::absolute(netlist).string();
             run.runFolder = fs::absolute(runDirectory).string();
             run.deviceModels = setup.kit.files().deviceModels;
-            std::vector<RunRequest> planned = planRuns(*plan, *corner, run);
-            jobs.push_back({plan, corner, area, requests.size(), planned.size()});
-            requests.insert(requests.end(), planned.begin(), planned.end());
+            run.fixedStep = fixedStep;
+            std::vector<StateRequest> planned = planStates(*plan, *corner, run, nodes);
+            jobs.push_back({plan, corner, area, run, states.size(), planned.size(), 0, 0});
+            states.insert(states.end(), planned.begin(), planned.end());
         }
     }
     SimulatorSetup simulator;
     simulator.modelCode = setup.kit.files().modelCode;
-    std::vector<RunResult> results = runAll(requests, simulator, workers, [](std::size_t done, std::size_t planned) {
-        if (done % 20 == 0 || done == planned) std::cerr << "cilt char: " << done << " of " << planned << " runs\n";
-    });
+    auto progress = [](const char* what) {
+        return [what](std::size_t done, std::size_t planned) {
+            if (done % 20 == 0 || done == planned)
+                std::cerr << "cilt char: " << done << " of " << planned << " " << what << "\n";
+        };
+    };
+    std::vector<RunRequest> stateRuns;
+    for (const StateRequest& state : states) stateRuns.push_back(state.run);
+    std::vector<RunResult> saved = runAll(stateRuns, simulator, workers, progress("saved states"));
+
+    std::vector<RunRequest> requests;
+    for (Job& job : jobs) {
+        StateBank bank;
+        for (std::size_t k = job.firstState; k < job.firstState + job.stateCount; ++k)
+            bank[states[k].key] = restoreLines(*job.plan, *job.corner, states[k], saved[k]);
+        std::vector<RunRequest> planned = planRuns(*job.plan, *job.corner, job.setup, bank);
+        job.first = requests.size();
+        job.count = planned.size();
+        requests.insert(requests.end(), planned.begin(), planned.end());
+    }
+    std::vector<RunResult> results = runAll(requests, simulator, workers, progress("runs"));
+
+    // each run's wall and processor time, the longest first
+    {
+        std::vector<RunRequest> all = stateRuns;
+        all.insert(all.end(), requests.begin(), requests.end());
+        std::vector<RunResult> found = saved;
+        found.insert(found.end(), results.begin(), results.end());
+        std::ofstream times(fs::path(runDirectory) / "runs.tsv");
+        times << runTimes(all, found);
+        if (!times) throw Error("cannot write " + runDirectory + "/runs.tsv");
+    }
 
     OutputSet outputs;
     for (const Corner* corner : chosen) {
@@ -241,14 +289,18 @@ int main(int argc, char** argv)
     std::string netlistDirectory = "build/extracted";
     std::string libDirectory = "lib";
     std::string runDirectory = "build/char";
-    int workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    int workers = processorsAvailable();
     chr->add_option("--cell", charCells, "cell to characterise (repeat, or a comma list)")->delimiter(',');
     chr->add_flag("--all", charAll, "every cell with a characterisation plan");
     chr->add_option("--corners", cornerText, "corners, such as typ,slow")->capture_default_str();
     chr->add_option("--netlists", netlistDirectory, "folder of the extracted CELL.spice")->capture_default_str();
     chr->add_option("--lib-dir", libDirectory, "folder of the Liberty files")->capture_default_str();
     chr->add_option("--runs", runDirectory, "folder of the ngspice run folders")->capture_default_str();
-    chr->add_option("-j,--jobs", workers, "ngspice runs at once (default: the number of cores)");
+    chr->add_option("-j,--jobs", workers, "ngspice runs at once (default: the processors it may use)");
+    double fixedStep = 0;
+    chr->add_option("--fixed-step", fixedStep,
+                    "a fixed largest step in s for delay and pin runs, such as 2e-12, to make a reference library")
+        ->check(CLI::PositiveNumber);
 
     // specify
     CLI::App* spec = app.add_subcommand("specify", "write Verilog specify blocks from a Liberty file");
@@ -291,7 +343,7 @@ int main(int argc, char** argv)
             std::cout << setup.rows.table(setup.kit.rules());
         } else if (chr->parsed()) {
             characteriseCells(kitName, pdkRoot, charAll, charCells, cornerText, netlistDirectory, libDirectory,
-                              runDirectory, workers);
+                              runDirectory, workers, fixedStep);
         } else if (spec->parsed()) {
             writeSpecify(specifyLibrary, modelDirectory);
         }

@@ -4,9 +4,13 @@
 // ======================================================================
 #include "spice/ngspice.hpp"
 
+#include <sys/resource.h>
 #include <sys/wait.h>
+#include <unistd.h>
 
+#include <algorithm>
 #include <atomic>
+#include <chrono>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -131,11 +135,30 @@ RunResult runOne(const RunRequest& request, const SimulatorSetup& setup)
     writeFile(folder / ".spiceinit", init);
     writeFile(folder / "deck.sp", request.deck);
 
+    // wait4 gives the processor time of this run's shell and ngspice alone
     std::string command = "cd '" + folder.string() + "' && " + setup.program + " -b deck.sp > run.log 2>&1";
-    int status = std::system(command.c_str());
-    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+    const auto started = std::chrono::steady_clock::now();
+    pid_t child = fork();
+    if (child == -1) throw Error(folder.string() + ": cannot start ngspice");
+    if (child == 0) {
+        execl("/bin/sh", "sh", "-c", command.c_str(), static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    struct rusage usage {};
+    pid_t waited;
+    do {
+        waited = wait4(child, &status, 0, &usage);
+    } while (waited == -1 && errno == EINTR);
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    if (waited == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw Error(folder.string() + ": ngspice did not finish cleanly (see run.log)");
-    return readRunOutput(readWhole(folder / "run.log"), request.expect, folder.string());
+
+    RunResult result = readRunOutput(readWhole(folder / "run.log"), request.expect, folder.string());
+    result.wallSeconds = wall;
+    result.processorSeconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+                              static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec) * 1e-6;
+    return result;
 }
 
 }  // namespace
@@ -181,6 +204,22 @@ std::vector<RunResult> runAll(const std::vector<RunRequest>& requests, const Sim
     for (std::thread& thread : threads) thread.join();
     if (!failure.empty()) throw Error(failure);
     return results;
+}
+
+std::string runTimes(const std::vector<RunRequest>& requests, const std::vector<RunResult>& results)
+{
+    if (requests.size() != results.size()) throw Error("run times: results do not match the runs");
+    std::vector<std::size_t> order(requests.size());
+    for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
+    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
+        return results[a].processorSeconds > results[b].processorSeconds;
+    });
+    std::ostringstream text;
+    text.setf(std::ios::fixed);
+    text.precision(2);
+    for (std::size_t k : order)
+        text << requests[k].folder << "\t" << results[k].wallSeconds << "\t" << results[k].processorSeconds << "\n";
+    return text.str();
 }
 
 }  // namespace cilt

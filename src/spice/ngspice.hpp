@@ -16,6 +16,8 @@ namespace cilt {
 // point of a table, and keeps the order of the run.
 struct RunResult {
     std::map<std::string, std::vector<double>> values;
+    double wallSeconds = 0;
+    double processorSeconds = 0;  // user plus system of the run's processes
 
     const std::vector<double>& at(const std::string& name) const;
 };
@@ -42,5 +44,8 @@ RunResult readRunOutput(const std::string& text, const std::map<std::string, std
 // named. `progress` is called with runs done and runs planned.
 std::vector<RunResult> runAll(const std::vector<RunRequest>& requests, const SimulatorSetup& setup, int workers,
                               const std::function<void(std::size_t, std::size_t)>& progress = {});
+
+// One line a run: folder, wall and processor seconds, the longest first
+std::string runTimes(const std::vector<RunRequest>& requests, const std::vector<RunResult>& results);
 
 }  // namespace cilt

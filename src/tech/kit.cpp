@@ -6,7 +6,6 @@
 
 #include <cmath>
 #include <fstream>
-#include <regex>
 #include <sstream>
 
 #include <nlohmann/json.hpp>
@@ -33,6 +32,81 @@ bool fileExists(const std::string& path)
     return static_cast<bool>(stream);
 }
 
+// ----------------------------------------------------------------------
+// Line matching
+// ----------------------------------------------------------------------
+
+// The kit's files are matched by hand rather than with std::regex, which
+// took most of the start-up time. Blank means the C locale's white space.
+bool isBlank(char c) { return c == ' ' || c == '\t' || c == '\n' || c == '\v' || c == '\f' || c == '\r'; }
+bool isDigit(char c) { return c >= '0' && c <= '9'; }
+
+std::size_t skipBlanks(const std::string& text, std::size_t at)
+{
+    while (at < text.size() && isBlank(text[at])) ++at;
+    return at;
+}
+
+// a keyword at the start of the line after blanks, then at least one blank
+bool startsWithWord(const std::string& line, const char* word, std::size_t& at)
+{
+    at = skipBlanks(line, 0);
+    const std::string keyword(word);
+    if (line.compare(at, keyword.size(), keyword) != 0) return false;
+    at += keyword.size();
+    if (at >= line.size() || !isBlank(line[at])) return false;
+    at = skipBlanks(line, at);
+    return true;
+}
+
+// "LAYER name" alone on its line
+bool layerStart(const std::string& line, std::string& name)
+{
+    std::size_t at = 0;
+    if (!startsWithWord(line, "LAYER", at)) return false;
+    std::size_t end = at;
+    while (end < line.size() && !isBlank(line[end])) ++end;
+    if (end == at || skipBlanks(line, end) != line.size()) return false;
+    name = line.substr(at, end - at);
+    return true;
+}
+
+// "PITCH value ;" at the start of its line, anything after the semicolon
+bool pitchLine(const std::string& line, std::string& value)
+{
+    std::size_t at = 0;
+    if (!startsWithWord(line, "PITCH", at)) return false;
+    std::size_t end = at;
+    while (end < line.size() && (isDigit(line[end]) || line[end] == '.')) ++end;
+    std::size_t semicolon = skipBlanks(line, end);
+    if (end == at || semicolon >= line.size() || line[semicolon] != ';') return false;
+    value = line.substr(at, end - at);
+    return true;
+}
+
+// "layer/datatype" with an optional "@index", blanks around
+bool layerSource(const std::string& text, std::string& layer, std::string& datatype)
+{
+    auto digits = [&](std::size_t from) {
+        std::size_t end = from;
+        while (end < text.size() && isDigit(text[end])) ++end;
+        return end;
+    };
+    std::size_t at = skipBlanks(text, 0);
+    std::size_t slash = digits(at);
+    if (slash == at || slash >= text.size() || text[slash] != '/') return false;
+    std::size_t end = digits(slash + 1);
+    if (end == slash + 1) return false;
+    layer = text.substr(at, slash - at);
+    datatype = text.substr(slash + 1, end - slash - 1);
+    if (end < text.size() && text[end] == '@') {
+        std::size_t index = digits(end + 1);
+        if (index == end + 1) return false;
+        end = index;
+    }
+    return skipBlanks(text, end) == text.size();
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------
@@ -53,16 +127,15 @@ LayerTable LayerTable::readLyp(const std::string& path)
 
     LayerTable table;
     table.path_ = path;
-    static const std::regex sourcePattern(R"(^\s*(\d+)/(\d+)(@\d+)?\s*$)");
     for (pugi::xml_node entry : root.children("properties")) {
         std::string name = entry.child_value("name");
         std::string source = entry.child_value("source");
         if (name.empty()) continue;
-        std::smatch match;
-        if (!std::regex_match(source, match, sourcePattern))
+        std::string layer, datatype;
+        if (!layerSource(source, layer, datatype))
             throw Error("layer table " + path + ": layer " + name + " has a garbled source '" + source +
                         "'");
-        table.entries_[name] = {std::stoi(match[1]), std::stoi(match[2])};
+        table.entries_[name] = {std::stoi(layer), std::stoi(datatype)};
     }
     if (table.entries_.empty()) throw Error("layer table " + path + " names no layer");
     return table;
@@ -131,17 +204,15 @@ RoutingPitches RoutingPitches::readTechLef(const std::string& path)
 {
     std::string text = readText(path, "technology LEF");
     std::map<std::string, Coord> pitch;
-    static const std::regex layerStart(R"(^\s*LAYER\s+(\S+)\s*$)");
-    static const std::regex pitchLine(R"(^\s*PITCH\s+([0-9.]+)\s*;)");
     std::istringstream lines(text);
     std::string line;
     std::string current;
+    std::string word;
     while (std::getline(lines, line)) {
-        std::smatch match;
-        if (std::regex_match(line, match, layerStart)) {
-            current = match[1];
-        } else if (!current.empty() && std::regex_search(line, match, pitchLine)) {
-            pitch[current] = toNm(std::stod(match[1]));
+        if (layerStart(line, word)) {
+            current = word;
+        } else if (!current.empty() && pitchLine(line, word)) {
+            pitch[current] = toNm(std::stod(word));
         } else if (line.find("END " + current) != std::string::npos) {
             current.clear();
         }

@@ -11,6 +11,9 @@ import re
 import shutil
 import subprocess
 import sys
+import time
+
+import jobserver
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -30,16 +33,26 @@ OSDI_FILES    = (("ihp-sg13g2", "libs.tech", "ngspice", "osdi", "psp103.osdi"),
 # Transient timing
 # ----------------------------------------------------------------------
 
-STEP         = 10e-12
-EDGE_START   = 1e-9
-EDGE         = 100e-12
-FLIP_STEPS   = 500
-TAIL_STEPS   = 50
-SWEEP_STEPS  = 720
-RAIL_BAND    = 0.1
-NEWTON_STEPS = 500
-GMIN         = 1e-14
-SHUNT        = 1e14
+STEP                 = 10e-12
+EDGE_START           = 1e-9
+EDGE                 = 100e-12
+FLIP_TIME            = 5e-9
+TAIL                 = 0.5e-9
+SWEEP_STEPS          = 720
+RAIL_BAND            = 0.1
+NEWTON_STEPS         = 500
+GMIN                 = 1e-14
+SHUNT                = 1e14
+
+# Flip transients let the truncation error set the step (trtol 0.3,
+# against ngspice's default of 7), so the quiet stretches around a flip
+# take few steps. The largest step is held to 50 ps because a slow flip
+# creeps against its keeper for up to 2.6 ns. At 500 ps such flips crossed
+# up to 36 ps early, and at 50 ps every flip stayed within 7 ps of a run
+# at a fixed 10 ps step.
+TRUNCATION_TOLERANCE = 0.3
+LARGEST_STEP         = 50e-12
+FLIP_OPTIONS         = f"trtol={TRUNCATION_TOLERANCE:g}"
 
 KINDS = ("flip to 0", "flip to 1", "hold of 1", "hold of 0")
 
@@ -428,10 +441,10 @@ def fixed_nets(cell, vector):
 
 def flip_window():
     start = EDGE_START + EDGE / 2
-    return start, EDGE_START + FLIP_STEPS * STEP
+    return start, EDGE_START + FLIP_TIME
 
 
-def deck(cell, corner, library, tag, title, body, control):
+def deck(cell, corner, library, tag, title, body, control, options=""):
     """One instance a deck: several in one circuit can stall Newton at -40 C."""
     # At -40 C the off stacks of LEDRENC leave nodes that almost nothing
     # ties, and ngspice's direct Newton and default gmin stepping fail
@@ -442,7 +455,7 @@ def deck(cell, corner, library, tag, title, body, control):
              f".lib '{library}' mos_{corner.process}",
              ".include 'probe.spice'",
              f".temp {corner.temperature}",
-             f".option itl1={NEWTON_STEPS} noopiter gmin={GMIN:g} rshunt={SHUNT:g}",
+             f".option itl1={NEWTON_STEPS} noopiter gmin={GMIN:g} rshunt={SHUNT:g} {options}".rstrip(),
              "",
              "* supplies",
              f"vsupply vdd 0 {corner.supply:g}",
@@ -463,6 +476,7 @@ def deck(cell, corner, library, tag, title, body, control):
 
 
 def write_decks(cell, ports, corner, library):
+    """Each probe's own deck, as (name, text, expected), and the probes."""
     supply = corner.supply
     middle = supply / 2
     decks, probes = [], []
@@ -483,6 +497,31 @@ def write_decks(cell, ports, corner, library):
     # Every stored state is forced by a source and never set by .nodeset,
     # which gmin stepping, source stepping and the transient op drop, so
     # each operating point here is the only one.
+    for probe, nets, title in level_probes(cell):
+        body = [f"* {title}", instance(probe.tag, cell, ports, nets)]
+        control = ["op", f"let {probe.tag} = v({probe.tag}_{probe.node.lower()})", f"print {probe.tag}"]
+        decks.append(deck(cell, corner, library, probe.tag, probe.kind, body, control))
+        probes.append(probe)
+
+    # flip transients
+    for probe, sources, held, output, edge in flip_probes(cell):
+        tag = probe.tag
+        nets = {cell.supply.lower(): "vdd", cell.ground.lower(): "0"}
+        body = ["* inputs switch from the old state, held by .ic until the start"]
+        for port, (first, last) in sources.items():
+            nets[port] = f"{tag}_{port}"
+            body.append(f"v{tag}_{port} {tag}_{port} 0 pwl({ramp(supply, first, last)})")
+        body.append(instance(tag, cell, ports, nets))
+        body.append(f".ic v({tag}_{probe.node.lower()})={supply * held:g} v({tag}_{output})={supply * (1 - held):g}")
+        control = [flip_tran(), *flip_measures(tag, f"v({tag}_{output})", middle, edge)]
+        decks.append(deck(cell, corner, library, tag, probe.kind, body, control, FLIP_OPTIONS))
+        probes.append(probe)
+    return decks, probes
+
+
+def level_probes(cell):
+    """Each level probe, the nets of its ports and its title."""
+    found = []
     for node in cell.nodes:
         levels = [("flip to 0", "f0", node.fall, 0, "stack against a fully-on keeper, output forced to the old state"),
                   ("flip to 1", "f1", node.rise, 1, "stack against a fully-on keeper, output forced to the old state"),
@@ -490,40 +529,130 @@ def write_decks(cell, ports, corner, library):
                   ("hold of 0", "h0", node.hold, 1, "keeper against leakage, stacks off, output forced to the stored state")]
         for kind, prefix, vectors, output, title in levels:
             for index, vector in enumerate(vectors):
-                tag = f"{prefix}_{node.name}_{index}"
-                nets = fixed_nets(cell, vector) | {node.output.lower(): level_net(output)}
-                body = [f"* {title}", instance(tag, cell, ports, nets)]
-                control = ["op", f"let {tag} = v({tag}_{node.name.lower()})", f"print {tag}"]
-                decks.append(deck(cell, corner, library, tag, kind, body, control))
-                probes.append(Probe(tag, node.name, kind, vector))
+                probe = Probe(f"{prefix}_{node.name}_{index}", node.name, kind, vector)
+                found.append((probe, fixed_nets(cell, vector) | {node.output.lower(): level_net(output)}, title))
+    return found
 
-    # flip transients
-    start, end = flip_window()
-    stop = end + TAIL_STEPS * STEP
+
+def flip_probes(cell):
+    """Each flip probe, the first and last level of each input it drives,
+    the stored level that .ic holds, its output and the output's edge."""
+    found = []
     for node in cell.nodes:
         falls, rises = flip_starts(node)
         for kind, vectors, starts, edge in (("flip to 0", node.fall, falls, "rise"), ("flip to 1", node.rise, rises, "fall")):
             held = 1 if kind == "flip to 0" else 0
             for index, (vector, before) in enumerate(zip(vectors, starts)):
-                tag = f"t{kind[-1]}_{node.name}_{index}"
-                nets = {cell.supply.lower(): "vdd", cell.ground.lower(): "0"}
                 old, new = parse_vector(before), parse_vector(vector)
-                body = ["* inputs switch from the old state, held by .ic until the start"]
-                for port in sorted(set(old) | set(new)):
-                    first, last = supply * old.get(port, new.get(port)), supply * new.get(port, old.get(port))
-                    net = f"{tag}_{port.lower()}"
-                    nets[port.lower()] = net
-                    body.append(f"v{tag}_{port.lower()} {net} 0 pwl(0 {first:g} {EDGE_START:g} {first:g} {EDGE_START + EDGE:g} {last:g})")
-                body.append(instance(tag, cell, ports, nets))
-                body.append(f".ic v({tag}_{node.name.lower()})={supply * held:g} v({tag}_{node.output.lower()})={supply * (1 - held):g}")
-                output = f"v({tag}_{node.output.lower()})"
-                control = [f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-                           f"meas tran {tag}_before find {output} at={EDGE_START:g}",
-                           f"meas tran {tag}_cross when {output}={middle:g} {edge}=1",
-                           f"meas tran {tag}_after find {output} at={end:g}"]
-                decks.append(deck(cell, corner, library, tag, kind, body, control))
-                probes.append(Probe(tag, node.name, kind, vector))
-    return decks, probes
+                sources = {port.lower(): (old.get(port, new.get(port)), new.get(port, old.get(port))) for port in sorted(set(old) | set(new))}
+                probe = Probe(f"t{kind[-1]}_{node.name}_{index}", node.name, kind, vector)
+                found.append((probe, sources, held, node.output.lower(), edge))
+    return found
+
+
+def ramp(supply, first, last):
+    first, last = supply * first, supply * last
+    return f"0 {first:g} {EDGE_START:g} {first:g} {EDGE_START + EDGE:g} {last:g}"
+
+
+def flip_stop():
+    return flip_window()[1] + TAIL
+
+
+def flip_tran():
+    return f"tran {STEP:g} {flip_stop():g} 0 {LARGEST_STEP:g}"
+
+
+def flip_measures(tag, output, middle, edge):
+    end = flip_window()[1]
+    return [f"meas tran {tag}_before find {output} at={EDGE_START:g}",
+            f"meas tran {tag}_cross when {output}={middle:g} {edge}=1",
+            f"meas tran {tag}_after find {output} at={end:g}"]
+
+# ----------------------------------------------------------------------
+# Shared decks
+# ----------------------------------------------------------------------
+# Reading the kit's models and setting up the cell's devices cost more
+# than most of the operating points that follow, so the probes that wire
+# the cell alike share one deck. Sources take the place of the rails at
+# the driven ports and are set anew before each analysis, which ngspice
+# starts afresh: gmin stepping clears the solution and the device states.
+
+
+@dataclasses.dataclass(frozen=True)
+class Batch:
+    name: str
+    text: str
+    expected: frozenset
+    singles: tuple = ()
+
+
+def write_batches(cell, ports, corner, library):
+    """The shared decks, each with the probes' own decks to fall back on,
+    the threshold decks on their own, and the probes."""
+    decks, probes = write_decks(cell, ports, corner, library)
+    singles = {name[:-3]: (name, text, expected) for name, text, expected in decks}
+    batches = [Batch(name, text, frozenset(expected)) for name, text, expected in decks if name.startswith("vtc_")]
+    supply = corner.supply
+    rails = {cell.supply.lower(), cell.ground.lower()}
+
+    # levels, one deck for each set of driven ports
+    groups = {}
+    for probe, nets, _ in level_probes(cell):
+        levels = tuple(sorted((port, int(net == "vdd")) for port, net in nets.items() if port not in rails))
+        groups.setdefault(tuple(port for port, _ in levels), {}).setdefault(levels, []).append(probe)
+    for number, settings in enumerate(groups.values()):
+        first = next(iter(settings))
+        body = ["* driven ports, set before each operating point"]
+        body += [f"vop_{port} op_{port} 0 {supply * level:g}" for port, level in first]
+        body.append(instance("op", cell, ports, {cell.supply.lower(): "vdd", cell.ground.lower(): "0"}))
+        control = []
+        for levels, members in settings.items():
+            control += level_control(levels, supply)
+            for probe in members:
+                control += [f"let {probe.tag} = v(op_{probe.node.lower()})", f"print {probe.tag}"]
+        name, text, expected = deck(cell, corner, library, f"levels_{number}", "stack and keeper levels", body, control)
+        batches.append(shared(name, text, expected, [singles[probe.tag] for group in settings.values() for probe in group]))
+
+    # flips, one deck for each node, direction and set of driven inputs
+    groups = {}
+    for probe, sources, held, output, edge in flip_probes(cell):
+        groups.setdefault((probe.node, probe.kind, tuple(sources)), []).append((probe, sources, held, output, edge))
+    for (node, kind, driven), members in groups.items():
+        _, sources, held, output, _ = members[0]
+        body = ["* inputs switch from the old state, held by .ic until the start"]
+        body += [f"vrun_{port} run_{port} 0 pwl({ramp(supply, *sources[port])})" for port in driven]
+        body.append(instance("run", cell, ports, {cell.supply.lower(): "vdd", cell.ground.lower(): "0"}))
+        body.append(f".ic v(run_{node.lower()})={supply * held:g} v(run_{output})={supply * (1 - held):g}")
+        control = []
+        for probe, sources, _, _, edge in members:
+            control += flip_control(sources, supply)
+            control += flip_measures(probe.tag, f"v(run_{output})", supply / 2, edge)
+        name, text, expected = deck(cell, corner, library, f"flips_{len(batches)}", kind, body, control, FLIP_OPTIONS)
+        batches.append(shared(name, text, expected, [singles[probe.tag] for probe, *_ in members]))
+    return batches, probes
+
+
+def shared(name, text, expected, members):
+    """A shared deck, or the probe's own deck when it would hold one probe."""
+    if len(members) == 1:
+        return Batch(members[0][0], members[0][1], frozenset(members[0][2]))
+    return Batch(name, text, frozenset(expected), tuple(members))
+
+
+# A failed analysis leaves the last plot current, where a later let or
+# meas would read the previous probe's figures, so each analysis starts
+# by destroying every plot.
+
+
+def level_control(levels, supply):
+    return ["destroy all", *(f"alter vop_{port} dc = {supply * level:g}" for port, level in levels), "op"]
+
+
+def flip_control(sources, supply):
+    return ["destroy all",
+            *(f"alter @vrun_{port}[pwl] = [ {ramp(supply, first, last)} ]" for port, (first, last) in sources.items()),
+            flip_tran()]
 
 
 def write_spiceinit(folder, pdk_root):
@@ -547,7 +676,11 @@ class Point:
     delays: dict = dataclasses.field(default_factory=dict)
     flips: dict = dataclasses.field(default_factory=dict)
     misses: list = dataclasses.field(default_factory=list)
+    fallbacks: list = dataclasses.field(default_factory=list)
     error: str = ""
+    seconds: float = 0.0
+    wall: float = 0.0
+    runs: int = 0
 
     @property
     def passed(self):
@@ -572,29 +705,37 @@ def read_measures(text, expected):
 OP_LOST = "operating point could not be simulated"
 
 
-def simulate_deck(folder, name, text):
+@dataclasses.dataclass
+class Run:
+    returncode: int
+    stdout: str
+    stderr: str
+    seconds: float
+
+
+def run_ngspice(folder, name):
+    """ngspice on one deck, its output kept beside it, and its processor time."""
+    stem = os.path.splitext(name)[0]
+    out, err = os.path.join(folder, f"{stem}.out"), os.path.join(folder, f"{stem}.err")
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=stdout, stderr=stderr)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(out, errors="replace") as stdout, open(err, errors="replace") as stderr:
+        return Run(process.returncode, stdout.read(), stderr.read(), usage.ru_utime + usage.ru_stime)
+
+
+def simulate_deck(folder, name, text, point=None):
     with open(os.path.join(folder, name), "w") as file:
         file.write(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    stem = os.path.splitext(name)[0]
-    with open(os.path.join(folder, f"{stem}.out"), "w") as file:
-        file.write(result.stdout)
-    with open(os.path.join(folder, f"{stem}.err"), "w") as file:
-        file.write(result.stderr)
+    result = run_ngspice(folder, name)
+    if point is not None:
+        point.seconds += result.seconds
+        point.runs += 1
     return result
 
 
-def run_deck(folder, name, text, expected, temperature):
-    result = simulate_deck(folder, name, text)
-
-    # On LEDRLATR's extracted netlist a few flip decks lose their operating
-    # point when gmin stepping comes first and all its fallbacks fail, at
-    # one corner or another, while ngspice's direct Newton finds it. Such a
-    # deck runs once more with direct Newton first, in a deck of its own.
-    if result.returncode != 0 and OP_LOST in result.stdout + result.stderr and " noopiter " in text:
-        name = os.path.splitext(name)[0] + "_newton.sp"
-        result = simulate_deck(folder, name, text.replace(" noopiter ", " ", 1))
-
+def read_run(result, name, expected, temperature):
     # A crossing that never comes is a miss that evaluate() explains
     # from the output level, so only its own error line is let through.
     errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
@@ -609,6 +750,40 @@ def run_deck(folder, name, text, expected, temperature):
     return read_measures(result.stdout, expected)
 
 
+def run_deck(folder, name, text, expected, temperature, point=None):
+    result = simulate_deck(folder, name, text, point)
+
+    # On LEDRLATR's extracted netlist a few flip decks lose their operating
+    # point when gmin stepping comes first and all its fallbacks fail, at
+    # one corner or another, while ngspice's direct Newton finds it. Such a
+    # deck runs once more with direct Newton first, in a deck of its own.
+    if result.returncode != 0 and OP_LOST in result.stdout + result.stderr and " noopiter " in text:
+        name = os.path.splitext(name)[0] + "_newton.sp"
+        result = simulate_deck(folder, name, text.replace(" noopiter ", " ", 1), point)
+    return read_run(result, name, expected, temperature)
+
+
+def run_batch(folder, batch, temperature, point=None):
+    """A shared deck's figures; when it fails or leaves out a figure other
+    than a crossing, its probes run again in their own decks."""
+    if not batch.singles:
+        return run_deck(folder, batch.name, batch.text, batch.expected, temperature, point)
+    result = simulate_deck(folder, batch.name, batch.text, point)
+    try:
+        values = read_run(result, batch.name, batch.expected, temperature)
+        absent = sorted(name for name in batch.expected if name not in values and not name.endswith("_cross"))
+        if absent:
+            raise SweepError(f"{len(absent)} figures missing, first {absent[0]}")
+        return values
+    except SweepError as error:
+        if point is not None:
+            point.fallbacks.append(f"{batch.name} ran as single decks: {error}")
+    values = {}
+    for name, text, expected in batch.singles:
+        values.update(run_deck(folder, name, text, expected, temperature, point))
+    return values
+
+
 def run_corner(cell, probe_text, ports, corner, out, pdk_root):
     folder = os.path.join(out, cell.name, corner.folder)
     point = Point(corner, folder)
@@ -621,10 +796,10 @@ def run_corner(cell, probe_text, ports, corner, out, pdk_root):
         with open(os.path.join(folder, "probe.spice"), "w") as file:
             file.write(probe_text)
 
-        decks, probes = write_decks(cell, ports, corner, os.path.join(pdk_root, *MODEL_LIBRARY))
+        batches, probes = write_batches(cell, ports, corner, os.path.join(pdk_root, *MODEL_LIBRARY))
         values = {}
-        for name, text, expected in decks:
-            values.update(run_deck(folder, name, text, expected, corner.temperature))
+        for batch in batches:
+            values.update(run_batch(folder, batch, corner.temperature, point))
         evaluate(point, cell, probes, values)
         write_margins(point, probes)
     except (SweepError, OSError) as error:
@@ -644,7 +819,7 @@ def measure(values, name, low=None, high=None):
 def evaluate(point, cell, probes, values):
     supply = point.corner.supply
     start, end = flip_window()
-    stop = end + TAIL_STEPS * STEP
+    stop = flip_stop()
     thresholds = {node.name: measure(values, f"threshold_{node.name.lower()}", 0.0, supply) for node in cell.nodes}
     point.threshold = min(thresholds.values())
 
@@ -661,13 +836,13 @@ def evaluate(point, cell, probes, values):
             elif f"{probe.tag}_cross" not in values:
                 if abs(after - new) <= RAIL_BAND * supply:
                     raise SweepError(f"measurement {probe.tag}_cross missing although the output went from {before:.3f} to {after:.3f} V")
-                point.misses.append(f"{where}: output never crossed mid-supply, {after:.3f} V after {FLIP_STEPS} steps")
+                point.misses.append(f"{where}: output never crossed mid-supply, {after:.3f} V {FLIP_TIME * 1e9:g} ns after the edge")
             else:
                 cross = measure(values, f"{probe.tag}_cross", 0.0, stop)
                 if not start < cross <= end:
                     point.misses.append(f"{where}: output crossed at {cross * 1e9:.3f} ns, outside {start * 1e9:.3f} to {end * 1e9:.3f} ns")
                 elif abs(after - new) > RAIL_BAND * supply:
-                    point.misses.append(f"{where}: output {after:.3f} V after {FLIP_STEPS} steps, not the new state")
+                    point.misses.append(f"{where}: output {after:.3f} V {FLIP_TIME * 1e9:g} ns after the edge, not the new state")
                 else:
                     point.flips[probe.tag] = cross - start
                     point.delays[probe.kind] = max(point.delays.get(probe.kind, 0.0), cross - start)
@@ -718,7 +893,7 @@ def report(cell, path, points):
     print("  flip to 1  node - threshold, pull-up stack on, output forced high, keeper pulling low")
     print("  hold of 1  node - threshold, stacks off, output forced low, keeper against leakage, worst hold vector")
     print("  hold of 0  threshold - node, the same with the node low")
-    print(f"delays in ps from the input edge to the output at mid-supply, limit {FLIP_STEPS} steps of {STEP * 1e12:g} ps")
+    print(f"delays in ps from the input edge to the output at mid-supply, which it must reach within {FLIP_TIME * 1e9:g} ns of the edge")
     print()
 
     header = f"{'process':<8}{'supply':>7}{'temp':>7}{'thresh':>9}{'flip 0':>9}{'flip 1':>9}{'hold 1':>9}{'hold 0':>9}{'t flip 0':>10}{'t flip 1':>10}  verdict"
@@ -735,6 +910,8 @@ def report(cell, path, points):
         print(f"{start}{point.threshold:>9.3f}{margins}{delays}  {'PASS' if point.passed else 'MISS'}")
         for miss in point.misses:
             print(f"{'':<22}miss: {miss}")
+        for fallback in point.fallbacks:
+            print(f"{'':<22}note: {fallback}")
     print()
 
     print("worst margins:")
@@ -747,6 +924,7 @@ def report(cell, path, points):
         print(f"  {kind:<10} {margin:>8.3f} V  at {point.corner.label:<18} node {probe.node}, {probe.vector}")
     print()
 
+    print(f"processor time {sum(point.seconds for point in points):.1f} s in {sum(point.runs for point in points)} ngspice runs")
     failed = [point for point in points if point.error]
     missed = [point for point in points if not point.error and point.misses]
     if failed:
@@ -774,34 +952,84 @@ def find_kit():
     return os.path.abspath(pdk_root)
 
 
+def probe_count(cell):
+    return sum(1 + 2 * (len(node.fall) + len(node.rise) + len(node.hold)) for node in cell.nodes)
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Flip and hold margins of a cell's keepers over 20 corner points.")
-    parser.add_argument("netlist", help="the cell's schematic or extracted netlist")
-    parser.add_argument("--cell", default="C2", help="cell name (default C2)")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs (default: cores)")
+    parser = argparse.ArgumentParser(description="Flip and hold margins of cells' keepers over 20 corner points.")
+    parser.add_argument("netlists", nargs="+", help="each cell's schematic or extracted netlist")
+    parser.add_argument("--cell", action="append", help="the cell of each netlist, in the same order (default C2)")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="parallel ngspice runs (default: the processors it may use)")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "keeper_sweep"), help="run folders (default build/keeper_sweep)")
-    options = parser.parse_args(arguments)
+    options = parser.parse_intermixed_args(arguments)
+    names = options.cell or ["C2"]
 
     try:
-        if options.cell not in CELLS:
-            raise SweepError(f"no keeper table for cell '{options.cell}' (known: {', '.join(sorted(CELLS))})")
+        if len(names) != len(options.netlists):
+            raise SweepError(f"{len(options.netlists)} netlists for {len(names)} cells: give one --cell for each netlist")
+        twice = sorted(name for name in set(names) if names.count(name) > 1)
+        if twice:
+            raise SweepError(f"cell {twice[0]} given twice")
         if options.workers < 1:
             raise SweepError("--workers must be at least 1")
-        cell = CELLS[options.cell]
         pdk_root = find_kit()
         if shutil.which("ngspice") is None:
             raise SweepError("ngspice is not on PATH")
-        probe_text, ports = probe_netlist(options.netlist, cell)
     except SweepError as error:
         print(f"keeper_sweep: {error}", file=sys.stderr)
-        print(f"keeper sweep {options.cell}: FAIL, nothing simulated")
+        for name in names:
+            print(f"keeper sweep {name}: FAIL, nothing simulated")
         return 2
 
+    sweeps, status = [], 0
+    for name, netlist in zip(names, options.netlists):
+        try:
+            if name not in CELLS:
+                raise SweepError(f"no keeper table for cell '{name}' (known: {', '.join(sorted(CELLS))})")
+            probe_text, ports = probe_netlist(netlist, CELLS[name])
+            sweeps.append((CELLS[name], netlist, probe_text, ports))
+        except SweepError as error:
+            print(f"keeper_sweep: {error}", file=sys.stderr)
+            print(f"keeper sweep {name}: FAIL, nothing simulated")
+            status = 2
+
+    # every cell's corners in one pool, the cells with the most probes first
     out = os.path.abspath(options.out)
+    slots = jobserver.Slots(options.workers)
+
+    def sweep_corner(cell, probe_text, ports, corner):
+        with slots.slot():
+            began = time.monotonic()
+            point = run_corner(cell, probe_text, ports, corner, out, pdk_root)
+            point.wall = time.monotonic() - began
+            return point
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
-        jobs = [pool.submit(run_corner, cell, probe_text, ports, corner, out, pdk_root) for corner in corners()]
-        points = [job.result() for job in jobs]
-    return report(cell, os.path.abspath(options.netlist), points)
+        jobs = {}
+        for cell, _, probe_text, ports in sorted(sweeps, key=lambda sweep: -probe_count(sweep[0])):
+            jobs[cell.name] = [pool.submit(sweep_corner, cell, probe_text, ports, corner) for corner in corners()]
+        every = []
+        for cell, netlist, _, _ in sweeps:
+            points = [job.result() for job in jobs[cell.name]]
+            every.extend(points)
+            status = max(status, report(cell, os.path.abspath(netlist), points))
+            print()
+    if every:
+        try:
+            write_times(os.path.join(out, "runs.tsv"), every)
+        except OSError as error:
+            print(f"keeper_sweep: cannot write the run times: {error}", file=sys.stderr)
+            status = max(status, 2)
+    return status
+
+
+def write_times(path, points):
+    """One line a corner's runs, which follow one another: folder, wall and processor seconds, the longest first."""
+    with open(path, "w") as file:
+        for point in sorted(points, key=lambda point: -point.seconds):
+            file.write(f"{point.folder}\t{point.wall:.2f}\t{point.seconds:.2f}\n")
 
 
 if __name__ == "__main__":

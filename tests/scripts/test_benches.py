@@ -2,6 +2,7 @@
 # test_benches.py
 # Own benches against hand calculations and planted outputs
 # ======================================================================
+import functools
 import os
 import re
 import shutil
@@ -10,6 +11,7 @@ import tempfile
 import unittest
 from concurrent.futures import ThreadPoolExecutor
 
+import jobserver
 from common import ROOT
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
@@ -61,8 +63,15 @@ def simulate(title, process, temperature, vdd, *parts):
 
 
 def simulate_all(runs):
-    with ThreadPoolExecutor(max_workers=min(len(runs), os.cpu_count() or 1)) as pool:
-        return list(pool.map(lambda run: simulate(*run), runs))
+    workers = min(len(runs), os.cpu_count() or 1)
+    slots = jobserver.Slots(workers)
+
+    def one(run):
+        with slots.slot():
+            return simulate(*run)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, runs))
 
 
 def figures(log):
@@ -165,27 +174,26 @@ ORDERS = ["D first", "S first", "together"]
 TOKENS = ["00", "01", "11", "01", "00", "10", "11", "10"]
 
 
-class StrictLatchCount(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        latch = read("cells", "LEDRLAT", "LEDRLAT.spice")
-        body = bench_body("strict_ledrlat")
-        runs = {
-            "none": (latch,),
-            "forced": (latch, read("tests", "cases", "bench_ledrlat_forced.sp")),
-            "glitch": (latch, read("tests", "cases", "bench_ledrlat_glitch.sp")),
-            "transparent": (read("tests", "cases", "bench_ledrlat_transparent.sp"),),
-            "stuck": (read("tests", "cases", "bench_ledrlat_stuck.sp"),),
-        }
-        results = simulate_all([(f"strict_ledrlat {name}", "tt", 25, 3.3, *cells, body) for name, cells in runs.items()])
-        cls.logs = {}
-        for name, (code, log, _) in zip(runs, results):
-            if code != 0:
-                raise AssertionError(f"strict_ledrlat {name} exited {code}:\n{log[-3000:]}")
-            cls.logs[name] = log
+@functools.lru_cache(maxsize=None)
+def strict_latch_log(name):
+    """The strict_ledrlat log of one latch: the schematic, planted copies or stand-ins."""
+    latch = read("cells", "LEDRLAT", "LEDRLAT.spice")
+    cells = {
+        "none": (latch,),
+        "forced": (latch, read("tests", "cases", "bench_ledrlat_forced.sp")),
+        "glitch": (latch, read("tests", "cases", "bench_ledrlat_glitch.sp")),
+        "transparent": (read("tests", "cases", "bench_ledrlat_transparent.sp"),),
+        "stuck": (read("tests", "cases", "bench_ledrlat_stuck.sp"),),
+    }[name]
+    code, log, _ = simulate(f"strict_ledrlat {name}", "tt", 25, 3.3, *cells, bench_body("strict_ledrlat"))
+    if code != 0:
+        raise AssertionError(f"strict_ledrlat {name} exited {code}:\n{log[-3000:]}")
+    return log
 
+
+class StrictLatchCount(unittest.TestCase):
     def counts(self, name):
-        log = self.logs[name]
+        log = strict_latch_log(name)
         return [figure(log, key) for key in ("early_crossings", "missed_passes", "extra_moves", "early_moves")]
 
     def test_schematic_latch_moves_on_time(self):
@@ -214,24 +222,23 @@ class StrictLatchCount(unittest.TestCase):
 
 
 class UnmeasurableRuns(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.results = simulate_all([
+    def test_short_run_fails_the_row(self):
+        results = simulate_all([
             ("c2_hold short", "tt", 25, 3.3, read("cells", "C2", "C2.spice"), bench_body("c2_hold", stop="3.5m")),
             ("strict_ledrlat short", "tt", 25, 3.3, read("cells", "LEDRLAT", "LEDRLAT.spice"), bench_body("strict_ledrlat", stop="20n")),
-            ("c2_hold without C2", "tt", 25, 3.3, bench_body("c2_hold")),
-            ("strict_ledrlat without LEDRLAT", "tt", 25, 3.3, bench_body("strict_ledrlat")),
         ])
-
-    def test_short_run_fails_the_row(self):
-        for (code, log, _), name, limit in zip(self.results[:2], ("droop_pct", "early_moves"), (10, 0)):
+        for (code, log, _), name, limit in zip(results, ("droop_pct", "early_moves"), (10, 0)):
             with self.subTest(figure=name):
                 self.assertEqual(code, 0, log[-3000:])
                 self.assertIn("outside the run", log)
                 self.assertGreater(figure(log, name), limit)
 
     def test_missing_cell_prints_no_figure(self):
-        for (code, log, _), name in zip(self.results[2:], ("droop_pct", "early_moves")):
+        results = simulate_all([
+            ("c2_hold without C2", "tt", 25, 3.3, bench_body("c2_hold")),
+            ("strict_ledrlat without LEDRLAT", "tt", 25, 3.3, bench_body("strict_ledrlat")),
+        ])
+        for (code, log, _), name in zip(results, ("droop_pct", "early_moves")):
             with self.subTest(figure=name):
                 self.assertNotEqual(code, 0)
                 self.assertNotIn(name, figures(log))

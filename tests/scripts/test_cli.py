@@ -51,10 +51,6 @@ class GenAll(unittest.TestCase):
             self.assertEqual(sorted(os.listdir(folder + "/lef")), sorted([c + ".lef" for c in CELLS] + ["cilt_hv.lef"]))
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class CharRefusals(unittest.TestCase):
     """cilt char stops before its first run, and leaves every library as it was."""
 
@@ -90,6 +86,15 @@ class CharRefusals(unittest.TestCase):
     def test_no_workers(self):
         self.refused("at least 1", "--cell", "INV_X1", "--jobs", "0")
 
+    def test_fixed_step_not_positive(self):
+        self.refused("--fixed-step", "--cell", "INV_X1", "--fixed-step", "0")
+        self.refused("--fixed-step", "--cell", "INV_X1", "--fixed-step", "-2e-12")
+
+    def test_netlist_without_the_cell(self):
+        with open(os.path.join(self.netlists, "INV_X1.spice"), "w") as netlist:
+            netlist.write(".subckt INV_X4 A Y VDD VSS\n.ends\n")
+        self.refused("no subcircuit INV_X1", "--cell", "INV_X1")
+
     def test_garbled_library(self):
         path = os.path.join(self.libs, "cilt_typ.lib")
         with open(path, "w") as library:
@@ -97,3 +102,7 @@ class CharRefusals(unittest.TestCase):
         self.refused("braces do not balance", "--cell", "INV_X1", "--corners", "typ")
         with open(path) as library:
             self.assertEqual(library.read(), "library (cilt_typ) {\n  cell (INV_X1) {\n")
+
+
+if __name__ == "__main__":
+    unittest.main()

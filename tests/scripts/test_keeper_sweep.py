@@ -1,12 +1,13 @@
 # ======================================================================
 # test_keeper_sweep.py
-# Keeper sweep limits, worst picks, refusals and reference
+# Keeper sweep limits, worst picks, shared decks and reference
 # ======================================================================
 import contextlib
 import dataclasses
 import io
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -159,13 +160,13 @@ class LostOperatingPoint(unittest.TestCase):
     def run_with(self, outcomes):
         calls = []
 
-        def fake(arguments, cwd, **_):
-            with open(os.path.join(cwd, arguments[-1])) as deck:
-                calls.append((arguments[-1], deck.read()))
+        def fake(folder, name):
+            with open(os.path.join(folder, name)) as deck:
+                calls.append((name, deck.read()))
             code, output = outcomes[len(calls) - 1]
-            return subprocess.CompletedProcess(arguments, code, output, "")
+            return keeper_sweep.Run(code, output, "", 0.0)
 
-        with tempfile.TemporaryDirectory() as folder, mock.patch.object(keeper_sweep.subprocess, "run", fake):
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(keeper_sweep, "run_ngspice", fake):
             try:
                 return keeper_sweep.run_deck(folder, "f1_m1_1.sp", self.DECK, {"f1_m1_1"}, -40), calls
             except keeper_sweep.SweepError as error:
@@ -249,6 +250,73 @@ class WorstProbe(unittest.TestCase):
             margin, probe = two_node_point(order + self.OTHERS).worst["flip to 0"]
             self.assertEqual(probe.node, "m0")
             self.assertAlmostEqual(margin, 0.80)
+
+# ----------------------------------------------------------------------
+# Flip window
+# ----------------------------------------------------------------------
+
+
+def flip_point(**figures):
+    """evaluate() on C2 with its levels passing and one flip to 0 at 3.0 V."""
+    probes = [keeper_sweep.Probe(tag, "n", kind, "A=1 B=1") for tag, kind in
+              (("f0_n_0", "flip to 0"), ("f1_n_0", "flip to 1"), ("h1_n_0", "hold of 1"), ("h0_n_0", "hold of 0"), ("t0_n_0", "flip to 0"))]
+    values = {"threshold_n": 1.5, "f0_n_0": 0.5, "f1_n_0": 2.5, "h1_n_0": 2.9, "h0_n_0": 0.1,
+              "t0_n_0_before": 0.0, "t0_n_0_cross": 1.3e-9, "t0_n_0_after": 3.0}
+    values.update({f"t0_n_0_{name}": value for name, value in figures.items() if value is not None})
+    for name in [name for name, value in figures.items() if value is None]:
+        del values[f"t0_n_0_{name}"]
+    point = keeper_sweep.Point(keeper_sweep.Corner("tt", 3.0, 125), "")
+    keeper_sweep.evaluate(point, keeper_sweep.CELLS["C2"], probes, values)
+    return point
+
+
+class FlipWindow(unittest.TestCase):
+    def test_window_is_5_ns_from_the_edge(self):
+        start, end = keeper_sweep.flip_window()
+        self.assertAlmostEqual(start, 1.05e-9, delta=1e-15)
+        self.assertAlmostEqual(end, 6e-9, delta=1e-15)
+        self.assertAlmostEqual(keeper_sweep.flip_stop(), 6.5e-9, delta=1e-15)
+
+    def test_crossing_at_the_end_passes(self):
+        point = flip_point(cross=6e-9)
+        self.assertEqual(point.misses, [])
+        self.assertAlmostEqual(point.flips["t0_n_0"], 4.95e-9, delta=1e-15)
+
+    def test_crossing_just_past_the_end_misses(self):
+        point = flip_point(cross=6.001e-9)
+        self.assertNotIn("t0_n_0", point.flips)
+        self.assertEqual(len(point.misses), 1, point.misses)
+        self.assertIn("crossed at 6.001 ns, outside 1.050 to 6.000 ns", point.misses[0])
+
+    def test_crossing_at_the_middle_of_the_edge_misses(self):
+        self.assertIn("t0_n_0", flip_point(cross=1.051e-9).flips)
+        point = flip_point(cross=1.05e-9)
+        self.assertIn("outside 1.050 to 6.000 ns", point.misses[0])
+
+    def test_crossing_past_the_run_fails(self):
+        with self.assertRaisesRegex(keeper_sweep.SweepError, "t0_n_0_cross = 6.51e-09 outside 0 to 6.5e-09"):
+            flip_point(cross=6.51e-9)
+
+    def test_output_just_outside_the_rail_band_misses(self):
+        self.assertEqual(flip_point(after=2.701).misses, [])
+        point = flip_point(after=2.699)
+        self.assertNotIn("t0_n_0", point.flips)
+        self.assertEqual(point.misses, ["n flip to 0 (A=1 B=1): output 2.699 V 5 ns after the edge, not the new state"])
+
+    def test_old_state_just_outside_the_rail_band_misses(self):
+        self.assertEqual(flip_point(before=0.299).misses, [])
+        self.assertIn("output 0.301 V before the edge, not the old state", flip_point(before=0.301).misses[0])
+
+    def test_no_crossing(self):
+        point = flip_point(cross=None, after=0.2)
+        self.assertEqual(point.misses, ["n flip to 0 (A=1 B=1): output never crossed mid-supply, 0.200 V 5 ns after the edge"])
+        with self.assertRaisesRegex(keeper_sweep.SweepError, "t0_n_0_cross missing although the output went from 0.000 to 3.000 V"):
+            flip_point(cross=None)
+
+    def test_missing_level_fails(self):
+        for name in ("before", "after"):
+            with self.assertRaisesRegex(keeper_sweep.SweepError, f"measurement t0_n_0_{name} missing"):
+                flip_point(**{name: None})
 
 # ----------------------------------------------------------------------
 # Vectors against the paths
@@ -408,29 +476,314 @@ class Refusals(unittest.TestCase):
             keeper_sweep.evaluate(point, keeper_sweep.CELLS["C2"], [], {"f0_n_0": 0.2})
 
 # ----------------------------------------------------------------------
+# Shared decks
+# ----------------------------------------------------------------------
+
+
+def schematic_batches(name):
+    """The shared decks and the probes' own decks of one cell's schematic at tt 3.0 V -40 C."""
+    cell = keeper_sweep.CELLS[name]
+    _, ports = keeper_sweep.probe_netlist(os.path.join(ROOT, "cells", name, f"{name}.spice"), cell)
+    corner = keeper_sweep.corners()[0]
+    batches, _ = keeper_sweep.write_batches(cell, ports, corner, "models.lib")
+    decks, _ = keeper_sweep.write_decks(cell, ports, corner, "models.lib")
+    return batches, decks
+
+
+def control_lines(batch):
+    return batch.text.split(".control\n")[1].split(".endc")[0].splitlines()
+
+
+class SharedDecks(unittest.TestCase):
+    def test_every_probe_is_in_exactly_one_shared_deck(self):
+        for name in keeper_sweep.CELLS:
+            batches, decks = schematic_batches(name)
+            covered = [single[0] for batch in batches for single in batch.singles or [(batch.name,)]]
+            self.assertEqual(sorted(covered), sorted(deck[0] for deck in decks), name)
+            figures = [figure for batch in batches for figure in batch.expected]
+            self.assertEqual(sorted(figures), sorted(figure for deck in decks for figure in deck[2]), name)
+
+    def test_every_analysis_clears_the_plots_first(self):
+        for name in keeper_sweep.CELLS:
+            for batch in schematic_batches(name)[0]:
+                if not batch.singles:
+                    continue
+                control = control_lines(batch)
+                analyses = [index for index, line in enumerate(control) if line.split()[0] in ("op", "tran")]
+                self.assertGreater(len(analyses), 1, f"{name} {batch.name}")
+                for before, index in zip([-1] + analyses, analyses):
+                    self.assertIn("destroy all", control[before + 1:index], f"{name} {batch.name} line {index}")
+
+    def test_probes_wired_alike_share_one_operating_point(self):
+        batches, _ = schematic_batches("LEDRENC")
+        levels = [batch for batch in batches if batch.name.startswith("levels_")]
+        self.assertEqual(len(levels), 1)
+        points, current = [], None
+        for line in control_lines(levels[0]):
+            if line == "op":
+                current = []
+                points.append(current)
+            elif line.startswith("print "):
+                current.append(line.split()[1])
+
+        # Z1 low and Z0 high at RN=1 D=1 P=1 is m1's hold of 1 and m0's hold of 0
+        self.assertIn(["h1_m1_1", "h0_m0_1"], points)
+        self.assertEqual(sum(len(names) for names in points), 26)
+        self.assertLess(len(points), 26)
+
+
+class FlipSteps(unittest.TestCase):
+    """Flip transients step by truncation error and read every figure inside the run."""
+
+    def test_every_transient_and_its_figures(self):
+        stop = keeper_sweep.flip_stop()
+        for name in keeper_sweep.CELLS:
+            batches, decks = schematic_batches(name)
+            texts = [(batch.name, batch.text) for batch in batches] + [(deck[0], deck[1]) for deck in decks]
+            for deck_name, text in texts:
+                options = next(line for line in text.splitlines() if line.startswith(".option "))
+                control = text.split(".control\n")[1].split(".endc")[0].splitlines()
+                transients = [line for line in control if line.startswith("tran ")]
+                self.assertEqual("trtol=0.3" in options.split(), bool(transients), f"{name} {deck_name}")
+                for line in transients:
+                    self.assertEqual(line, f"tran 1e-11 {stop:g} 0 5e-11", f"{name} {deck_name}")
+                times = [float(line.split("at=")[1]) for line in control if " at=" in line]
+                self.assertEqual(len(times), 2 * len(transients), f"{name} {deck_name}")
+                self.assertTrue(all(0 < time < stop for time in times), f"{name} {deck_name}: {times}")
+                self.assertEqual(sorted(set(times)), [1e-9, 6e-9] if transients else [], f"{name} {deck_name}")
+
+
+class SharedDeckFallback(unittest.TestCase):
+    """A shared deck that fails or leaves out a figure runs as the probes' own decks."""
+
+    TEMPERATURE = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+    LOST = "Error: The operating point could not be simulated successfully.\n"
+    LEVELS = keeper_sweep.Batch("levels_0.sp", "* shared\n.end\n", frozenset({"f0_n_0", "h1_n_0"}),
+                                (("f0_n_0.sp", "* f0\n.end\n", {"f0_n_0"}), ("h1_n_0.sp", "* h1\n.end\n", {"h1_n_0"})))
+    FLIPS = keeper_sweep.Batch("flips_2.sp", "* shared\n.end\n", frozenset({"t0_n_0_before", "t0_n_0_cross", "t0_n_0_after"}),
+                               (("t0_n_0.sp", "* t0\n.end\n", {"t0_n_0_before", "t0_n_0_cross", "t0_n_0_after"}),))
+
+    def run_with(self, batch, outputs):
+        calls = []
+
+        def fake(folder, name):
+            calls.append(name)
+            code, stdout, stderr = outputs[name]
+            return keeper_sweep.Run(code, self.TEMPERATURE + stdout, stderr, 0.5)
+
+        point = keeper_sweep.Point(keeper_sweep.Corner("tt", 3.0, 125), "")
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(keeper_sweep, "run_ngspice", fake):
+            values = keeper_sweep.run_batch(folder, batch, 125, point)
+        return values, calls, point
+
+    def test_a_whole_shared_deck_is_used(self):
+        values, calls, point = self.run_with(self.LEVELS, {"levels_0.sp": (0, "f0_n_0 = 1.0\nh1_n_0 = 2.5\n", "")})
+        self.assertEqual(values, {"f0_n_0": 1.0, "h1_n_0": 2.5})
+        self.assertEqual(calls, ["levels_0.sp"])
+        self.assertEqual((point.fallbacks, point.runs, point.seconds), ([], 1, 0.5))
+
+    def test_a_lost_operating_point_runs_each_probe_alone(self):
+        values, calls, point = self.run_with(self.LEVELS, {"levels_0.sp": (0, "h1_n_0 = 2.5\n", self.LOST),
+                                                          "f0_n_0.sp": (0, "f0_n_0 = 1.1\n", ""),
+                                                          "h1_n_0.sp": (0, "h1_n_0 = 2.4\n", "")})
+        self.assertEqual(values, {"f0_n_0": 1.1, "h1_n_0": 2.4})
+        self.assertEqual(calls, ["levels_0.sp", "f0_n_0.sp", "h1_n_0.sp"])
+        self.assertEqual(len(point.fallbacks), 1)
+        self.assertIn("levels_0.sp ran as single decks", point.fallbacks[0])
+        self.assertEqual(point.runs, 3)
+
+    def test_a_missing_figure_without_an_error_runs_each_probe_alone(self):
+        values, calls, point = self.run_with(self.LEVELS, {"levels_0.sp": (0, "h1_n_0 = 2.5\n", ""),
+                                                          "f0_n_0.sp": (0, "f0_n_0 = 1.1\n", ""),
+                                                          "h1_n_0.sp": (0, "h1_n_0 = 2.4\n", "")})
+        self.assertEqual(values, {"f0_n_0": 1.1, "h1_n_0": 2.4})
+        self.assertIn("f0_n_0", point.fallbacks[0])
+
+    def test_a_missing_crossing_is_left_to_the_evaluation(self):
+        never = "Error: measure  t0_n_0_cross  when(WHEN) : out of interval\n"
+        values, calls, point = self.run_with(self.FLIPS, {"flips_2.sp": (0, "t0_n_0_before = 0.01\nt0_n_0_after = 0.02\n" + never, "")})
+        self.assertEqual(values, {"t0_n_0_before": 0.01, "t0_n_0_after": 0.02})
+        self.assertEqual((calls, point.fallbacks), (["flips_2.sp"], []))
+
+    def test_a_probe_that_fails_alone_as_well_fails_the_point(self):
+        with self.assertRaisesRegex(keeper_sweep.SweepError, "ngspice exited 1 on f0_n_0.sp"):
+            self.run_with(self.LEVELS, {"levels_0.sp": (1, "", "Error: unknown subckt\n"),
+                                        "f0_n_0.sp": (1, "", "Error: unknown subckt\n")})
+
+
+class SharedAgainstSingle(unittest.TestCase):
+    """The shared decks against the probes' own decks, figure by figure."""
+
+    def test_levels_and_flips_of_ledrenc(self):
+        cell = keeper_sweep.CELLS["LEDRENC"]
+        pdk_root = keeper_sweep.find_kit()
+        probe_text, ports = keeper_sweep.probe_netlist(os.path.join(CASES, "keeper_LEDRENC_flat.spice"), cell)
+        corner = next(corner for corner in keeper_sweep.corners() if corner.label == "fs 3.0 V 125 C")
+        batches, _ = keeper_sweep.write_batches(cell, ports, corner, os.path.join(pdk_root, *keeper_sweep.MODEL_LIBRARY))
+        chosen = [batch for batch in batches if batch.name.startswith("levels_")]
+        chosen.append(next(batch for batch in batches if batch.name.startswith("flips_") and len(batch.singles) > 1))
+        with tempfile.TemporaryDirectory() as folder:
+            keeper_sweep.write_spiceinit(folder, pdk_root)
+            with open(os.path.join(folder, "probe.spice"), "w") as file:
+                file.write(probe_text)
+            for batch in chosen:
+                point = keeper_sweep.Point(corner, folder)
+                shared = keeper_sweep.run_batch(folder, batch, corner.temperature, point)
+                self.assertEqual(point.fallbacks, [], batch.name)
+                single = {}
+                for name, text, expected in batch.singles:
+                    single.update(keeper_sweep.run_deck(folder, name, text, expected, corner.temperature))
+                self.assertEqual(sorted(shared), sorted(single), batch.name)
+                for name in single:
+                    self.assertEqual(shared[name], single[name], name)
+
+class ProcessorTime(unittest.TestCase):
+    def test_a_run_reports_what_the_kernel_charged_its_child(self):
+        cell = keeper_sweep.CELLS["C2"]
+        pdk_root = keeper_sweep.find_kit()
+        probe_text, ports = keeper_sweep.probe_netlist(os.path.join(ROOT, "cells", "C2", "C2.spice"), cell)
+        corner = keeper_sweep.corners()[0]
+        decks, _ = keeper_sweep.write_decks(cell, ports, corner, os.path.join(pdk_root, *keeper_sweep.MODEL_LIBRARY))
+        name, text, _ = decks[0]
+        with tempfile.TemporaryDirectory() as folder:
+            keeper_sweep.write_spiceinit(folder, pdk_root)
+            with open(os.path.join(folder, "probe.spice"), "w") as file:
+                file.write(probe_text)
+            with open(os.path.join(folder, name), "w") as file:
+                file.write(text)
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            run = keeper_sweep.run_ngspice(folder, name)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.assertEqual(run.returncode, 0, run.stderr)
+        charged = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        self.assertGreater(run.seconds, 0.0)
+        self.assertAlmostEqual(run.seconds, charged, delta=0.005)
+
+    def test_corner_times_are_written_the_longest_first(self):
+        def point(folder, seconds):
+            found = keeper_sweep.Point(keeper_sweep.Corner("tt", 3.0, 125), folder)
+            found.seconds, found.wall = seconds, seconds / 2
+            return found
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "runs.tsv")
+            for points in ([point("a", 1.5), point("b", 7.25)], [point("b", 7.25), point("a", 1.5)]):
+                keeper_sweep.write_times(path, points)
+                with open(path) as file:
+                    self.assertEqual(file.read(), "b\t3.62\t7.25\na\t0.75\t1.50\n")
+            with self.assertRaises(OSError):
+                keeper_sweep.write_times(os.path.join(folder, "no such folder", "runs.tsv"), [point("a", 1.0)])
+
+# ----------------------------------------------------------------------
+# Several cells
+# ----------------------------------------------------------------------
+
+
+class SeveralCells(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def sweep(self, *arguments):
+        return subprocess.run([sys.executable, SCRIPT, *arguments, "--out", self.folder.name, "--workers", "2"],
+                              capture_output=True, text=True)
+
+    def test_each_cell_reports_in_the_order_given(self):
+        result = self.sweep(os.path.join(CASES, "keeper_C2_broken.spice"), "--cell", "C2",
+                            os.path.join(CASES, "keeper_LEDRLAT_broken.spice"), "--cell", "LEDRLAT")
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        verdicts = re.findall(r"^keeper sweep (\w+): (.*)$", result.stdout, re.M)
+        self.assertEqual(verdicts, [("C2", "FAIL, 20 of 20 runs failed, 0 missed"), ("LEDRLAT", "FAIL, 20 of 20 runs failed, 0 missed")])
+        times = re.findall(r"^processor time (\d+\.\d) s in (\d+) ngspice runs$", result.stdout, re.M)
+        self.assertEqual([runs for _, runs in times], ["20", "20"])
+        self.assertTrue(all(float(seconds) > 0 for seconds, _ in times), times)
+        for cell in ("C2", "LEDRLAT"):
+            self.assertEqual(len(os.listdir(os.path.join(self.folder.name, cell))), 20)
+
+    def test_a_refused_cell_leaves_the_others_running(self):
+        result = self.sweep(os.path.join(CASES, "keeper_LEDRLAT_absent.spice"), "--cell", "LEDRLAT",
+                            os.path.join(CASES, "keeper_C2_broken.spice"), "--cell", "C2")
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn("keeper sweep LEDRLAT: FAIL, nothing simulated", result.stdout)
+        self.assertIn("keeper sweep C2: FAIL, 20 of 20 runs failed", result.stdout)
+        self.assertEqual(os.listdir(self.folder.name), ["C2"])
+
+    def test_one_cell_for_each_netlist(self):
+        result = self.sweep(os.path.join(CASES, "keeper_C2_broken.spice"), os.path.join(CASES, "keeper_LEDRLAT_broken.spice"), "--cell", "C2")
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("give one --cell for each netlist", result.stderr)
+        self.assertEqual(os.listdir(self.folder.name), [])
+
+    def test_a_cell_given_twice(self):
+        result = self.sweep(os.path.join(CASES, "keeper_C2_broken.spice"), "--cell", "C2", os.path.join(CASES, "keeper_C2_strong.spice"), "--cell", "C2")
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("cell C2 given twice", result.stderr)
+        self.assertEqual(os.listdir(self.folder.name), [])
+
+    def test_the_cell_with_more_probes_starts_first(self):
+        netlists = {name: os.path.join(ROOT, "cells", name, f"{name}.spice") for name in ("C2", "LEDRLAT")}
+        for order in (("C2", "LEDRLAT"), ("LEDRLAT", "C2")):
+            started = []
+
+            def fake(cell, probe_text, ports, corner, out, pdk_root):
+                started.append(cell.name)
+                return keeper_sweep.Point(corner, out, error="not simulated")
+
+            arguments = [word for name in order for word in (netlists[name], "--cell", name)]
+            with mock.patch.object(keeper_sweep, "run_corner", fake), contextlib.redirect_stdout(io.StringIO()):
+                status = keeper_sweep.main([*arguments, "--workers", "1", "--out", self.folder.name])
+            self.assertEqual(status, 2)
+            self.assertEqual(started, ["LEDRLAT"] * 20 + ["C2"] * 20, order)
+
+# ----------------------------------------------------------------------
 # Reference simulation
 # ----------------------------------------------------------------------
 # The second simulation probes and forces x*.n through the hierarchy and
 # reads threshold and delays from written data, so it shares neither the
 # probe subcircuit nor the measurements of the sweep.
 
-REFERENCE = """* keeper reference
+# Each analysis runs in a deck of its own with only the instances that it
+# reads, since ngspice would solve every other instance at each of its
+# points as well.
+
+REFERENCE_HEAD = """* keeper reference, {part}
 .lib '{library}' mos_sf
 .include '{netlist}'
 .temp 125
 
 * supplies
 vsupply vdd 0 3.6
+"""
 
-* levels and threshold
+REFERENCE = {
+    "levels": """
+* levels
 xfall  vdd vdd 0     vdd 0 C2
 xrise  0   0   vdd   vdd 0 C2
 xhold0 vdd 0   yhold0 vdd 0 C2
 xhold1 0   vdd yhold1 vdd 0 C2
-xvtc   vdd 0   yvtc  vdd 0 C2
-vforce xvtc.n 0 0
 .nodeset v(xhold0.n)=0 v(yhold0)=3.6 v(xhold1.n)=3.6 v(yhold1)=0
 
+.control
+op
+print v(xfall.n) v(xrise.n) v(xhold0.n) v(xhold1.n)
+.endc
+.end
+""",
+    "threshold": """
+* threshold
+xvtc   vdd 0   yvtc  vdd 0 C2
+vforce xvtc.n 0 0
+
+.control
+dc vforce 0 3.6 1m
+wrdata transfer.txt v(yvtc)
+.endc
+.end
+""",
+    "flips": """
 * flips
 vdown down 0 pwl(0 0 1n 0 1.1n 3.6)
 vup   up   0 pwl(0 3.6 1n 3.6 1.1n 0)
@@ -438,15 +791,12 @@ xdown down down ydown vdd 0 C2
 xup   up   up   yup   vdd 0 C2
 
 .control
-op
-print v(xfall.n) v(xrise.n) v(xhold0.n) v(xhold1.n)
-dc vforce 0 3.6 1m
-wrdata transfer.txt v(yvtc)
 tran 1p 4n 0 1p
 wrdata edges.txt v(ydown) v(yup)
 .endc
 .end
-"""
+""",
+}
 
 
 def first_crossing(samples, level, rising):
@@ -465,21 +815,24 @@ class ReferenceCase(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def simulate(self, deck, netlist):
+    def simulate(self, head, parts, netlist):
         pdk_root = keeper_sweep.find_kit()
         folder = os.path.join(self.folder.name, "reference")
         os.makedirs(folder)
         keeper_sweep.write_spiceinit(folder, pdk_root)
-        with open(os.path.join(folder, "reference.sp"), "w") as file:
-            file.write(deck.format(library=os.path.join(pdk_root, *keeper_sweep.MODEL_LIBRARY), netlist=netlist))
-        result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        return folder, result.stdout
+        output = []
+        for part, body in parts.items():
+            with open(os.path.join(folder, f"{part}.sp"), "w") as file:
+                file.write(head.format(part=part, library=os.path.join(pdk_root, *keeper_sweep.MODEL_LIBRARY), netlist=netlist) + body)
+            result = subprocess.run(["ngspice", "-b", f"{part}.sp"], cwd=folder, capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            output.append(result.stdout)
+        return folder, "\n".join(output)
 
 
 class Reference(ReferenceCase):
     def reference(self, netlist):
-        folder, output = self.simulate(REFERENCE, netlist)
+        folder, output = self.simulate(REFERENCE_HEAD, REFERENCE, netlist)
         levels = {name: float(value) for name, value in re.findall(r"^v\(x(fall|rise|hold0|hold1)\.n\)\s*=\s*(\S+)", output, re.M)}
         self.assertEqual(sorted(levels), ["fall", "hold0", "hold1", "rise"], output)
 
@@ -523,28 +876,54 @@ class Reference(ReferenceCase):
 # every output free, at a corner where the Z0 reset flip margin is below
 # zero and the flip still completes.
 
-REFERENCE_LEDRENC = """* keeper reference of LEDRENC
+REFERENCE_LEDRENC_HEAD = """* keeper reference of LEDRENC, {part}
 .lib '{library}' mos_fs
 .include '{netlist}'
 .temp 125
 
 * supplies
 vsupply vdd 0 3.0
+"""
 
+REFERENCE_LEDRENC = {
+    "levels": """
 * levels, the other rail held through its storage node
 xfall  vdd 0   vdd 0     zfall vdd 0 LEDRENC
 vfall  xfall.m0 0 0
 xrise  vdd vdd vdd zrise vdd   vdd 0 LEDRENC
 vrise  xrise.m1 0 0
 
-* thresholds, D 1 and P 0 with the other rail's node held high
+.control
+op
+print v(xfall.m1) v(xrise.m0)
+.endc
+.end
+""",
+    "threshold1": """
+* threshold of m1, D 1 and P 0 with the other rail's node held high
 xvtc1  vdd 0 vdd yvtc1 zvtc1 vdd 0 LEDRENC
 vother1 xvtc1.m0 0 3.0
 vforce1 xvtc1.m1 0 0
+
+.control
+dc vforce1 0 3.0 2m
+wrdata transfer1.txt v(yvtc1)
+.endc
+.end
+""",
+    "threshold0": """
+* threshold of m0, D 1 and P 0 with the other rail's node held high
 xvtc0  vdd 0 vdd zvtc0 yvtc0 vdd 0 LEDRENC
 vother0 xvtc0.m1 0 3.0
 vforce0 xvtc0.m0 0 0
 
+.control
+dc vforce0 0 3.0 2m
+wrdata transfer0.txt v(yvtc0)
+.endc
+.end
+""",
+    "flips": """
 * from reset: P falls to 11, RN falls to 01, RN rises to 11, P rises to 10
 vd    d  0 3.0
 vp    p  0 pwl(0 3.0 5n 3.0 5.1n 0 15n 0 15.1n 3.0)
@@ -552,22 +931,17 @@ vrn   rn 0 pwl(0 0 2n 0 2.1n 3.0 9n 3.0 9.1n 0 12n 0 12.1n 3.0)
 xflip d p rn z1 z0 vdd 0 LEDRENC
 
 .control
-op
-print v(xfall.m1) v(xrise.m0)
-dc vforce1 0 3.0 2m
-wrdata transfer1.txt v(yvtc1)
-dc vforce0 0 3.0 2m
-wrdata transfer0.txt v(yvtc0)
 tran 5p 20n 0 5p
 wrdata flips.txt v(z1) v(z0)
 .endc
 .end
-"""
+""",
+}
 
 
 class ReferenceLEDRENC(ReferenceCase):
     def reference(self, netlist):
-        folder, output = self.simulate(REFERENCE_LEDRENC, netlist)
+        folder, output = self.simulate(REFERENCE_LEDRENC_HEAD, REFERENCE_LEDRENC, netlist)
         levels = {name: float(value) for name, value in re.findall(r"^v\(x(fall|rise)\.m[01]\)\s*=\s*(\S+)", output, re.M)}
         self.assertEqual(sorted(levels), ["fall", "rise"], output)
 

@@ -2,10 +2,11 @@
 # test_strict_ledrlatr.py
 # LEDRLATR strictness and reset bench on planted latches
 # ======================================================================
+import functools
 import re
 import unittest
 
-from test_benches import bench_body, figure, figures, read, simulate_all
+from test_benches import bench_body, figure, figures, read, simulate
 
 BENCH = "strict_ledrlatr"
 PARTS = ["early_crossings", "missed_passes", "extra_moves", "reset_crossings", "reset_misses", "reset_wrong_moves"]
@@ -64,26 +65,25 @@ def reset_totals(segments_by_order):
 # ----------------------------------------------------------------------
 
 
-class StrictResetLatchCount(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        body = bench_body(BENCH)
-        runs = {
-            "schematic": (schematic(),),
-            "forced": (schematic(), case("forced")),
-            "glitch": (schematic(), case("reset_glitch")),
-            "swapped": (schematic("LEDRLATR_SCHEMATIC"), case("swapped")),
-            "unreset": (read("cells", "LEDRLAT", "LEDRLAT.spice"), case("unreset")),
-        }
-        results = simulate_all([(f"{BENCH} {name}", *TYPICAL, *cells, body) for name, cells in runs.items()])
-        cls.logs = {}
-        for name, (code, log, _) in zip(runs, results):
-            if code != 0:
-                raise AssertionError(f"{BENCH} {name} exited {code}:\n{log[-3000:]}")
-            cls.logs[name] = log
+@functools.lru_cache(maxsize=None)
+def reset_latch_log(name):
+    """The bench's log of one latch: the schematic, planted copies or stand-ins."""
+    cells = {
+        "schematic": (schematic(),),
+        "forced": (schematic(), case("forced")),
+        "glitch": (schematic(), case("reset_glitch")),
+        "swapped": (schematic("LEDRLATR_SCHEMATIC"), case("swapped")),
+        "unreset": (read("cells", "LEDRLAT", "LEDRLAT.spice"), case("unreset")),
+    }[name]
+    code, log, _ = simulate(f"{BENCH} {name}", *TYPICAL, *cells, bench_body(BENCH))
+    if code != 0:
+        raise AssertionError(f"{BENCH} {name} exited {code}:\n{log[-3000:]}")
+    return log
 
+
+class StrictResetLatchCount(unittest.TestCase):
     def counts(self, name):
-        log = self.logs[name]
+        log = reset_latch_log(name)
         return [figure(log, key) for key in PARTS + ["early_moves"]]
 
     def test_schematic_moves_on_time(self):
@@ -112,21 +112,14 @@ class StrictResetLatchCount(unittest.TestCase):
 
 
 class UnmeasurableResetRuns(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.short, cls.missing = simulate_all([
-            (f"{BENCH} short", *TYPICAL, schematic(), bench_body(BENCH, stop="20n")),
-            (f"{BENCH} without LEDRLATR", *TYPICAL, bench_body(BENCH)),
-        ])
-
     def test_short_run_fails_the_row(self):
-        code, log, _ = self.short
+        code, log, _ = simulate(f"{BENCH} short", *TYPICAL, schematic(), bench_body(BENCH, stop="20n"))
         self.assertEqual(code, 0, log[-3000:])
         self.assertIn("outside the run", log)
         self.assertGreater(figure(log, "early_moves"), 0)
 
     def test_missing_cell_prints_no_figure(self):
-        code, log, _ = self.missing
+        code, log, _ = simulate(f"{BENCH} without LEDRLATR", *TYPICAL, bench_body(BENCH))
         self.assertNotEqual(code, 0)
         self.assertNotIn("early_moves", figures(log))
 

@@ -6,7 +6,7 @@ import functools
 import re
 import unittest
 
-from test_benches import bench_body, figure, figures, read, simulate_all
+from test_benches import bench_body, figure, figures, read, simulate
 
 PARTS = ("early_crossings", "missed_tokens", "extra_moves", "early_moves")
 
@@ -95,13 +95,12 @@ def garbled_body():
     return body
 
 
-@functools.lru_cache(maxsize=None)
-def results():
-    """Every deck once, two ngspice runs at a time, the long ones first."""
+def decks():
+    """Every deck of the module by name, as the arguments of simulate()."""
     schematic = read("cells", "LEDRXOR", "LEDRXOR.spice")
     ideal = case("ideal")
     body = bench_body("strict_ledrxor")
-    decks = {
+    return {
         "schematic tt": ("tt", 25, 3.3, schematic, body),
         "shared": ("tt", 25, 3.3, case("shared"), body),
         "short": ("tt", 25, 3.3, schematic, bench_body("strict_ledrxor", stop="20n")),
@@ -117,13 +116,17 @@ def results():
         "garbled": ("tt", 25, 3.3, ideal, garbled_body()),
         "no cell": ("tt", 25, 3.3, body),
     }
-    done = simulate_all([(f"strict_ledrxor {name}", *run) for name, run in decks.items()])
-    return dict(zip(decks, done))
+
+
+@functools.lru_cache(maxsize=None)
+def result(name):
+    """One deck's (exit code, log, written files), run once however many tests read it."""
+    return simulate(f"strict_ledrxor {name}", *decks()[name])
 
 
 class Counting(unittest.TestCase):
     def counts(self, name):
-        code, log, _ = results()[name]
+        code, log, _ = result(name)
         self.assertEqual(code, 0, log[-3000:])
         return [figure(log, key) for key in PARTS]
 
@@ -162,8 +165,8 @@ class Schedule(unittest.TestCase):
 class Schematic(Counting):
     def test_typical_corner_moves_on_time(self):
         self.assertEqual(self.counts("schematic tt"), [0, 0, 0, 0])
-        self.assertNotIn("outside the run", results()["schematic tt"][1])
-        self.assertNotIn("inputs differ", results()["schematic tt"][1])
+        self.assertNotIn("outside the run", result("schematic tt")[1])
+        self.assertNotIn("inputs differ", result("schematic tt")[1])
 
 
 # ----------------------------------------------------------------------
@@ -174,7 +177,7 @@ class Schematic(Counting):
 class PlantedCells(Counting):
     def test_ideal_strict_cell_moves_on_time(self):
         self.assertEqual(self.counts("ideal"), [0, 0, 0, 0])
-        self.assertNotIn("inputs differ", results()["ideal"][1])
+        self.assertNotIn("inputs differ", result("ideal")[1])
 
     def test_one_forced_move_with_a_first(self):
         self.assertEqual(self.counts("forced a"), [1, 0, 0, 1])
@@ -193,7 +196,7 @@ class PlantedCells(Counting):
     def test_transistor_cell_with_charge_sharing(self):
         # two early Z1 crossings (steps 3 and 17) in each of two runs
         self.assertEqual(self.counts("shared"), [4, 0, 0, 4])
-        runs = re.findall(r"(?m)^strict_ledrxor: slew (\S+) skew (\S+) afirst (\d): early ([1-9]\d*)", results()["shared"][1])
+        runs = re.findall(r"(?m)^strict_ledrxor: slew (\S+) skew (\S+) afirst (\d): early ([1-9]\d*)", result("shared")[1])
         self.assertEqual(runs, [("20p", "1n", "1", "2"), ("20p", "3n", "1", "2")])
 
     def test_cell_that_never_moves(self):
@@ -216,23 +219,23 @@ class UnmeasurableRuns(Counting):
     def test_short_run_fails_the_row(self):
         for name in ("short", "stop short"):
             with self.subTest(run=name):
-                code, log, _ = results()[name]
+                code, log, _ = result(name)
                 self.assertEqual(code, 0, log[-3000:])
                 self.assertIn("outside the run", log)
                 self.assertGreater(figure(log, "early_moves"), 0)
 
     def test_run_just_long_enough(self):
         self.assertEqual(self.counts("stop enough"), [0, 0, 0, 0])
-        self.assertNotIn("outside the run", results()["stop enough"][1])
+        self.assertNotIn("outside the run", result("stop enough")[1])
 
     def test_garbled_inputs_fail_the_row(self):
-        code, log, _ = results()["garbled"]
+        code, log, _ = result("garbled")
         self.assertEqual(code, 0, log[-3000:])
         self.assertIn("inputs differ from the token list", log)
         self.assertGreater(figure(log, "early_moves"), 0)
 
     def test_missing_cell_prints_no_figure(self):
-        code, log, _ = results()["no cell"]
+        code, log, _ = result("no cell")
         self.assertNotEqual(code, 0)
         self.assertNotIn("early_moves", figures(log))
 

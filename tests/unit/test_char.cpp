@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "char/characterise.hpp"
@@ -177,15 +178,20 @@ TEST_CASE("the largest setup and hold of any state are kept at each point, in ei
 
 TEST_CASE("a search's bounds are read only when both ends held and it narrowed")
 {
-    const std::map<std::string, std::size_t> expect = {{"ready", 1}, {"early", 1}, {"late", 1},
-                                                       {"setup", 1}, {"hold", 1},  {"spread", 1}};
+    const std::map<std::string, std::size_t> expect = {{"ready", 1}, {"early", 1},       {"late", 1},
+                                                       {"setup", 1}, {"hold", 1},        {"setupspread", 1},
+                                                       {"holdspread", 1}};
     auto output = [](const std::string& ready, const std::string& early, const std::string& late,
-                     const std::string& spread) {
-        return "cilt ready " + ready + "\ncilt early " + early + "\ncilt late " + late +
-               "\ncilt setup -1.87988E-10\ncilt hold 2.59603E-10\ncilt spread " + spread + "\n";
+                     const std::string& setup, const std::string& setupSpread, const std::string& holdSpread) {
+        return "cilt ready " + ready + "\ncilt early " + early + "\ncilt late " + late + "\ncilt setup " + setup +
+               "\ncilt hold 2.59603E-10\ncilt setupspread " + setupSpread + "\ncilt holdspread " + holdSpread +
+               "\n";
+    };
+    auto read = [&](const std::string& text, const std::string& folder, double& setup, double& hold) {
+        readSearch(readRunOutput(text, expect, folder), 0, folder, setup, hold);
     };
     double setup = 0, hold = 0;
-    readSearch(readRunOutput(output("1", "1", "1", "2E-12"), expect, "search"), "search", setup, hold);
+    read(output("1", "1", "1", "-1.87988E-10", "2E-12", "2.59E-12"), "search", setup, hold);
     CHECK(setup == Approx(-0.187988 + 0.0187988));
     CHECK(hold == Approx(0.259603 + 0.02));
 
@@ -196,21 +202,150 @@ TEST_CASE("a search's bounds are read only when both ends held and it narrowed")
     CHECK(guarded(-0.1) == Approx(-0.09));
     CHECK(guarded(0.0) == Approx(0.0));
 
-    // just past the resolution, and each failed end or state
-    CHECK_THROWS_WITH(readSearch(readRunOutput(output("1", "1", "1", "2.01E-12"), expect, "s"), "search7", setup, hold),
-                      ContainsSubstring("search7: the search did not narrow to 2 ps"));
-    CHECK_THROWS_WITH(readSearch(readRunOutput(output("0", "1", "1", "1E-12"), expect, "s"), "s", setup, hold),
+    // the width: 1 % of the boundary's lag, never below 2 ps
+    CHECK(checkWidth(1e-9) == Approx(10e-12));
+    CHECK(checkWidth(-1e-9) == Approx(10e-12));
+    CHECK(checkWidth(100e-12) == Approx(2e-12));
+
+    // just past each width: 2 ps at a small setup, 1 % of a large one, 1 % of the hold
+    CHECK_THROWS_WITH(read(output("1", "1", "1", "-1.87988E-10", "2.01E-12", "2E-12"), "search7", setup, hold),
+                      ContainsSubstring("search7 (grid point 0): the search did not narrow"));
+    read(output("1", "1", "1", "1E-9", "9.9E-12", "2E-12"), "s", setup, hold);
+    CHECK(setup == Approx(1.02));
+    CHECK_THROWS_WITH(read(output("1", "1", "1", "1E-9", "1.01E-11", "2E-12"), "s", setup, hold),
+                      ContainsSubstring("did not narrow"));
+    CHECK_THROWS_WITH(read(output("1", "1", "1", "1E-9", "2E-12", "2.61E-12"), "s", setup, hold),
+                      ContainsSubstring("did not narrow"));
+
+    // each failed end or state
+    CHECK_THROWS_WITH(read(output("0", "1", "1", "1E-10", "1E-12", "1E-12"), "s", setup, hold),
                       ContainsSubstring("not in the planned state"));
-    CHECK_THROWS_WITH(readSearch(readRunOutput(output("1", "0", "1", "1E-12"), expect, "s"), "s", setup, hold),
+    CHECK_THROWS_WITH(read(output("1", "0", "1", "1E-10", "1E-12", "1E-12"), "s", setup, hold),
                       ContainsSubstring("moved first"));
-    CHECK_THROWS_WITH(readSearch(readRunOutput(output("1", "1", "0", "1E-12"), expect, "s"), "s", setup, hold),
+    CHECK_THROWS_WITH(read(output("1", "1", "0", "1E-10", "1E-12", "1E-12"), "s", setup, hold),
                       ContainsSubstring("moved last"));
 
     // a missing or garbled figure stops the reading
-    std::string missing = output("1", "1", "1", "1E-12");
-    missing.erase(missing.find("cilt hold"), missing.find("cilt spread") - missing.find("cilt hold"));
+    std::string missing = output("1", "1", "1", "1E-10", "1E-12", "1E-12");
+    missing.erase(missing.find("cilt hold"), missing.find("cilt setupspread") - missing.find("cilt hold"));
     CHECK_THROWS_WITH(readRunOutput(missing, expect, "s"), ContainsSubstring("hold reported 0 times"));
-    CHECK_THROWS_WITH(readRunOutput(output("1", "1", "1", "2e-12ps"), expect, "s"), ContainsSubstring("not a finite"));
+    CHECK_THROWS_WITH(readRunOutput(output("1", "1", "1", "1E-10", "2e-12ps", "1E-12"), expect, "s"),
+                      ContainsSubstring("not a finite"));
+}
+
+TEST_CASE("one run's searches are read point by point, and a point it lacks is refused")
+{
+    const std::map<std::string, std::size_t> expect = {{"ready", 2}, {"early", 2},       {"late", 2},
+                                                       {"setup", 2}, {"hold", 2},        {"setupspread", 2},
+                                                       {"holdspread", 2}};
+    const std::string text = "cilt ready 1\ncilt early 1\ncilt late 1\ncilt setup 1E-10\ncilt hold -5E-11\n"
+                             "cilt setupspread 1E-12\ncilt holdspread 1E-12\ncilt ready 1\ncilt early 1\n"
+                             "cilt late 0\ncilt setup 3E-10\ncilt hold 2E-10\ncilt setupspread 1E-12\n"
+                             "cilt holdspread 1E-12\n";
+    const RunResult result = readRunOutput(text, expect, "check0_rise0");
+    double setup = 0, hold = 0;
+    readSearch(result, 0, "check0_rise0", setup, hold);
+    CHECK(setup == Approx(0.11));
+    CHECK(hold == Approx(-0.045));
+
+    // the second point's late end failed, and there is no third
+    CHECK_THROWS_WITH(readSearch(result, 1, "check0_rise0", setup, hold),
+                      ContainsSubstring("check0_rise0 (grid point 1): the constrained input, moved last"));
+    CHECK_THROWS_WITH(readSearch(result, 2, "check0_rise0", setup, hold), ContainsSubstring("no figure ready"));
+}
+
+// ----------------------------------------------------------------------
+// Saved states
+// ----------------------------------------------------------------------
+
+TEST_CASE("a state's nodes are the outputs and every net inside the cell")
+{
+    const CellPlan& c2 = findPlan("C2");
+    const std::string netlist = "* C2\n.subckt C2 A B Y VDD VSS\nX0 n A VSS VSS sg13_hv_nmos w=0.6u l=0.45u\n"
+                                "X1 sn B n VSS sg13_hv_nmos\n+ w=0.6u l=0.45u\nC0 sn VSS 1f\nC1 Y 0 2f\n.ends\n";
+    CHECK(cellNodes(netlist, c2, "c2.spice") == std::vector<std::string>{"y", "xdut.n", "xdut.sn"});
+
+    // another cell's subcircuit, a missing port, an unknown element, a cell without inner nets
+    CHECK_THROWS_WITH(cellNodes(netlist, findPlan("XOR2"), "c2.spice"), ContainsSubstring("no subcircuit XOR2"));
+    std::string noPort = netlist;
+    noPort.replace(noPort.find(" VSS\n"), 5, "\n");
+    CHECK_THROWS_WITH(cellNodes(noPort, c2, "c2.spice"), ContainsSubstring("has no port VSS"));
+    std::string unknown = netlist;
+    unknown.insert(unknown.find(".ends"), "L1 n sn 1n\n");
+    CHECK_THROWS_WITH(cellNodes(unknown, c2, "c2.spice"), ContainsSubstring("unexpected element 'L1'"));
+    CHECK_THROWS_WITH(cellNodes(".subckt C2 A B Y VDD VSS\nX0 Y A VSS VSS sg13_hv_nmos\n.ends\n", c2, "c2.spice"),
+                      ContainsSubstring("no internal net"));
+    CHECK_THROWS_WITH(cellNodes(netlist + netlist, c2, "c2.spice"), ContainsSubstring("defined twice"));
+}
+
+TEST_CASE("a saved state becomes .ic lines only when whole and on its route's levels")
+{
+    const CellPlan& c2 = findPlan("C2");
+    const Corner& typ = findCorner("typ");
+    StateRequest request;
+    request.key.route = {{{"A", 1}, {"B", 1}}, {{"A", 0}, {"B", 1}}};  // Y held high
+    request.nodes = {"y", "xdut.n", "xdut.sn"};
+    request.run.folder = "build/char/C2/typ/state3";
+    request.run.expect = {{"y", 1}, {"xdut.n", 1}, {"xdut.sn", 1}};
+    auto result = [&](const std::string& y, const std::string& n) {
+        return readRunOutput("cilt y " + y + "\ncilt xdut.n " + n + "\ncilt xdut.sn 0.25\n", request.run.expect,
+                             request.run.folder);
+    };
+
+    const std::string lines = restoreLines(c2, typ, request, result("3.29", "-0.4"));
+    CHECK(lines == ".ic v(y)=3.29\n.ic v(xdut.n)=-0.4\n.ic v(xdut.sn)=0.25\n");
+
+    // just past each bound: a node far outside the supply, an output on the wrong side
+    CHECK_THROWS_WITH(restoreLines(c2, typ, request, result("3.29", "-0.67")),
+                      ContainsSubstring("state3: the saved state puts node xdut.n at"));
+    CHECK_THROWS_WITH(restoreLines(c2, typ, request, result("3.29", "3.97")), ContainsSubstring("far outside"));
+    CHECK_NOTHROW(restoreLines(c2, typ, request, result("1.66", "0")));
+    CHECK_THROWS_WITH(restoreLines(c2, typ, request, result("1.64", "0")),
+                      ContainsSubstring("has Y at 1.64"));
+
+    // a missing or garbled node stops the run
+    CHECK_THROWS_WITH(readRunOutput("cilt y 3.29\ncilt xdut.sn 0.25\n", request.run.expect, request.run.folder),
+                      ContainsSubstring("xdut.n reported 0 times"));
+    CHECK_THROWS_WITH(result("3.29", "0.1V"), ContainsSubstring("not a finite number"));
+    RunResult partial = result("3.29", "0");
+    partial.values.erase("xdut.sn");
+    CHECK_THROWS_WITH(restoreLines(c2, typ, request, partial), ContainsSubstring("no single value for node xdut.sn"));
+}
+
+TEST_CASE("every deck starts from its route's saved state, and a missing state stops the planning")
+{
+    const CellPlan& c2 = findPlan("C2");
+    const Corner& typ = findCorner("typ");
+    CharacteriseSetup setup{"C2.spice", "build/char", "models.lib"};
+    const std::vector<std::string> nodes = {"y", "xdut.n", "xdut.sn"};
+    std::vector<StateRequest> states = planStates(c2, typ, setup, nodes);
+    REQUIRE(!states.empty());
+
+    // one state a route, none twice
+    std::set<StateKey> keys;
+    for (const StateRequest& state : states) keys.insert(state.key);
+    CHECK(keys.size() == states.size());
+
+    StateBank bank;
+    for (const StateRequest& state : states) bank[state.key] = ".ic v(y)=0 * " + state.run.folder + "\n";
+    std::vector<RunRequest> runs = planRuns(c2, typ, setup, bank);
+    for (const RunRequest& run : runs) {
+        INFO(run.folder);
+        CHECK(run.deck.find(".ic v(y)=0 * build/char/C2/typ/state") != std::string::npos);
+    }
+
+    // the usual runs let the truncation error set the step, a reference run takes a fixed one
+    const RunRequest& delayRun = runs.at(0);
+    CHECK(delayRun.deck.find(".options trtol=0.3") != std::string::npos);
+    CHECK(delayRun.deck.find("0 500p\n") != std::string::npos);
+    setup.fixedStep = 2e-12;
+    const std::string reference = planRuns(c2, typ, setup, bank).at(0).deck;
+    CHECK(reference.find("trtol") == std::string::npos);
+    CHECK(reference.find(" 0 2e-12\n") != std::string::npos);
+    CHECK(reference.find("500p") == std::string::npos);
+
+    bank.erase(bank.begin());
+    CHECK_THROWS_WITH(planRuns(c2, typ, setup, bank), ContainsSubstring("no saved state for its route"));
 }
 
 // ----------------------------------------------------------------------

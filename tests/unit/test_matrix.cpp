@@ -4,6 +4,7 @@
 // ======================================================================
 #include <algorithm>
 #include <map>
+#include <set>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -62,6 +63,30 @@ std::vector<Rect> layerShapes(const Cell& cell, const std::string& layer)
     for (const Shape& shape : cell.shapes())
         if (shape.layer == layer) found.push_back(shape.rect);
     return found;
+}
+
+int metal2Trunks(const Cell& cell)
+{
+    int count = 0;
+    for (const Rect& rect : layerShapes(cell, "Metal2.drawing"))
+        if (rect.width() > 2 * rect.height()) ++count;  // a jump's pad is about square
+    return count;
+}
+
+// Two equal runs whose every node net reaches both, so all the nets span
+// the channel and need a track each: three nodes a band make seven nets
+MatrixCell spanningSpec(int nodes)
+{
+    std::string nmos, pmos;
+    for (int k = 1; k <= nodes; ++k) {
+        nmos += (k > 1 ? " G x" : "x") + std::to_string(k);
+        pmos += (k > 1 ? " G y" : "y") + std::to_string(k);
+    }
+    MatrixCell spec;
+    spec.name = "SPAN";
+    spec.runs = {{nmos, pmos, 600, 1200, 0, 0}, {nmos, pmos, 600, 1200, 0, 0}};
+    spec.pins = {{"G", PinDirection::Input}};
+    return spec;
 }
 
 }  // namespace
@@ -133,12 +158,7 @@ TEST_CASE("a blocked contact reaches its trunk over Metal2, and the LEF blocks i
 
 TEST_CASE("a net takes a Metal2 trunk only where Metal1 cannot hold the cell")
 {
-    auto trunks = [](const Cell& cell) {
-        int count = 0;
-        for (const Rect& rect : layerShapes(cell, "Metal2.drawing"))
-            if (rect.width() > 2 * rect.height()) ++count;  // a jump's pad is about square
-        return count;
-    };
+    auto trunks = metal2Trunks;
 
     // XOR2 fits on Metal1 up to P Activ 1.64 um; at 1.645 one net moves up
     CHECK(trunks(draw("XOR2")) == 0);
@@ -161,6 +181,74 @@ TEST_CASE("a net takes a Metal2 trunk only where Metal1 cannot hold the cell")
     CHECK(trunks(draw("LEDRLATR")) == 0);
     for (const Pin& pin : strict.pins())
         if (pin.use == PinUse::Signal) CHECK(trunkTrack(strict, pin.name) >= rows().firstSignalTrack);
+}
+
+TEST_CASE("nets that all overlap fill every track in Metal1, then overflow to Metal2")
+{
+    // seven nets on the seven tracks that these widths leave, one each
+    Cell full = drawSpec(spanningSpec(3));
+    std::set<int> taken;
+    for (const std::string net : {"x1", "x2", "x3", "y1", "y2", "y3", "G"}) taken.insert(trunkTrack(full, net));
+    CHECK(taken.size() == 7);
+    CHECK(taken.count(-1) == 0);
+    CHECK(metal2Trunks(full) == 0);
+
+    // nine nets: two move to Metal2 and the pin stays on Metal1
+    Cell over = drawSpec(spanningSpec(4));
+    CHECK(metal2Trunks(over) == 2);
+    CHECK(trunkTrack(over, "G") >= rows().firstSignalTrack);
+
+    // eleven nets are more than both layers hold
+    CHECK_THROWS_WITH(drawSpec(spanningSpec(5)), ContainsSubstring("11 nets do not fit on the 7 channel tracks"));
+}
+
+TEST_CASE("LEDRENC and LEDRXOR keep the pin tracks of their two-layer search")
+{
+    const std::map<std::string, std::map<std::string, int>> expected = {
+        {"LEDRENC", {{"Z1", 4}, {"D", 7}, {"RN", 8}, {"P", 6}, {"Z0", 3}}},
+        {"LEDRXOR", {{"Z1", 3}, {"B1", 3}, {"A1", 7}, {"B0", 8}, {"A0", 4}, {"Z0", 3}}}};
+    const std::map<std::string, int> trunks = {{"LEDRENC", 4}, {"LEDRXOR", 3}};
+    for (const auto& [name, pins] : expected) {
+        Cell cell = draw(name);
+        for (const auto& [pin, track] : pins) {
+            INFO(name << " pin " << pin);
+            CHECK(trunkTrack(cell, pin) == track);
+        }
+        CHECK(metal2Trunks(cell) == trunks.at(name));
+    }
+}
+
+TEST_CASE("an index set holds indices below its size and refuses the rest")
+{
+    // both sides of the first word boundary
+    IndexSet set(65);
+    for (int index : {0, 63, 64}) {
+        CHECK_FALSE(set.contains(index));
+        set.insert(index);
+        CHECK(set.contains(index));
+    }
+    set.erase(63);
+    CHECK_FALSE(set.contains(63));
+    CHECK(set.contains(64));
+    CHECK_FALSE(set.contains(65));
+    CHECK_FALSE(set.contains(-1));
+
+    IndexSet other(65);
+    CHECK_FALSE(set.meets(other));
+    other.insert(64);
+    CHECK(set.meets(other));
+    other.erase(64);
+    other.insert(1);
+    CHECK_FALSE(set.meets(other));
+    other.unite(set);
+    for (int index : {0, 1, 64}) CHECK(other.contains(index));
+
+    // outside the set, or sets of different sizes
+    CHECK_THROWS_WITH(set.insert(65), ContainsSubstring("index 65 lies outside a set of 65"));
+    CHECK_THROWS_WITH(set.erase(-1), ContainsSubstring("index -1 lies outside"));
+    CHECK_THROWS_WITH(IndexSet().insert(0), ContainsSubstring("outside a set of 0"));
+    CHECK_THROWS_WITH(set.meets(IndexSet(64)), ContainsSubstring("sets of 65 and 64 indices combined"));
+    CHECK_THROWS_WITH(other.unite(IndexSet(66)), ContainsSubstring("sets of 65 and 66 indices combined"));
 }
 
 TEST_CASE("widths that leave too few channel tracks are refused")

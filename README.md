@@ -22,13 +22,15 @@ block pipe4 into `build/block/pipe4`:
 
     make
 
-The tests build the tool, draw the library, and run the unit and script
-tests and the keeper sweep:
+The tests build the tool, draw and extract the library where the build
+has not, and run the unit tests, the script tests, the Icarus
+testbenches and the keeper sweep side by side on `JOBS` cores (default:
+the processors that the command may use):
 
     make test
 
-The keeper sweep (`make keeper`) extracts C2, LEDRLAT, LEDRENC, LEDRXOR and LEDRLATR with
-`signoff extract` and checks at 20 corner points (tt, ss, ff, sf, fs at
+The keeper sweep (`make keeper`) takes C2, LEDRLAT, LEDRENC, LEDRXOR and LEDRLATR as
+`signoff extract` writes them and checks, in one pool of runs, at 20 corner points (tt, ss, ff, sf, fs at
 3.0 and 3.6 V, -40 and 125 C) that each stack flips a storage node
 against its keeper and that the keeper holds it with the stacks off. It
 prints every point's margins and the worst of each kind with its corner,
@@ -57,8 +59,9 @@ pipe4 and runs the routed check (DRC and LVS of the block), so
 the project's benches in `benches/` on the extracted cells at the typical
 and slow corners, and plants the faults of `tests/faults/` in copies of
 the project, each of which a named specification row must catch.
-`.ci/run` builds from a clean clone, runs `make test`, runs the whole
-sign-off and prints the pending list and each stage's time.
+`.ci/run` builds from a clean clone, characterises the library, runs
+`make test` beside the whole sign-off, and prints the pending list, each
+stage's wall and processor time, and the longest single runs.
 
 ## 3. Cells
 
@@ -121,7 +124,7 @@ yet. Each has a row in
 | `cilt gen --cell INV_X1 --size wn=0.6,wp=1.2 -o build/gds/INV_X1.gds --lef INV_X1.lef` | draws one cell; a size that breaks a rule is refused with the rule and the amount |
 | `cilt gen --all --gds-dir build/gds --lef-dir build/lef` | draws every cell and writes the site LEF |
 | `cilt template` | prints the row template with the rule behind each value |
-| `cilt char --cell LEDRLAT --corners typ,slow` | characterises cells on their extracted netlists and updates their entries in `lib/cilt_typ.lib` and `lib/cilt_slow.lib` (`--all`, `--jobs N`, `--lib-dir`, `--runs`) |
+| `cilt char --cell LEDRLAT --corners typ,slow` | characterises cells on their extracted netlists and updates their entries in `lib/cilt_typ.lib` and `lib/cilt_slow.lib` (`--all`, `--jobs N`, `--lib-dir`, `--runs`; `--fixed-step 2e-12` makes a reference library with a fixed step) |
 | `cilt specify --lib lib/cilt_typ.lib --models cells` | writes each model's specify block from the Liberty tables |
 
 `--pdk-root` overrides `PDK_ROOT`. A failed command writes no output file.
@@ -137,5 +140,5 @@ yet. Each has a row in
 | `blocks/` | block netlists, SDC, OpenROAD flow scripts, the DEF-to-GDS streamer and its layer map |
 | `benches/` | SPICE benches that `signoff run` simulates on the extracted cells |
 | `signoff/` | `cilt.toml`, the locked specification `cilt.limits.toml`, and `pending` |
-| `tests/` | unit tests (`unit/`), script tests (`scripts/`), Icarus testbenches (`verilog/`), own inputs (`cases/`), planted faults (`faults/`) |
-| `doc/` | template derivation and cell layout, characterisation, the pipe4 block, the design review table |
+| `tests/` | unit tests (`unit/`), script tests (`scripts/`, run side by side by `run_tests.py`, longest first by `durations.txt`), Icarus testbenches (`verilog/`), own inputs (`cases/`), planted faults (`faults/`) |
+| `doc/` | template derivation and cell layout, characterisation and its Liberty comparison (`lib_compare.py`), the pipe4 block, the design review table |
