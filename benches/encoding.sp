@@ -25,9 +25,9 @@ vss  vss 0 0
 * setup and hold of D against each edge of P at input slew, from LEDRENC's
 * Liberty (pin D, related pin P), the larger of D rising and D falling
 .param setup_rising_typ   = -0.2103n   setup_rising_slow   = -0.2084n
-.param setup_falling_typ  = -0.3335n   setup_falling_slow  = -0.4625n
-.param hold_rising_typ    =  0.6157n   hold_rising_slow    =  0.9116n
-.param hold_falling_typ   =  0.5422n   hold_falling_slow   =  0.8480n
+.param setup_falling_typ  = -0.3335n   setup_falling_slow  = -0.4605n
+.param hold_rising_typ    =  0.6157n   hold_rising_slow    =  0.9175n
+.param hold_falling_typ   =  0.5442n   hold_falling_slow   =  0.8540n
 
 * corner by supply: 1 typ (3.3 V), 2 slow (3.0 V), 0 neither
 .param corner = {abs(vdd - 3.3) < 0.01 ? 1 : abs(vdd - 3.0) < 0.01 ? 2 : 0}

@@ -385,8 +385,9 @@ Run   Levers                                                            Runs    
 3     2, with ``alter`` in place of ``alterparam`` and ``reset``, and   964     63
       a state's four searches in one run
 4     3, with each search narrowed to 1 % of its boundary or 2 ps       964     51
-5     4, with 100 ps search steps and search states loaded as the       964     @@
-      searches are (the settings of ``lib/``)
+5     4, with 100 ps search steps, search states loaded as the          964     59
+      searches are, and the quiet current read off the supply's meter
+      (the settings of ``lib/``)
 ====  ================================================================  ======  ======================
 
 Run 5 gives the committed ``lib/``. Run 2's 500 ps search steps moved
@@ -445,7 +446,7 @@ Run  Kind         Largest, typ    Past, typ  Largest, slow   Past, slow
      leakage        -0.001946 nW          4     +0.00024 nW          0
 5    delay            -0.0054 ns          0      +0.0121 ns          2
      transition        +0.011 ns        713      +0.0068 ns        201
-     energy           -0.0207 pJ       1009      +0.1557 pJ       1101
+     energy          +0.01933 pJ        444       +0.156 pJ        495
      setup           +0.00418 ns          1     +0.00895 ns          1
      hold            +0.00538 ns          0     +0.00596 ns          0
      recovery         +0.0126 ns          0      +0.0202 ns          1
@@ -454,7 +455,7 @@ Run  Kind         Largest, typ    Past, typ  Largest, slow   Past, slow
      leakage        -0.001946 nW          4     +0.00024 nW          0
 ===  ===========  ==============  =========  ==============  =========
 
-The points past the rule have three causes, each measured on the runs
+The points past the rule have four causes, each measured on the runs
 named.
 
 - The present runs take a fixed step of 10 to 40 ps and sum the sampled
@@ -464,13 +465,17 @@ named.
   within 0.3 % (B1 to Z1 rising with ``!A1 & A0 & !B0``, and B0 to Z1
   rising, typ). Run 1 keeps the fixed steps and sums, so its energies
   already move (306 points at typ), while its delays and transitions
-  do not.
+  do not. Run 4 still averaged the sampled supply current for the quiet
+  current, and where a settling tail crossed long steps it read
+  LEDRLATR's D0 to Q1 rising (typ, first point) as 3.15 uA against
+  2.89 uA from the meter and from a 2 ps run, 2 % of that energy.
 - The present runs replay each route with the grid point's load on the
   output. LEDRENC's release of RN with D high was still charging 0.08 pF
   at slow when RN fell 5 ns later, and its quiet current, 7 uA, was
   subtracted from the reset's energy over the whole window: 0.29 pJ
   against 0.45 pJ from the settled state of run 5, both confirmed by
-  2 ps runs of their decks.
+  2 ps runs of their decks. The release's delay at slow moved by 12 ps
+  (1.1 %) for the same reason.
 - A search now stops within 1 % of its boundary, and the reported
   boundary lies on the passing side, so a constraint can grow by that
   width and the present figure's 2 ps. Four constraints of run 5 moved
@@ -483,13 +488,125 @@ named.
 
 Against the reference library of ``cilt char --all --corners typ
 --fixed-step 2e-12``, which runs every delay and pin run at a fixed
-2 ps step, the present and the new libraries compare as in the following
-table (typ only, since the reference takes about 20 times the processor
-time).
+2 ps step from the saved states, the present and the new libraries
+compare as in the following table (typ only, since the reference took
+422 min of processor time). Each column is that library less the
+reference, and the largest difference and the largest relative
+difference of a kind may lie at different points.
 
-@@REFTABLE@@
+===========  ==============  ======  ============  ==============  ======  ============
+Kind         Present         Past    Relative (%)  New             Past    Relative (%)
+===========  ==============  ======  ============  ==============  ======  ============
+delay            +0.0033 ns       0         -1.32      -0.0045 ns       0         -4.95
+transition       -0.0112 ns     795        +11.51     +0.00407 ns       0         +1.32
+energy          -0.01904 pJ     447        +21.54     -0.00085 pJ       0         +1.99
+capacitance     +2.3e-05 pF       0         +0.16       -1e-06 pF       0         -0.01
+===========  ==============  ======  ============  ==============  ======  ============
+
+Every delay, transition, energy and capacitance of ``lib/`` lies within
+the rule of the reference, where the present library had 795
+transitions and 447 energies past it.
 
 5.3 Now
 -------
 
-@@NOW@@
+With these settings, ``cilt char --all --corners typ,slow --jobs 6``
+(run 5, held to six processors while a two-core CI run held the other
+two) ran 964 ngspice runs for 59 min of processor time, summed over its
+runs, against the ledger's 25 minutes, which stays in
+``signoff/pending``. The runs are shared out as in the following table.
+
+=============================  =====  ======================
+Runs                           Count  Processor time (min)
+=============================  =====  ======================
+LEDRXOR delay tables           128    16.7
+LEDRLATR constraint searches   72     14.3
+LEDRLATR delay tables          80     9.3
+LEDRENC delay tables           36     4.7
+LEDRENC constraint searches    24     4.6
+LEDRLAT delay tables           48     3.8
+saved states                   278    2.9
+all other runs                 298    2.6
+=============================  =====  ======================
+
+A delay transient of LEDRXOR now takes about 150 time points of three
+Newton iterations each, about 0.3 s, nearly all of it in the kit's PSP
+models, and the 7,300 delay transients of the four LEDR cells at both
+corners hold most of the total. The ledger's 25 minutes cannot be met
+without dropping table points or accuracy. The levers below were measured and
+not taken.
+
+- Coarser ``when`` groups with screened side states. The side states
+  that LEDRXOR's groups would merge differ by up to 18 % at a point, and
+  LEDRLAT's by 29 %, and one state is the slowest everywhere in 25 of
+  LEDRXOR's 32 merged groups, so a merged group would still need about
+  1.3 tables of 25 points and lose the faster states' figures.
+- ``trtol = 1`` in the delay runs of the LEDR cells. It saves about a
+  quarter of their iterations, but LEDRLAT's transitions came out up to
+  6 ps off a 2 ps run, against 1.7 to 3 ps with 0.3.
+- Looser solver settings. ``reltol = 1e-3`` moved LEDRXOR's delays by
+  up to 10 ps, and with ``trtol = 0.03`` to hold them it saved 6 % of
+  the iterations. ``method = gear`` took 25 % more iterations, a first
+  step of 100 ps saved 2 %, and ``bypass`` changed nothing.
+- A first bracket for each search from the boundary of the state's
+  previous point: not tried. The far ends and about ten halvings a
+  boundary remain.
+
+5.4 CI stages
+-------------
+
+``.ci/run`` prints the wall time of every stage and its processor time
+(the user and system time of all its children), their totals, and the
+longest single runs of ``cilt char``, of the keeper sweep (a corner's
+runs follow one another) and of the script tests, which set a floor on
+the wall time that no number of processors lowers. The test and signoff
+stages run side by side. The run ``HOME=$(mktemp -d) taskset -c 0,1
+bash .ci/run`` on a fresh clone of commit 0f04b8d gave the stage times
+in the following table. That commit's characteriser still averaged the
+sampled supply current for the quiet current, and three script tests
+failed there: two held the encoding bench's skews against the Liberty
+before the bench carried the new figures, and one did not yet allow
+the keeper sweep's list of run times. Neither changes the cost.
+
+========  ========  =============  ===================
+Stage     Wall (s)  Processor (s)  Ledger (processor)
+========  ========  =============  ===================
+packages  0         0              -
+build     171       282            300
+char      1,893     3,779          1,500
+test      1,521     1,506          900
+signoff   2,010     2,462          2,880
+total     4,075     8,029          5,580
+========  ========  =============  ===================
+
+Two processors need at least 4,014 s for 8,029 s of processor time, and
+the run took 68 min, past the specification's 60 and within 90. The
+characterisation and test rows are past the ledger and stand in
+``signoff/pending`` with ``budgets:ci_two_cores``. The longest single
+runs were LEDRLATR's search run ``check0_rise1`` at typ (26 s), the
+keeper sweep's LEDRLATR at fs, 3.0 V, -40 C (54 s of processor time in
+106 s) and the script test ``test_strict_ledrxor.PlantedCells`` with
+the charge-sharing cell (87 s in 167 s).
+
+The test stage's processor time is shared out as in the following table.
+
+==================================================  =============
+Part                                                Processor (s)
+==================================================  =============
+keeper sweep: C2, LEDRLAT, LEDRENC, LEDRXOR,        826
+LEDRLATR (12, 102, 153, 250 and 310 s)
+script tests, 192 jobs                              675
+unit tests                                          5
+Icarus testbenches                                  below 1
+==================================================  =============
+
+Before, the same parts took 2,811 s of processor time at ``JOBS=3``,
+with the keeper sweep at 1,383 s. The keeper sweep now runs every cell's
+corners in one pool, shares one deck among probes wired alike (about
+4,100 decks became 740), and lets the truncation error set the step of
+its flip transients (``trtol = 0.3``, at most 50 ps), which kept every
+margin and verdict and moved no flip delay by more than 6.1 ps. The
+script tests run side by side, one job a test, the longest first by
+``tests/scripts/durations.txt``. The keeper's level decks and threshold
+sweeps (about half of its time) and the strictness benches' planted
+decks remain.

@@ -231,7 +231,14 @@ so no other Metal2 trunk may lie between. Branch nodes inside term stacks,
 which have no gates, take Metal2 first. In this pass the net with the
 fewest open places is placed next. A cell that fits on Metal1 is drawn as
 before, and the LEF blocks every Metal2 trunk as it blocks the jumps.
-LEDRENC and LEDRXOR need the second layer.
+LEDRENC and LEDRXOR need the second layer. Before the Metal1 pass, a
+search with the same rules, cut short wherever a group of nets that
+clash with one another has fewer free tracks than members, decides
+whether any Metal1 layout exists. Where none does, as in LEDRENC and
+LEDRXOR, the router goes straight to the second layer instead of
+spending the Metal1 pass's 200,000 search steps. ``cilt gen --all`` then takes 36 ms (median of 10
+runs by ``farm-bench``) against 826 ms before, and every GDS and LEF is
+byte for byte as before.
 
 The channel limits the device widths that a cell accepts. The defaults
 (0.6 um NMOS and 1.2 um PMOS in every stack) leave seven tracks, tracks

@@ -257,6 +257,16 @@ std::string number(double value)
 
 std::string edgeOptionsOf(const CharacteriseSetup& setup) { return setup.fixedStep > 0 ? "" : edgeOptions; }
 
+// The supply current of the nanosecond before an event, off the supply's
+// meter: an average of sampled current misses a settling tail between
+// long steps (LEDRLATR's D0 to Q1 drew 2.9 uA there, read as 3.2 uA).
+std::string quietCurrent(double start)
+{
+    return "meas tran quietstart find v(qsupply) at=" + number(start - settle) + "\n" +
+           "meas tran quietend find v(qsupply) at=" + number(start - 0.1e-9) + "\n" +
+           "let quiet = (quietend - quietstart) * 1e-12 / " + number(settle - 0.1e-9) + "\n";
+}
+
 // a tran line of a delay or pin run
 std::string edgeTran(const CharacteriseSetup& setup, double stop)
 {
@@ -422,8 +432,7 @@ std::string eventDeck(const CellPlan& plan, const Corner& corner, const Characte
                  << "=1 td=" << number(start) << "\n";
             deck << "meas tran thigh when v(" << output << ")=" << number(vdd * slewHigh) << " " << outputEdge
                  << "=1 td=" << number(start) << "\n";
-            deck << "meas tran quiet avg i(vvdd) from=" << number(start - settle) << " to="
-                 << number(start - 0.1e-9) << "\n";
+            deck << quietCurrent(start);
             deck << "meas tran before find v(qsupply) at=" << number(start - 20e-12) << "\n";
             deck << "let drawn = (v(qsupply)[length(time) - 1] - before) * 1e-12\n";
             deck << "let delay = tout - tin\n";
@@ -460,8 +469,7 @@ std::string pinDeck(const CellPlan& plan, const Corner& corner, const Characteri
         deck << "alter @v" << lowered(pin) << "[pwl] = [ 0 0 " << number(start) << " 0 " << number(start + ramp) << " "
              << number(vdd) << " " << number(back) << " " << number(vdd) << " " << number(back + ramp) << " 0 ]\n";
         deck << edgeTran(setup, stop);
-        deck << "meas tran quiet avg i(vvdd) from=" << number(start - settle) << " to=" << number(start - 0.1e-9)
-             << "\n";
+        deck << quietCurrent(start);
         deck << "meas tran pinstart find v(qpin) at=" << number(start - 20e-12) << "\n";
         deck << "meas tran pinback find v(qpin) at=" << number(back - 20e-12) << "\n";
         deck << "meas tran supplystart find v(qsupply) at=" << number(start - 20e-12) << "\n";

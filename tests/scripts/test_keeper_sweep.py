@@ -708,7 +708,7 @@ class SeveralCells(unittest.TestCase):
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
         self.assertIn("keeper sweep LEDRLAT: FAIL, nothing simulated", result.stdout)
         self.assertIn("keeper sweep C2: FAIL, 20 of 20 runs failed", result.stdout)
-        self.assertEqual(os.listdir(self.folder.name), ["C2"])
+        self.assertEqual(sorted(os.listdir(self.folder.name)), ["C2", "runs.tsv"])
 
     def test_one_cell_for_each_netlist(self):
         result = self.sweep(os.path.join(CASES, "keeper_C2_broken.spice"), os.path.join(CASES, "keeper_LEDRLAT_broken.spice"), "--cell", "C2")
