@@ -588,7 +588,28 @@ keeper sweep's LEDRLATR at fs, 3.0 V, -40 C (54 s of processor time in
 106 s) and the script test ``test_strict_ledrxor.PlantedCells`` with
 the charge-sharing cell (87 s in 167 s).
 
-The test stage's processor time is shared out as in the following table.
+The same run on all eight processors of this machine (``HOME=$(mktemp
+-d) bash .ci/run`` on a fresh clone of commit 9d4e27c) gave the stage
+times in the following table.
+
+========  ========  =============
+Stage     Wall (s)  Processor (s)
+========  ========  =============
+packages  0         0
+build     90        246
+char      401       3,198
+test      291       1,151
+signoff   498       2,201
+total     990       6,796
+========  ========  =============
+
+The run took 16.5 min, within the 20 minutes for eight processors. Its
+longest single runs were LEDRLATR's search run ``check12_rise1`` at slow
+(19 s) and the keeper sweep's LEDRLATR at fs, 3.0 V, -40 C (37 s of
+processor time in 76 s).
+
+The test stage's processor time in the two-core run is shared out as in
+the following table.
 
 ==================================================  =============
 Part                                                Processor (s)
