@@ -113,7 +113,8 @@ script-tests: $(CILT) $(EXTRACTED)
 	  --times $(CURDIR)/$(BUILD)/test_times.tsv
 
 # pipe4 on the Verilog models: token order, one-wire steps, queueing;
-# LEDRENC's model on the LEDR paper's stream and random bits
+# ledr_ser8 with the models' path delays: PRBS7, power-up flush, random
+# handshakes; LEDRENC's model on the LEDR paper's stream and random bits
 verilog:
 	mkdir -p $(BUILD)/verilog
 	iverilog -g2012 -o $(BUILD)/verilog/pipe4_tb.vvp tests/verilog/pipe4_tb.v blocks/pipe4/pipe4.v \
@@ -121,6 +122,13 @@ verilog:
 	  cells/BUF_X2/BUF_X2.v cells/TIEHL/TIEHL.v cells/LEDRENC/LEDRENC.v cells/LEDRXOR/LEDRXOR.v \
 	  cells/LEDRLATR/LEDRLATR.v
 	vvp -n $(BUILD)/verilog/pipe4_tb.vvp
+	iverilog -g2012 -gspecify -o $(BUILD)/verilog/ledr_ser8_tb.vvp tests/verilog/ledr_ser8_tb.v \
+	  blocks/ledr_ser8/ledr_ser8.v cells/LEDRLAT/LEDRLAT.v cells/XOR2/XOR2.v cells/C2/C2.v cells/INV_X1/INV_X1.v \
+	  cells/INV_X4/INV_X4.v cells/BUF_X2/BUF_X2.v cells/TIEHL/TIEHL.v cells/LEDRENC/LEDRENC.v \
+	  cells/LEDRXOR/LEDRXOR.v cells/LEDRLATR/LEDRLATR.v
+	vvp -n $(BUILD)/verilog/ledr_ser8_tb.vvp +case=prbs
+	vvp -n $(BUILD)/verilog/ledr_ser8_tb.vvp +case=startup
+	vvp -n $(BUILD)/verilog/ledr_ser8_tb.vvp +case=random
 	iverilog -g2012 -o $(BUILD)/verilog/encoding_tb.vvp tests/verilog/encoding_tb.v cells/LEDRENC/LEDRENC.v
 	vvp -n $(BUILD)/verilog/encoding_tb.vvp
 
@@ -134,14 +142,16 @@ keeper: $(KEEPER_CELLS:%=$(BUILD)/extracted/%.spice)
 # Routed block
 # ----------------------------------------------------------------------
 
-BLOCK       := pipe4
+# ledr_ser8 is the block that signoff judges; make route BLOCK=pipe4
+# still routes the first pipeline
+BLOCK       ?= ledr_ser8
 BLOCK_DIR   := $(BUILD)/block/$(BLOCK)
 BLOCK_CELLS := INV_X1 INV_X4 BUF_X2 TIEHL TAP FILL1 FILL4 C2 XOR2 LEDRLAT LEDRENC LEDRXOR LEDRLATR
 
 # place, route and fill, then stream the GDS
 route: library flow
 	mkdir -p $(BLOCK_DIR)
-	BLOCK_DIR=$(BLOCK_DIR) openroad -exit -no_init blocks/$(BLOCK)/flow.tcl 2>&1 | tee $(BLOCK_DIR)/flow.log; \
+	BLOCK=$(BLOCK) BLOCK_DIR=$(BLOCK_DIR) JOBS=$(JOBS) openroad -exit -no_init blocks/flow.tcl 2>&1 | tee $(BLOCK_DIR)/flow.log; \
 	  test $${PIPESTATUS[0]} -eq 0
 	$(PYTHON_EXE) blocks/stream.py $(BLOCK_DIR)/$(BLOCK).def $(BLOCK_DIR)/$(BLOCK).gds \
 	  --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef --lef lef/cilt_hv.lef \

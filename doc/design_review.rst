@@ -252,11 +252,15 @@ The run that will cover each case is given in the following table.
      - Start-up bench with the specified source loop, and the RN-to-P
        recovery arc in characterisation
      - recovery and removal of RN against P rising are in LEDRENC's
-       Liberty; the start-up bench is pending
+       Liberty; ``tests/verilog/ledr_ser8_tb.v`` starts ledr_ser8 from
+       reset with the plain inverter loop on the models; the ngspice
+       start-up of the extracted block is pending
    * - S3
      - Extracted block at both corners with DOUT fully loaded and DPH
        unloaded
-     - not built yet, pending
+     - ``doc/ledr_ser8.rst``, Section 6, states 0.30 ns at 0.05 pF from
+       ``make sta`` at both corners, with DPH delayed by four INV_X1;
+       the check on the extracted block is pending
 
 3. Later reviews
 ================
@@ -266,7 +270,8 @@ S4 to S15. Their fixes changed the encoder (Sections 4.3 and 5.2 of the
 plan), the PRBS ring and the cycle prediction (Sections 5.1 and 9.1).
 The cases, the fixes and what will cover them are listed in the
 following table. Of their parts, LEDRENC, its Liberty and its encoding
-bench exist, and the ring, the block and the prediction do not yet.
+bench, the ring and the routed block exist, and the runs on the
+extracted block and the pipeline prediction do not yet.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +306,10 @@ bench exist, and the ring, the block and the prediction do not yet.
    * - S7
      - The first stage was reset to a phase, not to a token. It is a
        LEDRLATR reset to the token that the PRBS LEDRXOR drives.
-     - Start-up bench with both power-up phases, DRDY free of pulses
+     - ``ledr_ser8_tb.v`` case ``startup``: every power-up phase of the
+       seven unreset stages, DRDY free of pulses; the planted
+       ``ledr_ser8_phase_reset.patch`` must show the pulse. The ngspice
+       start-up bench is pending
    * - S8
      - The start-up event had no arc. RN to Z0 and Z1 are conditional
        delay arcs of LEDRENC.
@@ -319,23 +327,31 @@ bench exist, and the ring, the block and the prediction do not yet.
    * - S11
      - Loops through the LEDRXORs set the block's rate. The block is
        predicted by the maximum cycle ratio of its token graph.
-     - Prediction in ``doc/ledr_ser8.rst`` against the start-up bench
+     - ``blocks/ledr_ser8/generate.py derive`` (``doc/ledr_ser8.rst``,
+       Section 5): the scrambler loop, 5.39 ns at the slowest typ
+       figures, against the bit time of ``ledr_ser8_tb.v``; the
+       extracted start-up bench is pending
    * - S12
      - A tap without a latch forms a slower reconvergent cycle. Both
        branches hold latches.
-     - The same prediction
+     - The same derivation, where the reconvergent cycle through both
+       branches is critical up to 12 ring latches
    * - S13
      - Six values at reset builds a 63-bit sequence or an unequal fork C2.
        Counts are phase steps.
-     - Icarus test that DOUT first repeats after 127 bits, start-up bench
+     - ``ledr_ser8_tb.v`` case ``prbs``: DOUT first repeats after 127
+       bits; the planted ``ledr_ser8_six_values.patch`` must give 63
    * - S14
      - An inversion without an inverted acknowledge deadlocks. Each
        inversion is paired with one on the acknowledge.
-     - Start-up bench and the 127-bit Icarus test
+     - ``ledr_ser8_tb.v`` case ``prbs`` (2,000 bits); the planted
+       ``ledr_ser8_unpaired_inversion.patch`` must deadlock
    * - S15
      - A ring sized for the pipeline's rate doubles the block. The ring
        gets the fewest stages that keep it off the critical cycle.
-     - Stage times printed by ``.ci/run``
+     - 13 ring latches from the derivation of ``doc/ledr_ser8.rst``,
+       Section 5 (1,594 devices in the block), and the stage times
+       printed by ``.ci/run``
 
 3.1 Budget review
 -----------------
@@ -383,7 +399,9 @@ The first review did not reach the items below. Each is to be settled
 with a test of its own when its part is built.
 
 - The token and bubble count of the PRBS7 ring beyond one workable reset
-  state.
+  state. Settled by the token-graph derivation of ``doc/ledr_ser8.rst``,
+  Section 5: 13 ring latches holding seven values, two bubbles, and the
+  reset tokens of its Section 4.
 - The four-device stacks of LEDRXOR against their keepers. Settled by the
   sweep of S1: with 0.8 um PMOS paths against a 0.3/3 um keeper NMOS,
   the flip to 1 is the tightest point of both LEDRXOR and LEDRLATR.

@@ -80,11 +80,12 @@ so their power-up state is set by the testbench.
 3. Layout
 =========
 
-``make block`` runs ``blocks/pipe4/flow.tcl`` in OpenROAD with the kit's
-technology LEF and the cells' LEF, streams the GDS from the DEF and the
-cells' GDS with ``blocks/stream.py`` (layer map ``blocks/cilt.map``), and
-runs ``signoff run signoff/cilt.toml --only routed``. ``make route`` does
-the first two steps alone. The core is six rows of 216 sites (103.68
+``make route BLOCK=pipe4`` runs ``blocks/flow.tcl`` in OpenROAD with
+``BLOCK=pipe4``, the kit's technology LEF and the cells' LEF, and streams
+the GDS from the DEF and the cells' GDS with ``blocks/stream.py`` (layer
+map ``blocks/cilt.map``). signoff's routed check now judges ledr_ser8
+(``doc/ledr_ser8.rst``), so pipe4 is routed only on request. The core,
+set in ``blocks/pipe4/floorplan.tcl``, is six rows of 216 sites (103.68
 um), so that every row holds more than two tap intervals and the inner
 rows, whose taps are a whole interval apart, have room for the seven
 wide cells (LEDRENC 35.52 um twice, LEDRXOR 35.04 um, LEDRLATR
@@ -138,7 +139,7 @@ through LEDRENC's setup and hold against DPIN, which OpenSTA does not
 check without a clock, and RST_N only through stage 0's RN arcs and
 its recovery and removal against S, D1 and D0.
 
-``make sta`` runs ``blocks/pipe4/sta.tcl`` in OpenSTA on the netlist, the
+``make sta BLOCK=pipe4`` runs ``blocks/pipe4/sta.tcl`` in OpenSTA on the netlist, the
 SDC and each corner's Liberty (``LIB=lib/cilt_slow.lib sta -exit
 blocks/pipe4/sta.tcl`` for one corner). The ports have a 0.2 ns input
 transition and a 0.01 pF load. The longest forward path and the longest
@@ -163,9 +164,9 @@ sized yet.
 5. Verification
 ===============
 
-``signoff run signoff/cilt.toml`` passes the routed check on the GDS and
-database of ``make block``: the block uses every row cell as drawn and
-passes the kit's DRC and LVS.
+``signoff run signoff/cilt.toml --only routed`` passed on the GDS and
+database of pipe4 while pipe4 was the routed block (commit edf65a7): the
+block used every row cell as drawn and passed the kit's DRC and LVS.
 
 ``tests/verilog/pipe4_tb.v`` runs in ``make test`` (``make verilog``) on
 the cells' Verilog models. After reset a source offers 400 random bits

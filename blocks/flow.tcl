@@ -1,12 +1,13 @@
 # ======================================================================
 # flow.tcl
-# pipe4 floorplan, power, placement, routing and fill
+# Block floorplan, power, placement, routing and fill
 # ======================================================================
-# Run from the project root: openroad -exit -no_init blocks/pipe4/flow.tcl
-# FLOW_HOME names the OpenROAD flow scripts, BLOCK_DIR the output folder,
-# JOBS the router's threads.
+# Run from the project root: BLOCK=ledr_ser8 openroad -exit -no_init blocks/flow.tcl
+# BLOCK names the design, whose floorplan.tcl sets rows, sites and
+# density; FLOW_HOME names the OpenROAD flow scripts, BLOCK_DIR the
+# output folder, JOBS the router's threads.
 
-set design   pipe4
+set design   $::env(BLOCK)
 set out      [expr {[info exists ::env(BLOCK_DIR)] ? $::env(BLOCK_DIR) : "build/block/$design"}]
 set threads  [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 1}]
 set cells    {INV_X1 INV_X4 BUF_X2 TIEHL TAP FILL1 FILL4 C2 XOR2 LEDRLAT LEDRENC LEDRXOR LEDRLATR}
@@ -26,15 +27,15 @@ link_design $design
 # Floorplan
 # ----------------------------------------------------------------------
 
-# Six rows of 216 sites (103.68 um), two tap intervals and more in every
-# row. The core corner sits on a whole number of sites
-# and of rows (so of Metal1 tracks too), so cell pins fall on the tracks below.
+# The core corner sits on a whole number of sites and of rows (so of
+# Metal1 tracks too), so cell pins fall on the tracks below.
+source blocks/$design/floorplan.tcl
 set site      0.48
 set row       5.88
 set margin_x  [expr {10 * $site}]
 set margin_y  $row
-set core_w    [expr {216 * $site}]
-set core_h    [expr {6 * $row}]
+set core_w    [expr {$sites * $site}]
+set core_h    [expr {$rows * $row}]
 initialize_floorplan -site cilt_hv \
     -die_area  [list 0 0 [expr {$core_w + 2 * $margin_x}] [expr {$core_h + 2 * $margin_y}]] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_w}] [expr {$margin_y + $core_h}]]
@@ -69,7 +70,7 @@ pdngen
 
 set_routing_layers -signal Metal2-Metal5
 place_pins -hor_layers Metal3 -ver_layers Metal2
-global_placement -density 0.5 -skip_io
+global_placement -density $density -skip_io
 detailed_placement
 check_placement -verbose
 
