@@ -100,7 +100,9 @@ under Metal4 straps (1.2 um wide, 20.16 um pitch) carry VDD and VSS.
 Signals route on Metal2 to Metal5, and FILL4, then FILL1, close every
 gap.
 
-The results of one ``make block`` run are given in the following table.
+The results of one ``make block`` run while pipe4 was the routed block
+are given in the following table. ``make route BLOCK=pipe4 JOBS=2`` with
+the shared ``blocks/flow.tcl`` wrote the same DEF.
 
 =============================  ==============================
 Figure                         Value
