@@ -588,6 +588,25 @@ keeper sweep's LEDRLATR at fs, 3.0 V, -40 C (54 s of processor time in
 106 s) and the script test ``test_strict_ledrxor.PlantedCells`` with
 the charge-sharing cell (87 s in 167 s).
 
+The same two-core run on a fresh clone of commit cb41740, with the block
+ledr_ser8 routed in the build and judged by signoff in place of pipe4,
+gave the stage times in the following table.
+
+========  ========  =============
+Stage     Wall (s)  Processor (s)
+========  ========  =============
+packages  0         0
+build     143       254
+char      1,869     3,735
+test      1,661     1,641
+signoff   2,265     2,831
+total     4,278     8,461
+========  ========  =============
+
+It took 71.3 min, past the specification's 60 and within 90. signoff's
+routed check of ledr_ser8 took 236 s of its wall time, and the test
+stage grew by the block's Icarus testbench and the token-graph tests.
+
 The same run on all eight processors of this machine (``HOME=$(mktemp
 -d) bash .ci/run`` on a fresh clone of commit 9d4e27c) gave the stage
 times in the following table.

@@ -144,7 +144,10 @@ The test or run that covers each finding is given in the following table.
      - in place
    * - R3
      - pipe4 and pipe8 benches against the 10% prediction tolerance
-     - not built yet, with ``cilt pipe``
+     - ``benches/pipe4.sp`` and ``benches/pipe8.sp`` from ``cilt pipe``
+       keep t_f (D to Q of the receiving latch) and t_c (S to Q of the
+       freed latch) apart; both miss the tolerance by about a point
+       (``doc/pipe.rst``) and are pending
    * - R4
      - Start-up bench with both power-up phases of every unreset element
      - not built yet, with LEDRENC and ledr_ser8
@@ -319,11 +322,14 @@ extracted block and the pipeline prediction do not yet.
    * - S9
      - A ring runs slower than an open pipeline. The prediction is checked
        on open 4- and 8-stage pipelines, rings against their own bound.
-     - pipe4 and pipe8 benches, a ring bench
+     - pipe4 and pipe8 benches on open pipelines with an eager source and
+       sink (``doc/pipe.rst``); the ring bench is pending
    * - S10
      - Delays measured with bench-inverter edges run about 10% fast. Delays
        are taken at the slews of the cells' own neighbours.
-     - pipe4 and pipe8 prediction rows
+     - pipe4 and pipe8 prediction rows, whose delay fixture drives the
+       stage under test through extracted neighbours with the pipeline's
+       loads
    * - S11
      - Loops through the LEDRXORs set the block's rate. The block is
        predicted by the maximum cycle ratio of its token graph.

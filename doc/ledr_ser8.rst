@@ -342,6 +342,19 @@ Completion   DPIN, encoder Z0, scrambler A0 to Z1, stage0 D1 to Q1, its XOR2, DR
 stage0 (1.88 ns typ) and the scrambler (1.36 ns) hold a third of the
 forward path, against 0.73 ns for each LEDRLAT.
 
+OpenSTA breaks the loops it finds when it builds its timing graph, before
+the SDC's arcs are disabled, and ``report_disabled_edges`` lists 198
+arcs that it disabled itself, with or without the SDC. Most lie in the
+ring or are a latch's arcs from the other rail's D, which a PTDR1 stage
+never uses, but they include the B to Y arcs of the XOR2s of stage0,
+stage2, stage4 and stage6. The completion path through stage0's Q0 and
+its XOR2's B input is therefore missing from the report: stage0's Q0
+arrives at 3.994 ns (the forward path's figure) and an XOR2 and the
+BUF_X2 add 0.47 to 0.51 ns, so that path ends at about 4.50 ns typ,
+1 % past the reported 4.455 ns. A netlist with the XOR2's inputs
+exchanged gives 4.464 ns typ and 6.816 ns slow through stage0's Q1 and
+the B input.
+
 9. Verification
 ===============
 

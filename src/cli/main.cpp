@@ -9,6 +9,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <thread>
@@ -24,6 +25,7 @@
 #include "gds/gds_writer.hpp"
 #include "geometry/error.hpp"
 #include "lef/lef_writer.hpp"
+#include "pipe/pipe.hpp"
 #include "tech/kit.hpp"
 #include "tech/row_template.hpp"
 
@@ -246,6 +248,48 @@ void writeSpecify(const std::string& libraryPath, const std::string& modelDirect
     outputs.commit();
 }
 
+// The bench deck, the runs at every corner and their table; a ring's
+// when `steps` is given.
+void pipeline(const std::string& kitName, const std::string& pdkRoot, int stages, const std::string& structure,
+              const std::optional<int>& steps, bool measure, const std::string& benchPath,
+              const std::string& cornerText, const std::string& netlists, const std::string& runDirectory, int workers)
+{
+    if (!measure && benchPath.empty()) throw Error("pipe needs --measure, --bench FILE or both");
+
+    // every input is checked before anything is written or run
+    checkStructure(structure);
+    std::string bench = steps ? ringBench(stages, *steps) : pipeBench(stages, structure);
+    std::vector<const Corner*> chosen;
+    PipeSetup setup;
+    SimulatorSetup simulator;
+    if (measure) {
+        chosen = pipeCorners(cornerText);
+        if (workers < 1) throw Error("--jobs must be at least 1");
+        checkPipeNetlists(netlists);
+        Kit kit = Kit::open(kitName, pdkRoot);
+        setup.deviceModels = kit.files().deviceModels;
+        setup.netlists = netlists;
+        setup.runFolder = runDirectory;
+        simulator.modelCode = kit.files().modelCode;
+    }
+
+    if (!benchPath.empty()) {
+        OutputSet outputs;
+        outputs.add(benchPath, bench);
+        outputs.commit();
+    }
+
+    if (measure) {
+        auto progress = [](std::size_t done, std::size_t planned) {
+            std::cerr << "cilt pipe: " << done << " of " << planned << " runs\n";
+        };
+        if (steps)
+            std::cout << ringTable(measureRing(stages, *steps, chosen, setup, simulator, workers, progress));
+        else
+            std::cout << pipeTable(measurePipe(stages, structure, chosen, setup, simulator, workers, progress));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -309,6 +353,28 @@ int main(int argc, char** argv)
     spec->add_option("--lib", specifyLibrary, "Liberty file")->capture_default_str();
     spec->add_option("--models", modelDirectory, "folder of CELL/CELL.v")->capture_default_str();
 
+    // pipe
+    CLI::App* pipe = app.add_subcommand("pipe", "write an open pipeline's or a ring's bench, and measure its cycle");
+    int pipeStages = 0;
+    int pipeSteps = 0;
+    std::string pipeStructure = "ptdr1";
+    bool pipeMeasure = false;
+    std::string pipeBenchPath;
+    std::string pipeCornerText = "typ,slow";
+    std::string pipeNetlists = "build/extracted";
+    std::string pipeRuns = "build/pipe";
+    int pipeWorkers = processorsAvailable();
+    pipe->add_option("--stages", pipeStages, "stage count: at least 4, and even for an open pipeline")->required();
+    pipe->add_option("--structure", pipeStructure, "pipeline structure")->capture_default_str();
+    CLI::Option* pipeRing =
+        pipe->add_option("--ring", pipeSteps, "a closed ring of this many phase steps, such as 3 with --stages 8");
+    pipe->add_flag("--measure", pipeMeasure, "run the pipeline at each corner and print the table");
+    pipe->add_option("--bench", pipeBenchPath, "bench deck to write, such as benches/pipe8.sp");
+    pipe->add_option("--corners", pipeCornerText, "corners, such as typ,slow")->capture_default_str();
+    pipe->add_option("--netlists", pipeNetlists, "folder of the extracted CELL.spice")->capture_default_str();
+    pipe->add_option("--runs", pipeRuns, "folder of the ngspice run folders")->capture_default_str();
+    pipe->add_option("-j,--jobs", pipeWorkers, "ngspice runs at once (default: the processors it may use)");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -346,6 +412,11 @@ int main(int argc, char** argv)
                               runDirectory, workers, fixedStep);
         } else if (spec->parsed()) {
             writeSpecify(specifyLibrary, modelDirectory);
+        } else if (pipe->parsed()) {
+            std::optional<int> steps;
+            if (pipeRing->count() > 0) steps = pipeSteps;
+            pipeline(kitName, pdkRoot, pipeStages, pipeStructure, steps, pipeMeasure, pipeBenchPath, pipeCornerText,
+                     pipeNetlists, pipeRuns, pipeWorkers);
         }
     } catch (const Error& failure) {
         std::cerr << "cilt: error: " << failure.what() << "\n";

@@ -6,7 +6,7 @@ import os
 import tempfile
 import unittest
 
-from common import CELLS, run_cilt
+from common import CELLS, ROOT, run_cilt
 
 
 class GenRefusals(unittest.TestCase):
@@ -102,6 +102,79 @@ class CharRefusals(unittest.TestCase):
         self.refused("braces do not balance", "--cell", "INV_X1", "--corners", "typ")
         with open(path) as library:
             self.assertEqual(library.read(), "library (cilt_typ) {\n  cell (INV_X1) {\n")
+
+
+class PipeRefusals(unittest.TestCase):
+    """cilt pipe stops before its first run, and writes neither bench nor run folder."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.bench = os.path.join(self.folder.name, "pipe.sp")
+        self.runs = os.path.join(self.folder.name, "runs")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def refused(self, words, *arguments):
+        result = run_cilt("pipe", "--runs", self.runs, *arguments)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(words, result.stderr)
+        self.assertEqual(result.stdout, "")
+        self.assertEqual(os.listdir(self.folder.name), [])
+
+    def test_unknown_corner(self):
+        self.refused("unknown corner 'nokit'", "--stages", "4", "--corners", "nokit", "--measure",
+                     "--bench", self.bench)
+
+    def test_missing_netlist(self):
+        self.refused("signoff extract signoff/cilt.toml LEDRLAT", "--stages", "4", "--measure", "--bench", self.bench,
+                     "--netlists", os.path.join(self.folder.name, "extracted"))
+
+    def test_unknown_structure(self):
+        self.refused("unknown structure 'ptdr2' (structures: ptdr1)", "--stages", "4", "--structure", "ptdr2",
+                     "--bench", self.bench)
+
+    def test_neither_measure_nor_bench(self):
+        self.refused("--measure, --bench FILE or both", "--stages", "4")
+
+    def test_stage_counts(self):
+        self.refused("--stages is required", "--bench", self.bench)
+        for stages in ["3", "5", "0", "-2", "2"]:
+            self.refused(f"even stage count of at least 4, as its cycle is measured at stage N/2 between two others; "
+                         f"{stages} given", "--stages", stages, "--bench", self.bench)
+
+    def test_ring_steps(self):
+        self.refused("a ring needs at least one phase step to move a token (--ring 1 or more); 0 given",
+                     "--stages", "4", "--ring", "0", "--bench", self.bench)
+        self.refused("a ring of 4 stages holds at most 3 phase steps, so that a bubble is left for a token to move "
+                     "into; 4 given", "--stages", "4", "--ring", "4", "--bench", self.bench, "--measure")
+        self.refused("no ring layout for 6 stages and 2 phase steps (rings: --stages 4 --ring 2, --stages 8 --ring 3)",
+                     "--stages", "6", "--ring", "2", "--bench", self.bench)
+
+
+class PipeBench(unittest.TestCase):
+    def test_the_committed_decks(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for stages in [4, 8]:
+                path = os.path.join(folder, f"pipe{stages}.sp")
+                result = run_cilt("pipe", "--stages", str(stages), "--bench", path)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertEqual((result.stdout, result.stderr), ("", ""))
+                with open(path) as written, open(os.path.join(ROOT, "benches", f"pipe{stages}.sp")) as committed:
+                    self.assertEqual(written.read(), committed.read())
+            self.assertEqual(sorted(os.listdir(folder)), ["pipe4.sp", "pipe8.sp"])
+
+    def test_the_ring_decks(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for stages, steps in [(4, 2), (8, 3)]:
+                path = os.path.join(folder, f"ring{stages}k{steps}.sp")
+                result = run_cilt("pipe", "--stages", str(stages), "--ring", str(steps), "--bench", path)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertEqual((result.stdout, result.stderr), ("", ""))
+                reference = os.path.join(ROOT, "tests", "cases", f"pipe_ring{stages}k{steps}.sp")
+                with open(path) as written, open(reference) as committed:
+                    self.assertEqual(written.read(), committed.read())
+            self.assertEqual(sorted(os.listdir(folder)), ["ring4k2.sp", "ring8k3.sp"])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,276 @@
+* pipe4.sp
+* ----------------------------------------------------------------------
+* Open 4-stage PTDR1 pipeline, cycle against its prediction
+* ----------------------------------------------------------------------
+* Written by cilt pipe --stages 4 --structure ptdr1 --bench FILE
+
+* supplies
+vdd  vdd 0 {vdd}
+vss  vss 0 0
+
+* ----------------------------------------------------------------------
+* Pipeline
+* ----------------------------------------------------------------------
+
+* Stage i holds the pair qi_1, qi_0 and its phase pi, and its S is
+* p(i+1). The source's D is its own pair turned one step on, so each
+* token it passes offers the next of 00 10 11 01, and it passes that
+* one as soon as stage 1 has taken the last. The sink's S is its own
+* phase, so it takes each token on arrival.
+
+* source
+xl0  n0    q0_1  p1  q0_1  q0_0  vdd vss LEDRLAT
+xn0  q0_0  n0    vdd vss INV_X1
+
+* stages
+xl1  q0_1  q0_0  p2  q1_1  q1_0  vdd vss LEDRLAT
+xp1  q1_1  q1_0  p1  vdd vss XOR2
+
+xl2  q1_1  q1_0  p3  q2_1  q2_0  vdd vss LEDRLAT
+xp2  q2_1  q2_0  p2  vdd vss XOR2
+
+xl3  q2_1  q2_0  p4  q3_1  q3_0  vdd vss LEDRLAT
+xp3  q3_1  q3_0  p3  vdd vss XOR2
+
+* sink
+xl4  q3_1  q3_0  p4  q4_1  q4_0  vdd vss LEDRLAT
+xp4  q4_1  q4_0  p4  vdd vss XOR2
+
+* Every stage holds 00. The source then sees D = 10 against S = 0 and
+* passes token 1 at once.
+.ic v(q0_1)=0 v(q0_0)=0 v(q1_1)=0 v(q1_0)=0 v(q2_1)=0 v(q2_0)=0
+.ic v(q3_1)=0 v(q3_0)=0 v(q4_1)=0 v(q4_0)=0
+
+* ----------------------------------------------------------------------
+* Delay fixture
+* ----------------------------------------------------------------------
+
+* Five stages as in the pipeline, f3 under test. Its D comes from f2,
+* its S from f4's XOR2, and each net around it carries the pipeline's
+* loads. PWL drives only fd (f1's D) and fs (f5's S).
+xf1  fd_1  fd_0  fp2  f1_1  f1_0  vdd vss LEDRLAT
+xg1  f1_1  f1_0  fp1  vdd vss XOR2
+
+xf2  f1_1  f1_0  fp3  f2_1  f2_0  vdd vss LEDRLAT
+xg2  f2_1  f2_0  fp2  vdd vss XOR2
+
+xf3  f2_1  f2_0  fp4  f3_1  f3_0  vdd vss LEDRLAT
+xg3  f3_1  f3_0  fp3  vdd vss XOR2
+
+xf4  f3_1  f3_0  fp5  f4_1  f4_0  vdd vss LEDRLAT
+xg4  f4_1  f4_0  fp4  vdd vss XOR2
+
+xf5  f4_1  f4_0  fs    f5_1  f5_0  vdd vss LEDRLAT
+xg5  f5_1  f5_0  fp5  vdd vss XOR2
+
+* full, tokens 0 to 4 in f5 to f1
+.ic v(f5_1)=0 v(f5_0)=0 v(f4_1)={vdd} v(f4_0)=0 v(f3_1)={vdd} v(f3_0)={vdd}
+.ic v(f2_1)=0 v(f2_0)={vdd} v(f1_1)=0 v(f1_0)=0
+
+* ----------------------------------------------------------------------
+* Fixture schedule
+* ----------------------------------------------------------------------
+
+* Each release of f5 frees f4, then f3, whose D has long settled: t_c
+* for tokens 3 to 6. Release 5 lets f4 copy token 6, which frees f3.
+* Tokens 7 to 10 are then offered on fd one a period, f5 taking the one
+* before each, so f3's S has long settled when its D arrives: t_f.
+.param edge   = 200p
+.param period = 6n
+.param r1     = 1n
+.param r2     = {r1 + period}
+.param r3     = {r1 + 2*period}
+.param r4     = {r1 + 3*period}
+.param r5     = {r1 + 4*period}
+.param t7     = {r1 + 5*period}
+.param t8     = {r1 + 6*period}
+.param t9     = {r1 + 7*period}
+.param t10    = {r1 + 8*period}
+.param tend   = {r1 + 9*period}
+
+.csparam period = {period}
+.csparam r1     = {r1}
+.csparam r2     = {r2}
+.csparam r3     = {r3}
+.csparam r4     = {r4}
+.csparam t7     = {t7}
+.csparam t8     = {t8}
+.csparam t9     = {t9}
+.csparam t10    = {t10}
+.csparam tend   = {tend}
+
+* Token 5 (10) waits on fd from the start and token 6 (11) follows
+* once f1 holds 5; tokens 7 to 10 open the D-last windows.
+vd1  fd_1  0 pwl(0 {vdd}  {t7} {vdd}  {t7+edge} 0  {t9} 0  {t9+edge} {vdd})
+vd0  fd_0  0 pwl(0 0  {r3} 0  {r3+edge} {vdd}  {t8} {vdd}  {t8+edge} 0
++                     {t10} 0  {t10+edge} {vdd})
+
+* a step per token f5 takes
+vs   fs    0 pwl(0 {vdd}  {r1} {vdd}  {r1+edge} 0  {r2} 0  {r2+edge} {vdd}
++                         {r3} {vdd}  {r3+edge} 0  {r4} 0  {r4+edge} {vdd}
++                         {r5} {vdd}  {r5+edge} 0  {t7} 0  {t7+edge} {vdd}
++                         {t8} {vdd}  {t8+edge} 0  {t9} 0  {t9+edge} {vdd}
++                         {t10} {vdd}  {t10+edge} 0)
+
+* ----------------------------------------------------------------------
+* Run and figures
+* ----------------------------------------------------------------------
+
+.control
+* A largest step of 40 ps keeps every delay and the cycle within 1 % of
+* a run at 10 ps.
+tran 10p 56n 0 40p
+
+let points = length(time)
+let half   = vecmax(v(vdd)) / 2
+let failed = 0
+
+* windows, S last then D last
+let start = vector(8)
+let start[0] = r1
+let start[1] = r2
+let start[2] = r3
+let start[3] = r4
+let start[4] = t7
+let start[5] = t8
+let start[6] = t9
+let start[7] = t10
+
+* moving rail, kind, f3's pair after
+* kinds: 0 Q1 rise, 1 Q0 rise, 2 Q1 fall, 3 Q0 fall
+compose rail   values 1 0 1 0 1 0 1 0
+compose kind   values 2 3 0 1 2 3 0 1
+compose after1 values 0 0 1 1 0 0 1 1
+compose after0 values 1 0 0 1 1 0 0 1
+
+* Each measure writes hit; a failed one leaves it at -1.
+let latch = vector(8)
+let xor   = vector(8)
+let k = 0
+while k < 8
+  let from = start[k]
+  let to   = start[k] + period
+  let r    = rail[k]
+  let hit  = -1
+  if k < 4
+    meas tran hit when v(fp4)=half cross=1 from=$&from to=$&to
+  else
+    meas tran hit when v(f2_$&r)=half cross=1 from=$&from to=$&to
+  end
+  let tin = hit
+  let hit = -1
+  meas tran hit when v(f3_$&r)=half cross=1 from=$&from to=$&to
+  let tq  = hit
+  let hit = -1
+  meas tran hit when v(fp3)=half cross=1 from=$&from to=$&to
+  let tp  = hit
+  let final = floor(mean(time lt to) * points + 0.5) - 1
+  let wrong = ((v(f3_1)[final] gt half) ne after1[k]) or ((v(f3_0)[final] gt half) ne after0[k])
+  if (tin < from) or (tq < tin) or (tp < tq) or (wrong > 0)
+    echo "pipe4: fixture window $&k lacks an edge or ends on a wrong token"
+    let failed = 1
+  end
+  let latch[k] = tq - tin
+  let xor[k]   = tp - tq
+  let k = k + 1
+end
+
+* t_c and t_f once a kind, t_d twice
+let t_f_kind = vector(4) * 0
+let t_c_kind = vector(4) * 0
+let t_d_kind = vector(4) * 0
+let k = 0
+while k < 4
+  let i = kind[k]
+  let t_c_kind[i] = latch[k] * 1e9
+  let t_f_kind[i] = latch[k + 4] * 1e9
+  let t_d_kind[i] = (xor[k] + xor[k + 4]) * 0.5e9
+  let k = k + 1
+end
+let t_f_ns = mean(t_f_kind)
+let t_c_ns = mean(t_c_kind)
+let t_d_ns = mean(t_d_kind)
+let predicted_ns = t_f_ns + t_c_ns + t_d_ns
+
+* The kinds differ in delay, so the cycle is taken over a whole number
+* of turns of the sequence: tokens 9 to 20 at stage 2.
+let hit = -1
+meas tran hit when v(p2)=half cross=8
+let ta  = hit
+let hit = -1
+meas tran hit when v(p2)=half cross=20
+let tb  = hit
+if (ta < 0) or (tb < ta)
+  echo "pipe4: stage 2 passed fewer than 20 tokens"
+  let failed = 1
+end
+let cycle_ns = (tb - ta) / 12 * 1e9
+
+* Token j reaches stage 2's D on stage 1's Q1 (odd j) or Q0 (even j),
+* and its S as stage 3's phase step j-1. Both must fall between stage
+* 2's phase steps j-1 and j.
+let apart = 0
+let later = 0
+let j = 9
+while j < 21
+  let n   = j - 1
+  let hit = -1
+  meas tran hit when v(p2)=half cross=$&n
+  let before = hit
+  let hit = -1
+  meas tran hit when v(p2)=half cross=$&j
+  let after = hit
+  let hit = -1
+  meas tran hit when v(p3)=half cross=$&n
+  let ts  = hit
+  let hit = -1
+  if floor(j / 2) * 2 ne j
+    let n = (j + 1) / 2
+    meas tran hit when v(q1_1)=half cross=$&n
+  else
+    let n = j / 2
+    meas tran hit when v(q1_0)=half cross=$&n
+  end
+  let td  = hit
+  if (td < before) or (ts < before) or (td > after) or (ts > after)
+    echo "pipe4: token $&j reached stage 2 out of turn"
+    let failed = 1
+  end
+  let apart = apart + abs(ts - td)
+  let later = later + (ts - td)
+  let j = j + 1
+end
+let d_to_s_ns    = apart / 12 * 1e9
+let s_after_d_ns = later / 12 * 1e9
+
+let error_pct     = (predicted_ns - cycle_ns) / cycle_ns * 100
+let abs_error_pct = abs(error_pct)
+if time[points - 1] < tend
+  echo "pipe4: the run ended before the fixture's last window"
+  let failed = 1
+end
+if failed
+  let abs_error_pct = 1000
+end
+
+let t_f_q1_rise_ns = t_f_kind[0]
+let t_f_q0_rise_ns = t_f_kind[1]
+let t_f_q1_fall_ns = t_f_kind[2]
+let t_f_q0_fall_ns = t_f_kind[3]
+let t_c_q1_rise_ns = t_c_kind[0]
+let t_c_q0_rise_ns = t_c_kind[1]
+let t_c_q1_fall_ns = t_c_kind[2]
+let t_c_q0_fall_ns = t_c_kind[3]
+let t_d_q1_rise_ns = t_d_kind[0]
+let t_d_q0_rise_ns = t_d_kind[1]
+let t_d_q1_fall_ns = t_d_kind[2]
+let t_d_q0_fall_ns = t_d_kind[3]
+print t_f_q1_rise_ns t_f_q0_rise_ns t_f_q1_fall_ns t_f_q0_fall_ns
+print t_c_q1_rise_ns t_c_q0_rise_ns t_c_q1_fall_ns t_c_q0_fall_ns
+print t_d_q1_rise_ns t_d_q0_rise_ns t_d_q1_fall_ns t_d_q0_fall_ns
+print t_f_ns t_c_ns t_d_ns predicted_ns cycle_ns
+print d_to_s_ns s_after_d_ns
+print error_pct abs_error_pct
+.endc
+
+.end

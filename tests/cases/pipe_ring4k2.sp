@@ -1,0 +1,425 @@
+* ring4k2.sp
+* ----------------------------------------------------------------------
+* Closed 4-stage PTDR1 rings of 2 tokens, cycle against the bound
+* ----------------------------------------------------------------------
+* Written by cilt pipe --stages 4 --ring 2 --bench FILE
+
+* supplies
+vdd  vdd 0 {vdd}
+vss  vss 0 0
+
+* ----------------------------------------------------------------------
+* Rings
+* ----------------------------------------------------------------------
+
+* Stage i of ring a holds the pair ai_1, ai_0 and its phase pai; its
+* D is stage i-1's pair and its S is pa(i+1), stage 4's being pa1;
+* ring b likewise with bi_1, bi_0 and pbi. In each ring two phase
+* steps make two tokens and two bubbles. With an even count and no
+* inversion a token comes back to a stage as it left, so a stage sees
+* only two pairs, one rail apart: one ring cannot move both rails.
+* Two rings run side by side, ring a on Q1 and ring b on Q0, so that
+* between them every kind occurs as often, as in the fixture's means.
+
+* ring a: Q1 moves, its two tokens carry 0 and 1 on Q1
+
+* stages
+xla1  a4_1  a4_0  pa2  a1_1  a1_0  vdd vss LEDRLAT
+xpa1  a1_1  a1_0  pa1  vdd vss XOR2
+
+xla2  a1_1  a1_0  pa3  a2_1  a2_0  vdd vss LEDRLAT
+xpa2  a2_1  a2_0  pa2  vdd vss XOR2
+
+xla3  a2_1  a2_0  pa4  a3_1  a3_0  vdd vss LEDRLAT
+xpa3  a3_1  a3_0  pa3  vdd vss XOR2
+
+xla4  a3_1  a3_0  pa1  a4_1  a4_0  vdd vss LEDRLAT
+xpa4  a4_1  a4_0  pa4  vdd vss XOR2
+
+* Stages 2 and 4 hold a token their successor has not taken:
+* 00 00 10 10. Stages 1 and 3 pass at once.
+.ic v(a1_1)=0 v(a1_0)=0 v(a2_1)=0 v(a2_0)=0 v(a3_1)={vdd} v(a3_0)=0
+.ic v(a4_1)={vdd} v(a4_0)=0
+
+* ring b: Q0 moves, both tokens carry 0 on Q1
+
+* stages
+xlb1  b4_1  b4_0  pb2  b1_1  b1_0  vdd vss LEDRLAT
+xpb1  b1_1  b1_0  pb1  vdd vss XOR2
+
+xlb2  b1_1  b1_0  pb3  b2_1  b2_0  vdd vss LEDRLAT
+xpb2  b2_1  b2_0  pb2  vdd vss XOR2
+
+xlb3  b2_1  b2_0  pb4  b3_1  b3_0  vdd vss LEDRLAT
+xpb3  b3_1  b3_0  pb3  vdd vss XOR2
+
+xlb4  b3_1  b3_0  pb1  b4_1  b4_0  vdd vss LEDRLAT
+xpb4  b4_1  b4_0  pb4  vdd vss XOR2
+
+* Stages 2 and 4 hold a token their successor has not taken:
+* 00 00 01 01. Stages 1 and 3 pass at once.
+.ic v(b1_1)=0 v(b1_0)=0 v(b2_1)=0 v(b2_0)=0 v(b3_1)=0 v(b3_0)={vdd}
+.ic v(b4_1)=0 v(b4_0)={vdd}
+
+* ----------------------------------------------------------------------
+* Delay fixture
+* ----------------------------------------------------------------------
+
+* Five stages of an open pipeline, f3 under test. Its D comes from f2,
+* its S from f4's XOR2, and each net around it carries the loads of a
+* ring stage. PWL drives only fd (f1's D) and fs (f5's S).
+xf1  fd_1  fd_0  fp2  f1_1  f1_0  vdd vss LEDRLAT
+xg1  f1_1  f1_0  fp1  vdd vss XOR2
+
+xf2  f1_1  f1_0  fp3  f2_1  f2_0  vdd vss LEDRLAT
+xg2  f2_1  f2_0  fp2  vdd vss XOR2
+
+xf3  f2_1  f2_0  fp4  f3_1  f3_0  vdd vss LEDRLAT
+xg3  f3_1  f3_0  fp3  vdd vss XOR2
+
+xf4  f3_1  f3_0  fp5  f4_1  f4_0  vdd vss LEDRLAT
+xg4  f4_1  f4_0  fp4  vdd vss XOR2
+
+xf5  f4_1  f4_0  fs    f5_1  f5_0  vdd vss LEDRLAT
+xg5  f5_1  f5_0  fp5  vdd vss XOR2
+
+* full, tokens 0 to 4 in f5 to f1
+.ic v(f5_1)=0 v(f5_0)=0 v(f4_1)={vdd} v(f4_0)=0 v(f3_1)={vdd} v(f3_0)={vdd}
+.ic v(f2_1)=0 v(f2_0)={vdd} v(f1_1)=0 v(f1_0)=0
+
+* ----------------------------------------------------------------------
+* Fixture schedule
+* ----------------------------------------------------------------------
+
+* Each release of f5 frees f4, then f3, whose D has long settled: t_c
+* for tokens 3 to 6. Release 5 lets f4 copy token 6, which frees f3.
+* Tokens 7 to 10 are then offered on fd one a period, f5 taking the one
+* before each, so f3's S has long settled when its D arrives: t_f.
+.param edge   = 200p
+.param period = 6n
+.param r1     = 1n
+.param r2     = {r1 + period}
+.param r3     = {r1 + 2*period}
+.param r4     = {r1 + 3*period}
+.param r5     = {r1 + 4*period}
+.param t7     = {r1 + 5*period}
+.param t8     = {r1 + 6*period}
+.param t9     = {r1 + 7*period}
+.param t10    = {r1 + 8*period}
+.param tend   = {r1 + 9*period}
+
+.csparam period = {period}
+.csparam r1     = {r1}
+.csparam r2     = {r2}
+.csparam r3     = {r3}
+.csparam r4     = {r4}
+.csparam t7     = {t7}
+.csparam t8     = {t8}
+.csparam t9     = {t9}
+.csparam t10    = {t10}
+.csparam tend   = {tend}
+
+* Token 5 (10) waits on fd from the start and token 6 (11) follows
+* once f1 holds 5; tokens 7 to 10 open the D-last windows.
+vd1  fd_1  0 pwl(0 {vdd}  {t7} {vdd}  {t7+edge} 0  {t9} 0  {t9+edge} {vdd})
+vd0  fd_0  0 pwl(0 0  {r3} 0  {r3+edge} {vdd}  {t8} {vdd}  {t8+edge} 0
++                     {t10} 0  {t10+edge} {vdd})
+
+* a step per token f5 takes
+vs   fs    0 pwl(0 {vdd}  {r1} {vdd}  {r1+edge} 0  {r2} 0  {r2+edge} {vdd}
++                         {r3} {vdd}  {r3+edge} 0  {r4} 0  {r4+edge} {vdd}
++                         {r5} {vdd}  {r5+edge} 0  {t7} 0  {t7+edge} {vdd}
++                         {t8} {vdd}  {t8+edge} 0  {t9} 0  {t9+edge} {vdd}
++                         {t10} {vdd}  {t10+edge} 0)
+
+* ----------------------------------------------------------------------
+* Run and figures
+* ----------------------------------------------------------------------
+
+.control
+* A largest step of 40 ps, as in pipe8.sp: on ring8k3 at typ every
+* delay and the cycle stay within 1 % of a run at 10 ps. The ring runs
+* past the fixture's last window so that even at the slow corner its
+* watched stage passes 21 tokens.
+tran 10p 80n 0 40p
+
+let points = length(time)
+let half   = vecmax(v(vdd)) / 2
+let failed = 0
+
+* Ring a's start: each latch holds (its D's phase equals S) or passes a D
+* one rail or none from its pair, and 2 phase steps lie around the ring.
+set d1_nodes = ( a4_1 a1_1 a2_1 a3_1 )
+set d0_nodes = ( a4_0 a1_0 a2_0 a3_0 )
+set s_nodes  = ( pa2 pa3 pa4 pa1 )
+set q1_nodes = ( a1_1 a2_1 a3_1 a4_1 )
+set q0_nodes = ( a1_0 a2_0 a3_0 a4_0 )
+let steps = 0
+let k = 1
+while k < 5
+  set nd1 = $d1_nodes[$&k]
+  set nd0 = $d0_nodes[$&k]
+  set ns  = $s_nodes[$&k]
+  set nq1 = $q1_nodes[$&k]
+  set nq0 = $q0_nodes[$&k]
+  let in1   = v($nd1)[0] gt half
+  let in0   = v($nd0)[0] gt half
+  let sel   = v($ns)[0] gt half
+  let out1  = v($nq1)[0] gt half
+  let out0  = v($nq0)[0] gt half
+  let moves = (in1 ne out1) + (in0 ne out0)
+  let steps = steps + ((in1 ne in0) ne (out1 ne out0))
+  if (((in1 ne in0) ne sel) > 0) and (moves > 1)
+    echo "ring4k2: ring a's stage $&k starts passing a D two rails from its pair"
+    let failed = 1
+  end
+  let k = k + 1
+end
+if steps ne 2
+  echo "ring4k2: ring a starts with $&steps phase steps, not 2"
+  let failed = 1
+end
+
+* Ring b's start: each latch holds (its D's phase equals S) or passes a D
+* one rail or none from its pair, and 2 phase steps lie around the ring.
+set d1_nodes = ( b4_1 b1_1 b2_1 b3_1 )
+set d0_nodes = ( b4_0 b1_0 b2_0 b3_0 )
+set s_nodes  = ( pb2 pb3 pb4 pb1 )
+set q1_nodes = ( b1_1 b2_1 b3_1 b4_1 )
+set q0_nodes = ( b1_0 b2_0 b3_0 b4_0 )
+let steps = 0
+let k = 1
+while k < 5
+  set nd1 = $d1_nodes[$&k]
+  set nd0 = $d0_nodes[$&k]
+  set ns  = $s_nodes[$&k]
+  set nq1 = $q1_nodes[$&k]
+  set nq0 = $q0_nodes[$&k]
+  let in1   = v($nd1)[0] gt half
+  let in0   = v($nd0)[0] gt half
+  let sel   = v($ns)[0] gt half
+  let out1  = v($nq1)[0] gt half
+  let out0  = v($nq0)[0] gt half
+  let moves = (in1 ne out1) + (in0 ne out0)
+  let steps = steps + ((in1 ne in0) ne (out1 ne out0))
+  if (((in1 ne in0) ne sel) > 0) and (moves > 1)
+    echo "ring4k2: ring b's stage $&k starts passing a D two rails from its pair"
+    let failed = 1
+  end
+  let k = k + 1
+end
+if steps ne 2
+  echo "ring4k2: ring b starts with $&steps phase steps, not 2"
+  let failed = 1
+end
+
+* windows, S last then D last
+let start = vector(8)
+let start[0] = r1
+let start[1] = r2
+let start[2] = r3
+let start[3] = r4
+let start[4] = t7
+let start[5] = t8
+let start[6] = t9
+let start[7] = t10
+
+* moving rail, kind, f3's pair after
+* kinds: 0 Q1 rise, 1 Q0 rise, 2 Q1 fall, 3 Q0 fall
+compose rail   values 1 0 1 0 1 0 1 0
+compose kind   values 2 3 0 1 2 3 0 1
+compose after1 values 0 0 1 1 0 0 1 1
+compose after0 values 1 0 0 1 1 0 0 1
+
+* Each measure writes hit; a failed one leaves it at -1.
+let latch = vector(8)
+let xor   = vector(8)
+let k = 0
+while k < 8
+  let from = start[k]
+  let to   = start[k] + period
+  let r    = rail[k]
+  let hit  = -1
+  if k < 4
+    meas tran hit when v(fp4)=half cross=1 from=$&from to=$&to
+  else
+    meas tran hit when v(f2_$&r)=half cross=1 from=$&from to=$&to
+  end
+  let tin = hit
+  let hit = -1
+  meas tran hit when v(f3_$&r)=half cross=1 from=$&from to=$&to
+  let tq  = hit
+  let hit = -1
+  meas tran hit when v(fp3)=half cross=1 from=$&from to=$&to
+  let tp  = hit
+  let final = floor(mean(time lt to) * points + 0.5) - 1
+  let wrong = ((v(f3_1)[final] gt half) ne after1[k]) or ((v(f3_0)[final] gt half) ne after0[k])
+  if (tin < from) or (tq < tin) or (tp < tq) or (wrong > 0)
+    echo "ring4k2: fixture window $&k lacks an edge or ends on a wrong token"
+    let failed = 1
+  end
+  let latch[k] = tq - tin
+  let xor[k]   = tp - tq
+  let k = k + 1
+end
+
+* t_c and t_f once a kind, t_d twice
+let t_f_kind = vector(4) * 0
+let t_c_kind = vector(4) * 0
+let t_d_kind = vector(4) * 0
+let k = 0
+while k < 4
+  let i = kind[k]
+  let t_c_kind[i] = latch[k] * 1e9
+  let t_f_kind[i] = latch[k + 4] * 1e9
+  let t_d_kind[i] = (xor[k] + xor[k + 4]) * 0.5e9
+  let k = k + 1
+end
+let t_f_ns = mean(t_f_kind)
+let t_c_ns = mean(t_c_kind)
+let t_d_ns = mean(t_d_kind)
+
+* The kinds differ in delay, so ring a's cycle is taken over a whole
+* number of turns of stage 2's sequence, 10 00: tokens 9 to
+* 20, 6 turns.
+let hit = -1
+meas tran hit when v(pa2)=half cross=8
+let ta  = hit
+let hit = -1
+meas tran hit when v(pa2)=half cross=20
+let tb  = hit
+if (ta < 0) or (tb < ta)
+  echo "ring4k2: ring a's stage 2 passed fewer than 20 tokens"
+  let failed = 1
+end
+let cycle_a_ns = (tb - ta) / 12 * 1e9
+
+* Stage 2 must hold each of tokens 9 to 20, read halfway to the next.
+compose want1 values 1 0 1 0 1 0 1 0 1 0 1 0
+compose want0 values 0 0 0 0 0 0 0 0 0 0 0 0
+let j = 9
+while j < 21
+  let n   = j + 1
+  let hit = -1
+  meas tran hit when v(pa2)=half cross=$&j
+  let before = hit
+  let hit = -1
+  meas tran hit when v(pa2)=half cross=$&n
+  let after = hit
+  let mid   = (before + after) / 2
+  let at    = floor(mean(time lt mid) * points + 0.5) - 1
+  let wrong = ((v(a2_1)[at] gt half) ne want1[j - 9]) or ((v(a2_0)[at] gt half) ne want0[j - 9])
+  if (before < 0) or (after < before) or (wrong > 0)
+    echo "ring4k2: ring a's stage 2 lacks token $&j or holds a wrong one"
+    let failed = 1
+  end
+  let j = j + 1
+end
+
+* The kinds differ in delay, so ring b's cycle is taken over a whole
+* number of turns of stage 2's sequence, 01 00: tokens 9 to
+* 20, 6 turns.
+let hit = -1
+meas tran hit when v(pb2)=half cross=8
+let ta  = hit
+let hit = -1
+meas tran hit when v(pb2)=half cross=20
+let tb  = hit
+if (ta < 0) or (tb < ta)
+  echo "ring4k2: ring b's stage 2 passed fewer than 20 tokens"
+  let failed = 1
+end
+let cycle_b_ns = (tb - ta) / 12 * 1e9
+
+* Stage 2 must hold each of tokens 9 to 20, read halfway to the next.
+compose want1 values 0 0 0 0 0 0 0 0 0 0 0 0
+compose want0 values 1 0 1 0 1 0 1 0 1 0 1 0
+let j = 9
+while j < 21
+  let n   = j + 1
+  let hit = -1
+  meas tran hit when v(pb2)=half cross=$&j
+  let before = hit
+  let hit = -1
+  meas tran hit when v(pb2)=half cross=$&n
+  let after = hit
+  let mid   = (before + after) / 2
+  let at    = floor(mean(time lt mid) * points + 0.5) - 1
+  let wrong = ((v(b2_1)[at] gt half) ne want1[j - 9]) or ((v(b2_0)[at] gt half) ne want0[j - 9])
+  if (before < 0) or (after < before) or (wrong > 0)
+    echo "ring4k2: ring b's stage 2 lacks token $&j or holds a wrong one"
+    let failed = 1
+  end
+  let j = j + 1
+end
+
+* Each ring moves one rail, so the mean of the two weighs the four
+* kinds as the fixture's means do.
+let cycle_ns = (cycle_a_ns + cycle_b_ns) / 2
+
+* The bound: a token's own round t_f + t_c + t_d, 2 tokens each
+* crossing 4 stages at t_f, and 2 bubbles each crossing 4 stages at
+* t_c + t_d.
+let loop_ns    = t_f_ns + t_c_ns + t_d_ns
+let tokens_ns  = 4 * t_f_ns / 2
+let bubbles_ns = 4 * (t_c_ns + t_d_ns) / 2
+let bound_ns   = loop_ns
+let largest    = 1
+if tokens_ns > bound_ns
+  let bound_ns = tokens_ns
+  let largest  = 2
+end
+if bubbles_ns > bound_ns
+  let bound_ns = bubbles_ns
+  let largest  = 3
+end
+if bound_ns > 0
+  let ratio = cycle_ns / bound_ns
+  let ratio_a = cycle_a_ns / bound_ns
+  let ratio_b = cycle_b_ns / bound_ns
+else
+  echo "ring4k2: the fixture gave no delays"
+  let failed = 1
+end
+if time[points - 1] < tend
+  echo "ring4k2: the run ended before the fixture's last window"
+  let failed = 1
+end
+if failed
+  let ratio = 1000
+  let ratio_a = 1000
+  let ratio_b = 1000
+end
+
+let t_f_q1_rise_ns = t_f_kind[0]
+let t_f_q0_rise_ns = t_f_kind[1]
+let t_f_q1_fall_ns = t_f_kind[2]
+let t_f_q0_fall_ns = t_f_kind[3]
+let t_c_q1_rise_ns = t_c_kind[0]
+let t_c_q0_rise_ns = t_c_kind[1]
+let t_c_q1_fall_ns = t_c_kind[2]
+let t_c_q0_fall_ns = t_c_kind[3]
+let t_d_q1_rise_ns = t_d_kind[0]
+let t_d_q0_rise_ns = t_d_kind[1]
+let t_d_q1_fall_ns = t_d_kind[2]
+let t_d_q0_fall_ns = t_d_kind[3]
+print t_f_q1_rise_ns t_f_q0_rise_ns t_f_q1_fall_ns t_f_q0_fall_ns
+print t_c_q1_rise_ns t_c_q0_rise_ns t_c_q1_fall_ns t_c_q0_fall_ns
+print t_d_q1_rise_ns t_d_q0_rise_ns t_d_q1_fall_ns t_d_q0_fall_ns
+print t_f_ns t_c_ns t_d_ns
+print cycle_a_ns cycle_b_ns ratio_a ratio_b
+print loop_ns tokens_ns bubbles_ns
+print cycle_ns bound_ns ratio
+if largest eq 1
+  echo "largest_term = loop"
+end
+if largest eq 2
+  echo "largest_term = tokens"
+end
+if largest eq 3
+  echo "largest_term = bubbles"
+end
+print largest failed
+.endc
+
+.end
