@@ -13,7 +13,7 @@ CILT_TESTS ?= ON
 
 PACKAGES := cmake g++ make rsync libcli11-dev nlohmann-json3-dev libfmt-dev libpugixml-dev catch2
 
-.PHONY: all deps tool library lef extract char lib test keeper verilog route block sta drc lvs signoff clean kit flow
+.PHONY: all deps tool library lef extract char lib test keeper verilog route block sta pipe drc lvs signoff clean kit flow
 
 SHELL := /bin/bash
 
@@ -164,6 +164,20 @@ block: route
 # forward and completion paths of the block at both corners
 sta:
 	for corner in typ slow; do LIB=lib/cilt_$$corner.lib sta -exit blocks/$(BLOCK)/sta.tcl || exit 1; done
+
+# ----------------------------------------------------------------------
+# PTDR1 cycle
+# ----------------------------------------------------------------------
+
+PIPE_CELLS := LEDRLAT XOR2 INV_X1
+
+# pipe4 and pipe8 at both corners, then the Liberty and OpenSTA predictions
+pipe: $(CILT) $(PIPE_CELLS:%=$(BUILD)/extracted/%.spice)
+	for stages in 4 8; do $(CILT) pipe --stages $$stages --measure --jobs $(JOBS) --runs $(BUILD)/pipe || exit 1; done
+	for stages in 4 8; do for corner in typ slow; do \
+	  $(PYTHON_EXE) blocks/ptdr1/liberty.py $(BUILD)/pipe/pipe$${stages}_$$corner.figures lib/cilt_$$corner.lib || exit 1; \
+	done; done
+	for corner in typ slow; do LIB=lib/cilt_$$corner.lib OUT=$(BUILD)/ptdr1_sta sta -exit blocks/ptdr1/sta.tcl || exit 1; done
 
 # ----------------------------------------------------------------------
 # Sign-off

@@ -96,7 +96,38 @@ points at both corners, and stay in ``signoff/pending`` with these
 figures. Every stage of pipe8 shows the same cycle within 0.03 %, and
 pipe4 and pipe8 agree within 0.2 %, so neither end sets the pace.
 
-OpenSTA gives a third prediction. ``blocks/ptdr1/sta.tcl`` builds the
+The Liberty gives the second prediction. ``blocks/ptdr1/liberty.py
+FIGURES LIBERTY`` reads the figures that ``cilt pipe --measure`` writes
+for each corner (``build/pipe/pipeN_CORNER.figures``), among them the 20
+to 80 % transition of each measured delay's input edge in the fixture,
+and looks up each kind's term in the timing group of its pin, related
+pin, ``when`` (the kind's side state) and edge, at that transition and at
+the load of the net (the next stage's D pin and the stage's own XOR2 pin
+on a Q rail, a LEDRLAT's S pin on an XOR2's output), by bilinear
+interpolation and never beyond a table's end. For pipe4 the results are
+given in the following table (ns).
+
+===========================  =================================  =================================
+Figure                       typ                                slow
+===========================  =================================  =================================
+t_f (Liberty, SPICE)         0.565, 0.566                       0.871, 0.874
+t_c                          0.580, 0.585                       0.897, 0.902
+t_d                          0.269, 0.266                       0.418, 0.411
+Predicted                    1.414, 1.417                       2.186, 2.187
+Error against pipe4's cycle  -11.20 %, -11.02 %                 -10.70 %, -10.64 %
+===========================  =================================  =================================
+
+For pipe8 the Liberty's errors are -11.34 % typ and -10.69 % slow, against
+-11.16 % and -10.63 % from the fixture. ``make pipe`` runs both benches at
+both corners and prints the three predictions.
+
+The Liberty's tables give the fixture's delays within 1.7 % for each
+term's mean and within about 5 % for each kind (the XOR2's kinds whose
+input falls read 4 to 5 % high), and the two sums agree within 0.2 %, so
+the miss lies in the sum t_f + t_c + t_d and not in how the terms are
+measured.
+
+OpenSTA gives the third prediction. ``blocks/ptdr1/sta.tcl`` builds the
 same pipeline twice, once with every S from a port (t_f, D to Q of stage
 N/2) and once with every D from a port (t_c and t_d, S to Q and the
 XOR2), because OpenSTA breaks a netlist's loops where it chooses when it
@@ -110,16 +141,16 @@ table.
 Figure                       typ                                slow
 ===========================  =================================  =================================
 t_f                          0.605                              0.931
-t_c                          0.707                              1.076
-t_d                          0.320                              0.494
-Predicted                    1.632, +2.3 % against pipe8        2.501, +2.2 % against pipe8
+t_c                          0.594                              0.909
+t_d                          0.304                              0.470
+Predicted                    1.503, -5.7 % against pipe8        2.310, -5.6 % against pipe8
 ===========================  =================================  =================================
 
 Without case analysis OpenSTA takes, for each arc, the slowest of the
 Liberty's ``when`` groups, where a pipeline stage sees one side state,
-so its t_c runs 21 % above the fixture's. The sum of the Liberty tables
-at the slews and loads that the fixture measures, the second prediction
-that the method names, is not built yet.
+and its slews come from its own propagation, so its t_f runs 7 % above
+the fixture's. That brings its sum within 6 % of the measured cycle,
+for a reason that has nothing to do with the pipeline's timing.
 
 3. Where the prediction misses
 ==============================

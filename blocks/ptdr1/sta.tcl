@@ -21,7 +21,8 @@ file mkdir $out
 # OpenSTA breaks loops where it likes when the graph is built. So the
 # forward netlist takes each S from a port and the backward one each D,
 # and a port stands for the pin that the cut net fed, with that pin's
-# load: a LEDRLAT's S on each phase, two D pins on each output rail.
+# load: a LEDRLAT's S on each phase, the next stage's D pin on each
+# output rail (its own XOR2 pin is in the netlist).
 proc module {stream name stages cut} {
     set ports {}
     set lines {}
@@ -67,7 +68,7 @@ foreach {name cut} {forward select backward data} {
 
 read_liberty $library
 set select_load [get_property [get_lib_pins */LEDRLAT/S] capacitance]
-set data_load   [expr {2 * [get_property [get_lib_pins */LEDRLAT/D1] capacitance]}]
+set data_load   [get_property [get_lib_pins */LEDRLAT/D1] capacitance]
 
 # ----------------------------------------------------------------------
 # Delays of the middle stage

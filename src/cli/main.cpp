@@ -368,7 +368,10 @@ int main(int argc, char** argv)
     pipe->add_option("--structure", pipeStructure, "pipeline structure")->capture_default_str();
     CLI::Option* pipeRing =
         pipe->add_option("--ring", pipeSteps, "a closed ring of this many phase steps, such as 3 with --stages 8");
-    pipe->add_flag("--measure", pipeMeasure, "run the pipeline at each corner and print the table");
+    pipe->add_flag("--measure", pipeMeasure,
+                   "run the pipeline at each corner, print the table, and write each corner's figures to "
+                   "RUNS/pipeN_CORNER.figures (ringNkK_CORNER.figures for a ring), a 'name value' line each, "
+                   "sorted by name");
     pipe->add_option("--bench", pipeBenchPath, "bench deck to write, such as benches/pipe8.sp");
     pipe->add_option("--corners", pipeCornerText, "corners, such as typ,slow")->capture_default_str();
     pipe->add_option("--netlists", pipeNetlists, "folder of the extracted CELL.spice")->capture_default_str();

@@ -149,20 +149,34 @@ compose kind   values 2 3 0 1 2 3 0 1
 compose after1 values 0 0 1 1 0 0 1 1
 compose after0 values 1 0 0 1 1 0 0 1
 
+* 1 where the edge rises: the input (fp4, then f2's rail), f3's rail
+compose input_rises  values 0 1 0 1 0 0 1 1
+compose output_rises values 0 0 1 1 0 0 1 1
+
+* Slews run from 20 to 80 % of vdd, as the Liberty's do.
+let lower = vecmax(v(vdd)) * 0.2
+let upper = vecmax(v(vdd)) * 0.8
+
 * Each measure writes hit; a failed one leaves it at -1.
-let latch = vector(8)
-let xor   = vector(8)
+let latch        = vector(8)
+let xor          = vector(8)
+let input_slew   = vector(8)
+let output_slew  = vector(8)
+let rises        = vector(2)
+let crossing     = vector(2)
+let slew         = vector(2)
 let k = 0
 while k < 8
   let from = start[k]
   let to   = start[k] + period
   let r    = rail[k]
-  let hit  = -1
   if k < 4
-    meas tran hit when v(fp4)=half cross=1 from=$&from to=$&to
+    set input_node = fp4
   else
-    meas tran hit when v(f2_$&r)=half cross=1 from=$&from to=$&to
+    set input_node = f2_$&r
   end
+  let hit  = -1
+  meas tran hit when v($input_node)=half cross=1 from=$&from to=$&to
   let tin = hit
   let hit = -1
   meas tran hit when v(f3_$&r)=half cross=1 from=$&from to=$&to
@@ -178,19 +192,56 @@ while k < 8
   end
   let latch[k] = tq - tin
   let xor[k]   = tp - tq
+
+  * Each edge must span its own crossing: the input's, then f3's rail's.
+  set edge_nodes = ( $input_node f3_$&r )
+  let rises[0]    = input_rises[k]
+  let rises[1]    = output_rises[k]
+  let crossing[0] = tin
+  let crossing[1] = tq
+  let e = 0
+  while e < 2
+    let n = e + 1
+    set edge_node = $edge_nodes[$&n]
+    set direction = fall
+    if rises[e]
+      set direction = rise
+    end
+    let hit = -1
+    meas tran hit when v($edge_node)=lower $direction=1 from=$&from to=$&to
+    let t_lower = hit
+    let hit = -1
+    meas tran hit when v($edge_node)=upper $direction=1 from=$&from to=$&to
+    let t_upper = hit
+    let at = crossing[e]
+    if (t_lower < from) or (t_upper < from) or ((t_lower - at) * (t_upper - at) > 0)
+      echo "@DECK@: fixture window $&k lacks a whole 20 to 80 % edge on $edge_node"
+      let failed = 1
+    end
+    let slew[e] = abs(t_upper - t_lower)
+    let e = e + 1
+  end
+  let input_slew[k]  = slew[0]
+  let output_slew[k] = slew[1]
   let k = k + 1
 end
 
-* t_c and t_f once a kind, t_d twice
-let t_f_kind = vector(4) * 0
-let t_c_kind = vector(4) * 0
-let t_d_kind = vector(4) * 0
+* t_c and t_f once a kind, t_d twice; each with its input's slew
+let t_f_kind    = vector(4) * 0
+let t_c_kind    = vector(4) * 0
+let t_d_kind    = vector(4) * 0
+let d_slew_kind = vector(4) * 0
+let s_slew_kind = vector(4) * 0
+let q_slew_kind = vector(4) * 0
 let k = 0
 while k < 4
   let i = kind[k]
   let t_c_kind[i] = latch[k] * 1e9
   let t_f_kind[i] = latch[k + 4] * 1e9
   let t_d_kind[i] = (xor[k] + xor[k + 4]) * 0.5e9
+  let s_slew_kind[i] = input_slew[k] * 1e9
+  let d_slew_kind[i] = input_slew[k + 4] * 1e9
+  let q_slew_kind[i] = (output_slew[k] + output_slew[k + 4]) * 0.5e9
   let k = k + 1
 end
 let t_f_ns = mean(t_f_kind)
@@ -280,6 +331,21 @@ let t_d_q0_fall_ns = t_d_kind[3]
 print t_f_q1_rise_ns t_f_q0_rise_ns t_f_q1_fall_ns t_f_q0_fall_ns
 print t_c_q1_rise_ns t_c_q0_rise_ns t_c_q1_fall_ns t_c_q0_fall_ns
 print t_d_q1_rise_ns t_d_q0_rise_ns t_d_q1_fall_ns t_d_q0_fall_ns
+let d_slew_q1_rise_ns = d_slew_kind[0]
+let d_slew_q0_rise_ns = d_slew_kind[1]
+let d_slew_q1_fall_ns = d_slew_kind[2]
+let d_slew_q0_fall_ns = d_slew_kind[3]
+let s_slew_q1_rise_ns = s_slew_kind[0]
+let s_slew_q0_rise_ns = s_slew_kind[1]
+let s_slew_q1_fall_ns = s_slew_kind[2]
+let s_slew_q0_fall_ns = s_slew_kind[3]
+let q_slew_q1_rise_ns = q_slew_kind[0]
+let q_slew_q0_rise_ns = q_slew_kind[1]
+let q_slew_q1_fall_ns = q_slew_kind[2]
+let q_slew_q0_fall_ns = q_slew_kind[3]
+print d_slew_q1_rise_ns d_slew_q0_rise_ns d_slew_q1_fall_ns d_slew_q0_fall_ns
+print s_slew_q1_rise_ns s_slew_q0_rise_ns s_slew_q1_fall_ns s_slew_q0_fall_ns
+print q_slew_q1_rise_ns q_slew_q0_rise_ns q_slew_q1_fall_ns q_slew_q0_fall_ns
 )deck";
 
 const char* pipePrintText = R"deck(print t_f_ns t_c_ns t_d_ns predicted_ns cycle_ns
@@ -387,13 +453,33 @@ std::string pipeBench(int stages, const std::string& structure)
     return deck.str();
 }
 
+const std::vector<std::string>& fixtureKinds()
+{
+    static const std::vector<std::string> kinds = {"q1_rise", "q0_rise", "q1_fall", "q0_fall"};
+    return kinds;
+}
+
+const std::vector<std::string>& fixtureFigures()
+{
+    static const std::vector<std::string> names = [] {
+        std::vector<std::string> found;
+        for (const char* figure : {"t_f", "t_c", "t_d", "d_slew", "s_slew", "q_slew"})
+            for (const std::string& kind : fixtureKinds()) found.push_back(std::string(figure) + "_" + kind + "_ns");
+        for (const char* mean : {"t_f_ns", "t_c_ns", "t_d_ns"}) found.push_back(mean);
+        return found;
+    }();
+    return names;
+}
+
 const std::vector<std::string>& pipeFigures()
 {
-    static const std::vector<std::string> names = {
-        "t_f_q1_rise_ns", "t_f_q0_rise_ns", "t_f_q1_fall_ns", "t_f_q0_fall_ns", "t_c_q1_rise_ns", "t_c_q0_rise_ns",
-        "t_c_q1_fall_ns", "t_c_q0_fall_ns", "t_d_q1_rise_ns", "t_d_q0_rise_ns", "t_d_q1_fall_ns", "t_d_q0_fall_ns",
-        "t_f_ns",         "t_c_ns",         "t_d_ns",         "predicted_ns",   "cycle_ns",       "d_to_s_ns",
-        "s_after_d_ns",   "error_pct",      "abs_error_pct"};
+    static const std::vector<std::string> names = [] {
+        std::vector<std::string> found = fixtureFigures();
+        for (const char* name :
+             {"predicted_ns", "cycle_ns", "d_to_s_ns", "s_after_d_ns", "error_pct", "abs_error_pct"})
+            found.push_back(name);
+        return found;
+    }();
     return names;
 }
 
@@ -430,6 +516,17 @@ void refuseMarked(double figure, const std::string& text, const std::string& dec
     throw Error(folder + ": the deck marked the run failed: " + reasons);
 }
 
+// every slew above zero
+void checkSlews(const RunResult& result, const std::string& folder)
+{
+    for (const std::string& name : fixtureFigures()) {
+        if (name.find("_slew_") == std::string::npos) continue;
+        const double slew = result.at(name).front();
+        if (!(slew > 0))
+            throw Error(fmt::format("{}: the deck's {} must be above zero, not {} ns", folder, name, slew));
+    }
+}
+
 }  // namespace
 
 PipeRow readPipeRun(const std::string& text, int stages, const std::string& corner, const std::string& folder)
@@ -440,6 +537,7 @@ PipeRow readPipeRun(const std::string& text, int stages, const std::string& corn
     auto figure = [&](const std::string& name) { return result.at(name).front(); };
 
     refuseMarked(figure("abs_error_pct"), text, "pipe" + std::to_string(stages), folder);
+    checkSlews(result, folder);
 
     PipeRow row;
     row.corner = corner;
@@ -463,6 +561,13 @@ std::string pipeTable(const std::vector<PipeRow>& rows)
     for (const PipeRow& row : rows)
         text += fmt::format("{:<8}{:>9.3f}{:>9.3f}{:>9.3f}{:>14.3f}{:>10.3f}{:>+11.2f}{:>11.3f}\n", row.corner,
                             row.forward, row.completion, row.phase, row.predicted, row.cycle, row.error, row.dToS);
+    return text;
+}
+
+std::string figuresText(const std::map<std::string, double>& figures)
+{
+    std::string text;
+    for (const auto& [name, value] : figures) text += fmt::format("{} {}\n", name, value);
     return text;
 }
 
@@ -534,6 +639,29 @@ struct CornerRun {
     std::string output;
 };
 
+fs::path figuresPath(const PipeSetup& setup, const std::string& name, const Corner& corner)
+{
+    return fs::path(setup.runFolder) / (name + "_" + corner.name + ".figures");
+}
+
+// each corner's figures, once every row is read
+void writeFigures(const std::string& name, const std::vector<const Corner*>& chosen,
+                  const std::vector<CornerRun>& runs, const std::vector<std::string>& figures,
+                  const PipeSetup& setup)
+{
+    std::map<std::string, std::size_t> expect;
+    for (const std::string& figure : figures) expect[figure] = 1;
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        const RunResult result = readRunOutput(runs[k].output, expect, runs[k].folder);
+        std::map<std::string, double> values;
+        for (const auto& [figure, found] : result.values) values[figure] = found.front();
+        const fs::path path = figuresPath(setup, name, *chosen[k]);
+        std::ofstream out(path);
+        out << figuresText(values);
+        if (!out) throw Error("cannot write " + path.string());
+    }
+}
+
 // One run a corner, in folders NAME_CORNER; their times go to
 // NAME_runs.tsv.
 std::vector<CornerRun> runCorners(const std::string& name, const std::vector<const Corner*>& chosen,
@@ -544,6 +672,9 @@ std::vector<CornerRun> runCorners(const std::string& name, const std::vector<con
 {
     checkPipeNetlists(setup.netlists);
     if (chosen.empty()) throw Error("no corner given");
+
+    // no figures file outlives a run that fails
+    for (const Corner* corner : chosen) fs::remove(figuresPath(setup, name, *corner));
 
     std::vector<RunRequest> requests;
     for (const Corner* corner : chosen) {
@@ -601,6 +732,7 @@ std::vector<PipeRow> measurePipe(int stages, const std::string& structure, const
     std::vector<PipeRow> rows;
     for (std::size_t k = 0; k < runs.size(); ++k)
         rows.push_back(readPipeRun(runs[k].output, stages, chosen[k]->name, runs[k].folder));
+    writeFigures(name, chosen, runs, pipeFigures(), setup);
     return rows;
 }
 
@@ -1223,7 +1355,7 @@ std::string ringBench(int stages, int steps)
 std::vector<std::string> ringFigures(int stages, int steps)
 {
     const RingLayout& layout = layoutOf(stages, steps);
-    std::vector<std::string> names(pipeFigures().begin(), pipeFigures().begin() + 15);
+    std::vector<std::string> names = fixtureFigures();
     if (layout.circuits.size() > 1) {
         for (const RingCircuit& circuit : layout.circuits) names.push_back(cycleName(layout, circuit));
         for (const RingCircuit& circuit : layout.circuits) names.push_back("ratio_" + circuit.tag);
@@ -1273,6 +1405,7 @@ RingRow readRingRun(const std::string& text, int stages, int steps, const std::s
     auto figure = [&](const std::string& name) { return result.at(name).front(); };
 
     refuseMarked(figure("ratio"), text, ringName(stages, steps), folder);
+    checkSlews(result, folder);
 
     RingRow row;
     row.corner = corner;
@@ -1361,6 +1494,7 @@ std::vector<RingRow> measureRing(int stages, int steps, const std::vector<const 
     std::vector<RingRow> rows;
     for (std::size_t k = 0; k < runs.size(); ++k)
         rows.push_back(readRingRun(runs[k].output, stages, steps, chosen[k]->name, runs[k].folder));
+    writeFigures(ringName(stages, steps), chosen, runs, ringFigures(stages, steps), setup);
     return rows;
 }
 

@@ -6,6 +6,7 @@
 
 #include <array>
 #include <functional>
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -34,6 +35,14 @@ std::string pipeBench(int stages, const std::string& structure);
 
 // cells a bench instantiates
 const std::vector<std::string>& pipeCells();
+
+// token kinds the fixture measures: q1_rise, q0_rise, q1_fall, q0_fall
+const std::vector<std::string>& fixtureKinds();
+
+// The delay fixture's figures, as every bench prints them: t_f, t_c and
+// t_d of each kind, the 20 to 80 % slews of their inputs (d_slew, s_slew,
+// q_slew), then the means t_f_ns, t_c_ns and t_d_ns.
+const std::vector<std::string>& fixtureFigures();
 
 // figures a bench prints
 const std::vector<std::string>& pipeFigures();
@@ -68,11 +77,15 @@ std::string echoedReasons(const std::string& text, const std::string& name);
 
 // A corner's row from a run's output. Refuses what the pool's reader
 // refuses, a run that the deck marked failed (with the reasons it echoed),
-// and an error_pct that disagrees with the run's own predicted and cycle.
+// a slew not above zero, and an error_pct that disagrees with the run's
+// own predicted and cycle.
 PipeRow readPipeRun(const std::string& text, int stages, const std::string& corner, const std::string& folder);
 
 // one row a corner
 std::string pipeTable(const std::vector<PipeRow>& rows);
+
+// A corner's figures file: a `name value` line a figure, sorted by name.
+std::string figuresText(const std::map<std::string, double>& figures);
 
 // ----------------------------------------------------------------------
 // Runs
@@ -96,7 +109,8 @@ std::string pipeDeck(int stages, const std::string& structure, const Corner& cor
 
 // Runs every corner on the pool and reads each row. A failed run is named
 // with the reasons its deck echoed. Each run's times go to
-// pipeN_runs.tsv.
+// pipeN_runs.tsv; once every row is read, each corner's figures go to
+// pipeN_CORNER.figures, as figuresText writes them.
 std::vector<PipeRow> measurePipe(int stages, const std::string& structure, const std::vector<const Corner*>& chosen,
                                  const PipeSetup& setup, const SimulatorSetup& simulator, int workers,
                                  const std::function<void(std::size_t, std::size_t)>& progress = {});
@@ -182,9 +196,9 @@ struct RingRow {
 };
 
 // A corner's row from a ring run's output. Refuses what the pool's reader
-// refuses, a run the deck marked failed (with the reasons it echoed), and
-// a bound, largest term, ratio or mean cycle that disagrees with the
-// run's own delays and cycles.
+// refuses, a run the deck marked failed (with the reasons it echoed), a
+// slew not above zero, and a bound, largest term, ratio or mean cycle
+// that disagrees with the run's own delays and cycles.
 RingRow readRingRun(const std::string& text, int stages, int steps, const std::string& corner,
                     const std::string& folder);
 
@@ -197,7 +211,8 @@ std::string ringTable(const std::vector<RingRow>& rows);
 std::string ringDeck(int stages, int steps, const Corner& corner, const PipeSetup& setup);
 
 // Runs every corner on the pool and reads each row, as measurePipe. Each
-// run's times go to ringNkK_runs.tsv.
+// run's times go to ringNkK_runs.tsv, and its figures to
+// ringNkK_CORNER.figures.
 std::vector<RingRow> measureRing(int stages, int steps, const std::vector<const Corner*>& chosen,
                                  const PipeSetup& setup, const SimulatorSetup& simulator, int workers,
                                  const std::function<void(std::size_t, std::size_t)>& progress = {});

@@ -193,20 +193,34 @@ compose kind   values 2 3 0 1 2 3 0 1
 compose after1 values 0 0 1 1 0 0 1 1
 compose after0 values 1 0 0 1 1 0 0 1
 
+* 1 where the edge rises: the input (fp4, then f2's rail), f3's rail
+compose input_rises  values 0 1 0 1 0 0 1 1
+compose output_rises values 0 0 1 1 0 0 1 1
+
+* Slews run from 20 to 80 % of vdd, as the Liberty's do.
+let lower = vecmax(v(vdd)) * 0.2
+let upper = vecmax(v(vdd)) * 0.8
+
 * Each measure writes hit; a failed one leaves it at -1.
-let latch = vector(8)
-let xor   = vector(8)
+let latch        = vector(8)
+let xor          = vector(8)
+let input_slew   = vector(8)
+let output_slew  = vector(8)
+let rises        = vector(2)
+let crossing     = vector(2)
+let slew         = vector(2)
 let k = 0
 while k < 8
   let from = start[k]
   let to   = start[k] + period
   let r    = rail[k]
-  let hit  = -1
   if k < 4
-    meas tran hit when v(fp4)=half cross=1 from=$&from to=$&to
+    set input_node = fp4
   else
-    meas tran hit when v(f2_$&r)=half cross=1 from=$&from to=$&to
+    set input_node = f2_$&r
   end
+  let hit  = -1
+  meas tran hit when v($input_node)=half cross=1 from=$&from to=$&to
   let tin = hit
   let hit = -1
   meas tran hit when v(f3_$&r)=half cross=1 from=$&from to=$&to
@@ -222,19 +236,56 @@ while k < 8
   end
   let latch[k] = tq - tin
   let xor[k]   = tp - tq
+
+  * Each edge must span its own crossing: the input's, then f3's rail's.
+  set edge_nodes = ( $input_node f3_$&r )
+  let rises[0]    = input_rises[k]
+  let rises[1]    = output_rises[k]
+  let crossing[0] = tin
+  let crossing[1] = tq
+  let e = 0
+  while e < 2
+    let n = e + 1
+    set edge_node = $edge_nodes[$&n]
+    set direction = fall
+    if rises[e]
+      set direction = rise
+    end
+    let hit = -1
+    meas tran hit when v($edge_node)=lower $direction=1 from=$&from to=$&to
+    let t_lower = hit
+    let hit = -1
+    meas tran hit when v($edge_node)=upper $direction=1 from=$&from to=$&to
+    let t_upper = hit
+    let at = crossing[e]
+    if (t_lower < from) or (t_upper < from) or ((t_lower - at) * (t_upper - at) > 0)
+      echo "ring8k3: fixture window $&k lacks a whole 20 to 80 % edge on $edge_node"
+      let failed = 1
+    end
+    let slew[e] = abs(t_upper - t_lower)
+    let e = e + 1
+  end
+  let input_slew[k]  = slew[0]
+  let output_slew[k] = slew[1]
   let k = k + 1
 end
 
-* t_c and t_f once a kind, t_d twice
-let t_f_kind = vector(4) * 0
-let t_c_kind = vector(4) * 0
-let t_d_kind = vector(4) * 0
+* t_c and t_f once a kind, t_d twice; each with its input's slew
+let t_f_kind    = vector(4) * 0
+let t_c_kind    = vector(4) * 0
+let t_d_kind    = vector(4) * 0
+let d_slew_kind = vector(4) * 0
+let s_slew_kind = vector(4) * 0
+let q_slew_kind = vector(4) * 0
 let k = 0
 while k < 4
   let i = kind[k]
   let t_c_kind[i] = latch[k] * 1e9
   let t_f_kind[i] = latch[k + 4] * 1e9
   let t_d_kind[i] = (xor[k] + xor[k + 4]) * 0.5e9
+  let s_slew_kind[i] = input_slew[k] * 1e9
+  let d_slew_kind[i] = input_slew[k + 4] * 1e9
+  let q_slew_kind[i] = (output_slew[k] + output_slew[k + 4]) * 0.5e9
   let k = k + 1
 end
 let t_f_ns = mean(t_f_kind)
@@ -323,6 +374,21 @@ let t_d_q0_fall_ns = t_d_kind[3]
 print t_f_q1_rise_ns t_f_q0_rise_ns t_f_q1_fall_ns t_f_q0_fall_ns
 print t_c_q1_rise_ns t_c_q0_rise_ns t_c_q1_fall_ns t_c_q0_fall_ns
 print t_d_q1_rise_ns t_d_q0_rise_ns t_d_q1_fall_ns t_d_q0_fall_ns
+let d_slew_q1_rise_ns = d_slew_kind[0]
+let d_slew_q0_rise_ns = d_slew_kind[1]
+let d_slew_q1_fall_ns = d_slew_kind[2]
+let d_slew_q0_fall_ns = d_slew_kind[3]
+let s_slew_q1_rise_ns = s_slew_kind[0]
+let s_slew_q0_rise_ns = s_slew_kind[1]
+let s_slew_q1_fall_ns = s_slew_kind[2]
+let s_slew_q0_fall_ns = s_slew_kind[3]
+let q_slew_q1_rise_ns = q_slew_kind[0]
+let q_slew_q0_rise_ns = q_slew_kind[1]
+let q_slew_q1_fall_ns = q_slew_kind[2]
+let q_slew_q0_fall_ns = q_slew_kind[3]
+print d_slew_q1_rise_ns d_slew_q0_rise_ns d_slew_q1_fall_ns d_slew_q0_fall_ns
+print s_slew_q1_rise_ns s_slew_q0_rise_ns s_slew_q1_fall_ns s_slew_q0_fall_ns
+print q_slew_q1_rise_ns q_slew_q0_rise_ns q_slew_q1_fall_ns q_slew_q0_fall_ns
 print t_f_ns t_c_ns t_d_ns
 print loop_ns tokens_ns bubbles_ns
 print cycle_ns bound_ns ratio

@@ -6,9 +6,11 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <set>
 #include <sstream>
 
 #include <fmt/core.h>
@@ -126,6 +128,98 @@ TEST_CASE("a 10-stage bench measures stage 5 and stops 2 ns later")
     CHECK_FALSE(has(deck, "pipe8"));
 }
 
+namespace {
+
+// a deck's `compose NAME values ...` line as numbers
+std::vector<int> composed(const std::string& deck, const std::string& name)
+{
+    const std::string head = "compose " + name;
+    const std::size_t at = deck.find(head + " ");
+    if (at == std::string::npos) throw Error("no " + head);
+    std::istringstream line(deck.substr(at + head.size(), deck.find('\n', at) - at - head.size()));
+    std::string word;
+    line >> word;
+    std::vector<int> values;
+    for (int value = 0; line >> value;) values.push_back(value);
+    return values;
+}
+
+}  // namespace
+
+TEST_CASE("the fixture's figures name each kind's delays and input slews, then the means")
+{
+    CHECK(fixtureKinds() == std::vector<std::string>{"q1_rise", "q0_rise", "q1_fall", "q0_fall"});
+    const std::vector<std::string>& names = fixtureFigures();
+    REQUIRE(names.size() == 27);
+    CHECK(names[0] == "t_f_q1_rise_ns");
+    CHECK(names[12] == "d_slew_q1_rise_ns");
+    CHECK(names[17] == "s_slew_q0_rise_ns");
+    CHECK(names[23] == "q_slew_q0_fall_ns");
+    CHECK(std::vector<std::string>(names.end() - 3, names.end()) ==
+          std::vector<std::string>{"t_f_ns", "t_c_ns", "t_d_ns"});
+    CHECK(std::vector<std::string>(pipeFigures().begin(), pipeFigures().begin() + 27) == names);
+    CHECK(pipeFigures().size() == 33);
+    for (auto [stages, steps] : ringPairs()) {
+        const std::vector<std::string> ring = ringFigures(stages, steps);
+        CHECK(std::vector<std::string>(ring.begin(), ring.begin() + 27) == names);
+    }
+}
+
+TEST_CASE("every bench prints each kind's three slews, measured guarded within the fixture's windows")
+{
+    for (const std::string& deck : {pipeBench(4, "ptdr1"), pipeBench(8, "ptdr1"), ringBench(4, 2), ringBench(8, 3)}) {
+        // 20 and 80 % of vdd, each measure guarded by hit
+        CHECK(has(deck, "let lower = vecmax(v(vdd)) * 0.2\nlet upper = vecmax(v(vdd)) * 0.8\n"));
+        CHECK(has(deck, "    let hit = -1\n"
+                        "    meas tran hit when v($edge_node)=lower $direction=1 from=$&from to=$&to\n"
+                        "    let t_lower = hit\n"
+                        "    let hit = -1\n"
+                        "    meas tran hit when v($edge_node)=upper $direction=1 from=$&from to=$&to\n"
+                        "    let t_upper = hit\n"));
+        CHECK(has(deck, "set edge_nodes = ( $input_node f3_$&r )\n"));
+        CHECK(has(deck, "    set input_node = fp4\n  else\n    set input_node = f2_$&r\n"));
+        CHECK(has(deck, "lacks a whole 20 to 80 % edge on $edge_node\"\n      let failed = 1\n"));
+
+        // D slews from the D-last windows, S slews from the S-last ones
+        CHECK(has(deck, "let s_slew_kind[i] = input_slew[k] * 1e9\n"));
+        CHECK(has(deck, "let d_slew_kind[i] = input_slew[k + 4] * 1e9\n"));
+        CHECK(has(deck, "let q_slew_kind[i] = (output_slew[k] + output_slew[k + 4]) * 0.5e9\n"));
+        for (const char* figure : {"d_slew", "s_slew", "q_slew"}) {
+            std::string printed = "print";
+            for (std::size_t i = 0; i < fixtureKinds().size(); ++i) {
+                const std::string name = std::string(figure) + "_" + fixtureKinds()[i] + "_ns";
+                CHECK(has(deck, fmt::format("let {} = {}_kind[{}]\n", name, figure, i)));
+                printed += " " + name;
+            }
+            CHECK(has(deck, printed + "\n"));
+        }
+    }
+}
+
+TEST_CASE("each slew is measured in the direction its edge moves")
+{
+    // kinds 0 and 1 rise; f3's phase after is after1 xor after0
+    const std::string deck = pipeBench(4, "ptdr1");
+    const std::vector<int> kind = composed(deck, "kind");
+    const std::vector<int> after1 = composed(deck, "after1");
+    const std::vector<int> after0 = composed(deck, "after0");
+    const std::vector<int> input = composed(deck, "input_rises");
+    const std::vector<int> output = composed(deck, "output_rises");
+    REQUIRE(kind.size() == 8);
+    REQUIRE(input.size() == 8);
+    REQUIRE(output.size() == 8);
+    for (std::size_t k = 0; k < 8; ++k) {
+        CHECK(output[k] == (kind[k] < 2 ? 1 : 0));
+        // f3 copies its D's rail; f4 copies f3's phase before
+        if (k >= 4)
+            CHECK(input[k] == output[k]);
+        else
+            CHECK(input[k] == 1 - (after1[k] ^ after0[k]));
+    }
+    CHECK(has(deck, "    set direction = fall\n    if rises[e]\n      set direction = rise\n    end\n"));
+    CHECK(has(deck, "  let rises[0]    = input_rises[k]\n  let rises[1]    = output_rises[k]\n"));
+}
+
 TEST_CASE("a stage count that is odd or below 4, and an unknown structure, are refused")
 {
     for (int stages : {3, 5, 0, -2, 2})
@@ -170,6 +264,20 @@ TEST_CASE("a missing, repeated, garbled or unknown figure is refused")
                       ContainsSubstring("t_x_ns was not asked for"));
     CHECK_THROWS_WITH(readPipeRun(output(goodFigures(), "Error: measure hit failed!\n"), 4, "typ", "run"),
                       ContainsSubstring("reports a failure"));
+}
+
+TEST_CASE("a run with a slew missing or not above zero is refused")
+{
+    auto figures = goodFigures();
+    figures.erase("s_slew_q0_fall_ns");
+    CHECK_THROWS_WITH(readPipeRun(output(figures), 4, "typ", "run"),
+                      ContainsSubstring("s_slew_q0_fall_ns reported 0 times"));
+    for (const char* slew : {"0", "-0.1"}) {
+        figures = goodFigures();
+        figures["d_slew_q1_rise_ns"] = slew;
+        CHECK_THROWS_WITH(readPipeRun(output(figures), 4, "typ", "run"),
+                          ContainsSubstring("d_slew_q1_rise_ns must be above zero"));
+    }
 }
 
 TEST_CASE("a run the deck marked failed is refused with its echoed reasons")
@@ -225,6 +333,14 @@ TEST_CASE("the table has a header and a row a corner")
         CHECK(has(first, value));
     CHECK(second.rfind("slow ", 0) == 0);
     CHECK(has(second, "+5.00"));
+}
+
+TEST_CASE("a figures file holds a name and value a line, sorted by name")
+{
+    CHECK(figuresText({{"t_f_ns", 0.5663}, {"cycle_ns", 1.59225}, {"d_slew_q1_rise_ns", 0.000141667},
+                       {"abs_error_pct", 1000}}) ==
+          "abs_error_pct 1000\ncycle_ns 1.59225\nd_slew_q1_rise_ns 0.000141667\nt_f_ns 0.5663\n");
+    CHECK(figuresText({}).empty());
 }
 
 // ----------------------------------------------------------------------
@@ -291,6 +407,24 @@ TEST_CASE("a failed pipeline run names its folder and the deck's reasons")
     CHECK(rows[0].error == Approx(-11.016).margin(0.001));
     CHECK(fs::exists(base / "runs" / "pipe4_runs.tsv"));
 
+    // one line a figure, sorted by name
+    const fs::path written = base / "runs" / "pipe4_typ.figures";
+    REQUIRE(fs::exists(written));
+    std::ifstream in(written);
+    std::vector<std::string> names;
+    for (std::string line; std::getline(in, line);) {
+        std::istringstream words(line);
+        std::string name, value, extra;
+        words >> name >> value;
+        CHECK_FALSE(words >> extra);
+        CHECK(value == figures.at(name));
+        names.push_back(name);
+    }
+    CHECK(names.size() == pipeFigures().size());
+    CHECK(std::is_sorted(names.begin(), names.end()));
+    CHECK(std::set<std::string>(names.begin(), names.end()) ==
+          std::set<std::string>(pipeFigures().begin(), pipeFigures().end()));
+
     figures["abs_error_pct"] = "1000";
     const std::string marked = output(figures, "pipe4: stage 2 passed fewer than 20 tokens\n");
     CHECK_THROWS_WITH(measurePipe(4, "ptdr1", typ, setup, fake(marked), 1),
@@ -302,6 +436,9 @@ TEST_CASE("a failed pipeline run names its folder and the deck's reasons")
                     1),
         ContainsSubstring("pipe4_typ: output line 2 reports a failure") &&
             ContainsSubstring("the deck echoed: fixture window 3 lacks an edge"));
+
+    // a failed run leaves no figures behind
+    CHECK_FALSE(fs::exists(written));
 }
 
 // ----------------------------------------------------------------------
@@ -605,6 +742,20 @@ TEST_CASE("a ring run with a missing, garbled or unknown figure is refused")
                       ContainsSubstring("reports a failure"));
 }
 
+TEST_CASE("a ring run with a slew missing or not above zero is refused")
+{
+    auto figures = goodRingFigures(4, 2);
+    figures.erase("d_slew_q0_fall_ns");
+    CHECK_THROWS_WITH(readRingRun(output(figures), 4, 2, "typ", "run"),
+                      ContainsSubstring("d_slew_q0_fall_ns reported 0 times"));
+    for (const char* slew : {"0", "-0.1"}) {
+        figures = goodRingFigures(8, 3);
+        figures["q_slew_q0_rise_ns"] = slew;
+        CHECK_THROWS_WITH(readRingRun(output(figures), 8, 3, "typ", "run"),
+                          ContainsSubstring("q_slew_q0_rise_ns must be above zero"));
+    }
+}
+
 TEST_CASE("a ring run the deck marked failed is refused with its echoed reasons")
 {
     auto figures = goodRingFigures(8, 3);
@@ -724,6 +875,15 @@ TEST_CASE("a failed ring run names its folder and the deck's reasons")
     CHECK(rows[0].bound.largest == "tokens");
     CHECK(fs::exists(base / "runs" / "ring8k3_runs.tsv"));
     CHECK(fs::exists(base / "runs" / "ring8k3_typ" / "deck.sp"));
+
+    // one line a figure, sorted by name
+    std::string expected;
+    for (const auto& [name, value] : figures) expected += name + " " + value + "\n";
+    std::ifstream in(base / "runs" / "ring8k3_typ.figures");
+    std::ostringstream written;
+    written << in.rdbuf();
+    CHECK(written.str() == expected);
+    CHECK(figures.size() == ringFigures(8, 3).size());
 
     figures["ratio"] = "1000";
     const std::string marked = output(figures, "ring8k3: the ring starts with 2 phase steps, not 3\n");

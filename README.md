@@ -121,7 +121,10 @@ edge of S, D1 and D0.
 `cilt pipe` (`doc/pipe.rst`) writes and runs the PTDR1 benches pipe4 and
 pipe8, which compare t_f + t_c + t_d with the measured cycle; both miss the
 specification's 10 % by about a point and are listed in `signoff/pending`.
-The sizer (`cilt size`), `cilt pipe`'s Liberty prediction, the runs on
+`make pipe` runs both at typ and slow and adds the predictions from the
+Liberty tables (`blocks/ptdr1/liberty.py`) and from OpenSTA
+(`blocks/ptdr1/sta.tcl`).
+The sizer (`cilt size`), the runs on
 the extracted ledr_ser8 and the studies are not built yet. Each has a row
 in `signoff/pending`.
 
