@@ -627,8 +627,29 @@ longest single runs were LEDRLATR's search run ``check12_rise1`` at slow
 (19 s) and the keeper sweep's LEDRLATR at fs, 3.0 V, -40 C (37 s of
 processor time in 76 s).
 
-The test stage's processor time in the two-core run is shared out as in
-the following table.
+With ledr_ser8 routed and signed off, the pipe4 and pipe8 benches in
+signoff's spec check and their script tests in the test stage, the
+eight-processor run of commit 701d229 gave the stage times in the
+following table.
+
+========  ========  =============
+Stage     Wall (s)  Processor (s)
+========  ========  =============
+packages  0         0
+build     90        288
+char      456       3,634
+test      447       1,721
+signoff   644       2,906
+total     1,190     8,549
+========  ========  =============
+
+It took 19.8 min, within the 20 minutes for eight processors before the
+block transients. signoff's 2,906 s of processor time meet the ledger's
+48 minutes (2,880 s) only just, and the test stage's 1,721 s include
+the pipe benches' script tests (about 190 s).
+
+The test stage's processor time in the two-core run of 0f04b8d is shared
+out as in the following table.
 
 ==================================================  =============
 Part                                                Processor (s)
