@@ -115,17 +115,14 @@ script-tests: $(CILT) $(EXTRACTED)
 # pipe4 on the Verilog models: token order, one-wire steps, queueing;
 # ledr_ser8 with the models' path delays: PRBS7, power-up flush, random
 # handshakes; LEDRENC's model on the LEDR paper's stream and random bits
+MODELS := $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/$(cell).v)
+
 verilog:
 	mkdir -p $(BUILD)/verilog
-	iverilog -g2012 -o $(BUILD)/verilog/pipe4_tb.vvp tests/verilog/pipe4_tb.v blocks/pipe4/pipe4.v \
-	  cells/LEDRLAT/LEDRLAT.v cells/XOR2/XOR2.v cells/C2/C2.v cells/INV_X1/INV_X1.v cells/INV_X4/INV_X4.v \
-	  cells/BUF_X2/BUF_X2.v cells/TIEHL/TIEHL.v cells/LEDRENC/LEDRENC.v cells/LEDRXOR/LEDRXOR.v \
-	  cells/LEDRLATR/LEDRLATR.v
+	iverilog -g2012 -o $(BUILD)/verilog/pipe4_tb.vvp tests/verilog/pipe4_tb.v blocks/pipe4/pipe4.v $(MODELS)
 	vvp -n $(BUILD)/verilog/pipe4_tb.vvp
 	iverilog -g2012 -gspecify -o $(BUILD)/verilog/ledr_ser8_tb.vvp tests/verilog/ledr_ser8_tb.v \
-	  blocks/ledr_ser8/ledr_ser8.v cells/LEDRLAT/LEDRLAT.v cells/XOR2/XOR2.v cells/C2/C2.v cells/INV_X1/INV_X1.v \
-	  cells/INV_X4/INV_X4.v cells/BUF_X2/BUF_X2.v cells/TIEHL/TIEHL.v cells/LEDRENC/LEDRENC.v \
-	  cells/LEDRXOR/LEDRXOR.v cells/LEDRLATR/LEDRLATR.v
+	  blocks/ledr_ser8/ledr_ser8.v $(MODELS)
 	vvp -n $(BUILD)/verilog/ledr_ser8_tb.vvp +case=prbs
 	vvp -n $(BUILD)/verilog/ledr_ser8_tb.vvp +case=startup
 	vvp -n $(BUILD)/verilog/ledr_ser8_tb.vvp +case=random

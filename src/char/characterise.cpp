@@ -36,6 +36,20 @@ const Corner& findCorner(const std::string& name)
     throw Error("unknown corner '" + name + "' (corners: " + names + ")");
 }
 
+std::vector<const Corner*> findCorners(const std::string& list)
+{
+    std::vector<const Corner*> chosen;
+    std::set<std::string> seen;
+    std::stringstream names(list);
+    std::string name;
+    while (std::getline(names, name, ',')) {
+        chosen.push_back(&findCorner(name));
+        if (!seen.insert(name).second) throw Error("corner " + name + " given twice");
+    }
+    if (chosen.empty()) throw Error("no corner given");
+    return chosen;
+}
+
 const Grid& grid()
 {
     static const Grid table = {{0.02, 0.08, 0.2, 0.5, 1.0}, {0.001, 0.004, 0.012, 0.03, 0.08}};

@@ -28,6 +28,9 @@ struct Corner {
 const std::vector<Corner>& corners();
 const Corner& findCorner(const std::string& name);
 
+// corners from a comma list, each known and given once, at least one
+std::vector<const Corner*> findCorners(const std::string& list);
+
 // Input transitions are 20 to 80 % times of a straight ramp, and delays run
 // from 50 % of the input to 50 % of the output.
 struct Grid {

@@ -125,11 +125,7 @@ void characteriseCells(const std::string& kitName, const std::string& pdkRoot, b
     if (all)
         for (const CellPlan& plan : cellPlans()) cells.push_back(plan.name);
 
-    std::vector<const Corner*> chosen;
-    std::stringstream list(cornerText);
-    std::string name;
-    while (std::getline(list, name, ',')) chosen.push_back(&findCorner(name));
-    if (chosen.empty()) throw Error("no corner given");
+    std::vector<const Corner*> chosen = findCorners(cornerText);
 
     Setup setup = openKit(kitName, pdkRoot);
     CellContext context{setup.kit.rules(), setup.rows};
@@ -263,7 +259,7 @@ void pipeline(const std::string& kitName, const std::string& pdkRoot, int stages
     PipeSetup setup;
     SimulatorSetup simulator;
     if (measure) {
-        chosen = pipeCorners(cornerText);
+        chosen = findCorners(cornerText);
         if (workers < 1) throw Error("--jobs must be at least 1");
         checkPipeNetlists(netlists);
         Kit kit = Kit::open(kitName, pdkRoot);

@@ -575,20 +575,6 @@ std::string figuresText(const std::map<std::string, double>& figures)
 // Runs
 // ----------------------------------------------------------------------
 
-std::vector<const Corner*> pipeCorners(const std::string& text)
-{
-    std::vector<const Corner*> chosen;
-    std::set<std::string> seen;
-    std::stringstream list(text);
-    std::string name;
-    while (std::getline(list, name, ',')) {
-        chosen.push_back(&findCorner(name));
-        if (!seen.insert(name).second) throw Error("corner " + name + " given twice");
-    }
-    if (chosen.empty()) throw Error("no corner given");
-    return chosen;
-}
-
 void checkPipeNetlists(const std::string& folder)
 {
     for (const std::string& cell : pipeCells()) {
@@ -637,6 +623,7 @@ std::string readLog(const std::string& folder)
 struct CornerRun {
     std::string folder;
     std::string output;
+    RunResult result;  // as the pool read it
 };
 
 fs::path figuresPath(const PipeSetup& setup, const std::string& name, const Corner& corner)
@@ -646,15 +633,11 @@ fs::path figuresPath(const PipeSetup& setup, const std::string& name, const Corn
 
 // each corner's figures, once every row is read
 void writeFigures(const std::string& name, const std::vector<const Corner*>& chosen,
-                  const std::vector<CornerRun>& runs, const std::vector<std::string>& figures,
-                  const PipeSetup& setup)
+                  const std::vector<CornerRun>& runs, const PipeSetup& setup)
 {
-    std::map<std::string, std::size_t> expect;
-    for (const std::string& figure : figures) expect[figure] = 1;
     for (std::size_t k = 0; k < runs.size(); ++k) {
-        const RunResult result = readRunOutput(runs[k].output, expect, runs[k].folder);
         std::map<std::string, double> values;
-        for (const auto& [figure, found] : result.values) values[figure] = found.front();
+        for (const auto& [figure, found] : runs[k].result.values) values[figure] = found.front();
         const fs::path path = figuresPath(setup, name, *chosen[k]);
         std::ofstream out(path);
         out << figuresText(values);
@@ -707,7 +690,8 @@ std::vector<CornerRun> runCorners(const std::string& name, const std::vector<con
     }
 
     std::vector<CornerRun> runs;
-    for (const RunRequest& request : requests) runs.push_back({request.folder, readLog(request.folder)});
+    for (std::size_t k = 0; k < requests.size(); ++k)
+        runs.push_back({requests[k].folder, readLog(requests[k].folder), results[k]});
     return runs;
 }
 
@@ -732,7 +716,7 @@ std::vector<PipeRow> measurePipe(int stages, const std::string& structure, const
     std::vector<PipeRow> rows;
     for (std::size_t k = 0; k < runs.size(); ++k)
         rows.push_back(readPipeRun(runs[k].output, stages, chosen[k]->name, runs[k].folder));
-    writeFigures(name, chosen, runs, pipeFigures(), setup);
+    writeFigures(name, chosen, runs, setup);
     return rows;
 }
 
@@ -1344,7 +1328,7 @@ std::string ringBench(int stages, int steps)
     lines.insert(lines.end(), {"print loop_ns tokens_ns bubbles_ns", "print cycle_ns bound_ns ratio",
                                "if largest eq 1", "  echo \"largest_term = loop\"", "end", "if largest eq 2",
                                "  echo \"largest_term = tokens\"", "end", "if largest eq 3",
-                               "  echo \"largest_term = bubbles\"", "end", "print largest failed", ".endc", "",
+                               "  echo \"largest_term = bubbles\"", "end", "print largest", ".endc", "",
                                ".end", ""});
 
     std::string deck;
@@ -1474,12 +1458,8 @@ std::string ringTable(const std::vector<RingRow>& rows)
 
 std::string ringDeck(int stages, int steps, const Corner& corner, const PipeSetup& setup)
 {
-    std::string bench = ringBench(stages, steps);
-    const std::string flagged = "print largest failed\n";
-    const std::size_t at = bench.rfind(flagged);
-    if (at == std::string::npos) throw Error("ring bench: no print of its failure flag to leave out");
-    bench.replace(at, flagged.size(), "print largest\n");
-    return runHead(ringName(stages, steps), corner, setup) + withEchoes(bench, ringFigures(stages, steps));
+    return runHead(ringName(stages, steps), corner, setup) +
+           withEchoes(ringBench(stages, steps), ringFigures(stages, steps));
 }
 
 std::vector<RingRow> measureRing(int stages, int steps, const std::vector<const Corner*>& chosen,
@@ -1494,7 +1474,7 @@ std::vector<RingRow> measureRing(int stages, int steps, const std::vector<const 
     std::vector<RingRow> rows;
     for (std::size_t k = 0; k < runs.size(); ++k)
         rows.push_back(readRingRun(runs[k].output, stages, steps, chosen[k]->name, runs[k].folder));
-    writeFigures(ringName(stages, steps), chosen, runs, ringFigures(stages, steps), setup);
+    writeFigures(ringName(stages, steps), chosen, runs, setup);
     return rows;
 }
 

@@ -91,9 +91,6 @@ std::string figuresText(const std::map<std::string, double>& figures);
 // Runs
 // ----------------------------------------------------------------------
 
-// corners from a comma list
-std::vector<const Corner*> pipeCorners(const std::string& text);
-
 // every bench cell's extracted netlist
 void checkPipeNetlists(const std::string& folder);
 

@@ -401,7 +401,7 @@ end
 if largest eq 3
   echo "largest_term = bubbles"
 end
-print largest failed
+print largest
 .endc
 
 .end

@@ -663,6 +663,17 @@ TEST_CASE("text that is no library is refused")
     CHECK_THROWS_WITH(findCorner("nokit"), ContainsSubstring("unknown corner"));
 }
 
+TEST_CASE("corners are known, given once and at least one")
+{
+    auto chosen = findCorners("typ,slow");
+    REQUIRE(chosen.size() == 2);
+    CHECK(chosen[0]->name == "typ");
+    CHECK(chosen[1]->name == "slow");
+    CHECK_THROWS_WITH(findCorners("typ,nokit"), ContainsSubstring("unknown corner 'nokit'"));
+    CHECK_THROWS_WITH(findCorners("slow,typ,slow"), ContainsSubstring("corner slow given twice"));
+    CHECK_THROWS_WITH(findCorners(""), ContainsSubstring("no corner given"));
+}
+
 // ----------------------------------------------------------------------
 // Specify
 // ----------------------------------------------------------------------

@@ -60,6 +60,30 @@ std::string output(const std::map<std::string, std::string>& figures, const std:
     return text;
 }
 
+
+// A stand-in for ngspice that prints a canned output, in a fresh folder
+// whose extracted cells are empty files.
+struct FakeRuns {
+    fs::path base;
+
+    explicit FakeRuns(const std::string& name) : base(fs::absolute("build/test_runs/" + name))
+    {
+        fs::remove_all(base);
+        fs::create_directories(base / "cells");
+        for (const std::string& cell : pipeCells()) std::ofstream(base / "cells" / (cell + ".spice")) << "*\n";
+    }
+
+    SimulatorSetup simulator(const std::string& text) const
+    {
+        std::ofstream(base / "output.txt") << text;
+        std::ofstream(base / "fake.sh") << "cat '" << (base / "output.txt").string() << "'\n";
+        SimulatorSetup simulator;
+        simulator.program = "sh '" + (base / "fake.sh").string() + "'";
+        return simulator;
+    }
+
+    PipeSetup setup() const { return {"/kit/cornerMOShv.lib", (base / "cells").string(), (base / "runs").string()}; }
+};
 }  // namespace
 
 // ----------------------------------------------------------------------
@@ -347,17 +371,6 @@ TEST_CASE("a figures file holds a name and value a line, sorted by name")
 // Runs
 // ----------------------------------------------------------------------
 
-TEST_CASE("corners are known, given once and at least one")
-{
-    auto chosen = pipeCorners("typ,slow");
-    REQUIRE(chosen.size() == 2);
-    CHECK(chosen[0]->name == "typ");
-    CHECK(chosen[1]->name == "slow");
-    CHECK_THROWS_WITH(pipeCorners("typ,nokit"), ContainsSubstring("unknown corner 'nokit'"));
-    CHECK_THROWS_WITH(pipeCorners("slow,typ,slow"), ContainsSubstring("corner slow given twice"));
-    CHECK_THROWS_WITH(pipeCorners(""), ContainsSubstring("no corner given"));
-}
-
 TEST_CASE("a folder without a cell's extracted netlist is refused with how to make it")
 {
     const fs::path folder = fs::absolute("build/test_runs/pipe_netlists");
@@ -386,19 +399,10 @@ TEST_CASE("a run deck holds the corner's models, the cells and every figure echo
 
 TEST_CASE("a failed pipeline run names its folder and the deck's reasons")
 {
-    // a stand-in for ngspice that prints a canned output
-    const fs::path base = fs::absolute("build/test_runs/pipe_measure");
-    fs::remove_all(base);
-    fs::create_directories(base / "cells");
-    for (const std::string& cell : pipeCells()) std::ofstream(base / "cells" / (cell + ".spice")) << "*\n";
-    auto fake = [&](const std::string& text) {
-        std::ofstream(base / "output.txt") << text;
-        std::ofstream(base / "fake.sh") << "cat '" << (base / "output.txt").string() << "'\n";
-        SimulatorSetup simulator;
-        simulator.program = "sh '" + (base / "fake.sh").string() + "'";
-        return simulator;
-    };
-    PipeSetup setup{"/kit/cornerMOShv.lib", (base / "cells").string(), (base / "runs").string()};
+    const FakeRuns runs("pipe_measure");
+    const fs::path base = runs.base;
+    auto fake = [&](const std::string& text) { return runs.simulator(text); };
+    const PipeSetup setup = runs.setup();
     const std::vector<const Corner*> typ = {&findCorner("typ")};
 
     auto figures = goodFigures();
@@ -848,6 +852,7 @@ TEST_CASE("a ring run deck holds the corner's models and cells, every figure ech
     for (const std::string& name : ringFigures(8, 3))
         CHECK(has(deck, "echo \"cilt " + name + " $&" + name + "\"\n"));
     CHECK_FALSE(has(deck, "print largest failed"));
+    CHECK_FALSE(has(ringBench(8, 3), "failed\n.endc"));
     CHECK(has(deck, "print largest\n\n* figures for cilt\n"));
     CHECK(has(deck, "echo \"cilt largest $&largest\"\n.endc\n\n.end\n"));
     CHECK(has(ringDeck(4, 2, findCorner("typ"), setup), "echo \"cilt cycle_b_ns $&cycle_b_ns\"\n"));
@@ -855,18 +860,10 @@ TEST_CASE("a ring run deck holds the corner's models and cells, every figure ech
 
 TEST_CASE("a failed ring run names its folder and the deck's reasons")
 {
-    const fs::path base = fs::absolute("build/test_runs/ring_measure");
-    fs::remove_all(base);
-    fs::create_directories(base / "cells");
-    for (const std::string& cell : pipeCells()) std::ofstream(base / "cells" / (cell + ".spice")) << "*\n";
-    auto fake = [&](const std::string& text) {
-        std::ofstream(base / "output.txt") << text;
-        std::ofstream(base / "fake.sh") << "cat '" << (base / "output.txt").string() << "'\n";
-        SimulatorSetup simulator;
-        simulator.program = "sh '" + (base / "fake.sh").string() + "'";
-        return simulator;
-    };
-    PipeSetup setup{"/kit/cornerMOShv.lib", (base / "cells").string(), (base / "runs").string()};
+    const FakeRuns runs("ring_measure");
+    const fs::path base = runs.base;
+    auto fake = [&](const std::string& text) { return runs.simulator(text); };
+    const PipeSetup setup = runs.setup();
     const std::vector<const Corner*> typ = {&findCorner("typ")};
 
     auto figures = goodRingFigures(8, 3);
